@@ -1,0 +1,116 @@
+# ==============================================================================
+# Makefile  dorail schematics, netlists, tests and benches
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER   ?= tt
+
+PYTHON   ?= python3
+XSCHEM   ?= xschem
+SIGNOFF  ?= signoff
+VENV      = build/venv
+
+export PDK_ROOT
+
+LEAF_SOURCES    = $(wildcard design/leaf/*.cir)
+LEAF_SCHEMATICS = $(patsubst design/leaf/%.cir,design/%.sch,$(LEAF_SOURCES))
+SCHEMATICS      = $(sort $(wildcard design/*.sch) $(LEAF_SCHEMATICS))
+NETLISTS        = $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
+LEAF_NETLISTS   = $(patsubst design/leaf/%.cir,build/%.spice,$(LEAF_SOURCES))
+
+XSCHEM_FLAGS = -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+               --rcfile $(XSCHEMRC)
+
+# Generated schematics are committed, so make must never delete them, neither
+# as intermediate files of a netlist nor after a failed run of the generator.
+.PRECIOUS: design/%.sch design/%.sym
+.DELETE_ON_ERROR:
+.PHONY: all schematics check-schematics netlist check-netlist test filter clean
+
+all: netlist
+
+# ------------------------------------------------------------------------------
+# Leaf schematics
+# ------------------------------------------------------------------------------
+
+schematics:
+	$(PYTHON) tools/net2sch.py $(LEAF_SOURCES)
+
+check-schematics:
+	$(PYTHON) tools/net2sch.py --check $(LEAF_SOURCES)
+
+design/%.sch design/%.sym: design/leaf/%.cir tools/net2sch.py
+	$(PYTHON) tools/net2sch.py $<
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 when a symbol cannot be found, so the netlist is searched for
+# its IS MISSING marker and for the .subckt line.
+build/%.spice: design/%.sch $(SCHEMATICS) $(wildcard design/*.sym) | build $(HOME)/.xschem
+	@command -v $(XSCHEM) >/dev/null || { echo "make: $(XSCHEM) not found on PATH" >&2; exit 1; }
+	@test -f $(XSCHEMRC) || { echo "make: $(XSCHEMRC) not found, set PDK_ROOT" >&2; exit 1; }
+	rm -f $@
+	$(XSCHEM) $(XSCHEM_FLAGS) -o $(CURDIR)/build -N $*.spice $< </dev/null
+	@if grep -q 'IS MISSING' $@; then \
+	  grep 'IS MISSING' $@ >&2; echo "make: $@ has missing symbols" >&2; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $*\( \|$$\)' $@ || { echo "make: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# The symbol sets the port order of a leaf netlist.
+$(LEAF_NETLISTS): build/%.spice: design/%.sym
+
+build:
+	mkdir -p $@
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+check-netlist:
+	@test -n "$(SCHEMATICS)" || { echo "check-netlist: no schematics under design/" >&2; exit 1; }
+	@status=0; \
+	for spice in $(NETLISTS); do \
+	  cell=$$(basename $$spice .spice); \
+	  if [ ! -f $$spice ]; then \
+	    echo "check-netlist: $$spice is missing" >&2; status=1; \
+	  elif ! grep -q "^\.subckt $$cell\( \|$$\)" $$spice; then \
+	    echo "check-netlist: $$spice has no .subckt $$cell line" >&2; status=1; \
+	  elif grep -qiE '^[[:space:]]*\.(include|lib)[[:space:]]' $$spice; then \
+	    echo "check-netlist: $$spice includes models, the testbench supplies them" >&2; status=1; \
+	  fi; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+$(VENV)/.installed:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install numpy pytest
+	touch $@
+
+test: netlist $(VENV)/.installed
+	$(VENV)/bin/python -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+bench-%: netlist
+	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
+	$(SIGNOFF) sim signoff/dorail.toml $* --corner $(CORNER)
+
+filter: override CORNER = tt
+filter: bench-filter bench-thd bench-step
+
+# ------------------------------------------------------------------------------
+# Cleanup
+# ------------------------------------------------------------------------------
+
+# The venv is kept because rebuilding it needs the package registry.
+clean:
+	@if [ -d build ]; then find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +; fi

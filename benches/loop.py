@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py  unity-gain frequency and phase margin over common mode
+# ==============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOOP_FILE   = "loop.dat"
+CM_FILE     = "loopcm.dat"
+MIN_POINTS  = 10
+START_PHASE = 90.0    # deg, largest phase of T allowed at the first point
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def read_columns(path, count):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != count:
+            raise MeasureError(f"{path.name} line {number} has {len(words)} columns, expected {count}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric: {line.strip()[:80]!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path.name} line {number} holds NaN or Inf")
+        rows.append(values)
+
+    if not rows:
+        raise MeasureError(f"{path.name} holds no data")
+    return np.array(rows)
+
+
+def split_blocks(freq, gain):
+    freq, gain = np.asarray(freq, dtype=float), np.asarray(gain, dtype=complex)
+    starts = np.flatnonzero(np.diff(freq) < 0) + 1
+    return list(zip(np.split(freq, starts), np.split(gain, starts)))
+
+
+def read_loop(folder):
+    freq, real, imaginary = read_columns(Path(folder) / LOOP_FILE, 3).T
+    vcm = read_columns(Path(folder) / CM_FILE, 2)[:, 1]
+    return split_blocks(freq, real + 1j * imaginary), vcm
+
+
+def signoff_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def unity_crossing(freq, gain):
+    freq, gain = np.asarray(freq, dtype=float), np.asarray(gain, dtype=complex)
+    if freq.shape != gain.shape or freq.ndim != 1:
+        raise MeasureError("frequency and gain must be vectors of one length")
+    if freq.size < MIN_POINTS:
+        raise MeasureError(f"{freq.size} points, fewer than {MIN_POINTS}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise MeasureError("data holds NaN or Inf")
+    if freq[0] <= 0:
+        raise MeasureError(f"frequency {freq[0]:.4g} Hz is not positive")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not strictly ascending")
+
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"|T| is {magnitude[0]:.4g} at the first point ({freq[0]:.4g} Hz), not above 1")
+
+    # A T of the wrong sign starts near 180 deg and would pass as a huge margin, so it is refused here.
+    phase = np.unwrap(np.angle(gain))
+    if abs(math.degrees(phase[0])) >= START_PHASE:
+        raise MeasureError(f"T has a phase of {math.degrees(phase[0]):.1f} deg at the first point "
+                           f"({freq[0]:.4g} Hz), not near 0 deg, so its sign is probably wrong")
+
+    below = np.flatnonzero(magnitude < 1)
+    if not below.size:
+        raise MeasureError(f"|T| never falls below 1 up to {freq[-1]:.4g} Hz "
+                           f"(last |T| {magnitude[-1]:.4g}), so there is no crossing")
+
+    # log-log interpolation
+    upper = below[0]
+    lower = upper - 1
+    level = [math.log(magnitude[lower]), math.log(magnitude[upper])]
+    share = level[0] / (level[0] - level[1])
+    log_ugf = math.log(freq[lower]) + share * (math.log(freq[upper]) - math.log(freq[lower]))
+    crossing_phase = phase[lower] + share * (phase[upper] - phase[lower])
+    return math.exp(log_ugf), 180 + math.degrees(crossing_phase)
+
+
+def loop_margins(blocks, vcm):
+    vcm = np.asarray(vcm, dtype=float)
+    if not len(blocks):
+        raise MeasureError("no AC sweep found")
+    if len(blocks) != vcm.size:
+        raise MeasureError(f"{len(blocks)} AC sweeps but {vcm.size} common-mode values")
+    if not np.all(np.isfinite(vcm)):
+        raise MeasureError("common-mode values hold NaN or Inf")
+
+    ugf, margin = [], []
+    for number, ((freq, gain), level) in enumerate(zip(blocks, vcm), 1):
+        try:
+            crossing = unity_crossing(freq, gain)
+        except MeasureError as error:
+            raise MeasureError(f"sweep {number} (vcm {level:.4g} V): {error}") from None
+        ugf.append(crossing[0])
+        margin.append(crossing[1])
+
+    slowest, weakest = int(np.argmin(ugf)), int(np.argmin(margin))
+    return {
+        "ugf_mhz":   ugf[slowest] / 1e6,
+        "pm_deg":    margin[weakest],
+        "ugf_vcm_v": float(vcm[slowest]),
+        "pm_vcm_v":  float(vcm[weakest]),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}")
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lowest unity-gain frequency and phase margin over common mode, "
+                                                 "from loop.dat and loopcm.dat in $SIGNOFF_DIR.")
+    parser.parse_args(argv)
+
+    try:
+        figures = loop_margins(*read_loop(signoff_dir()))
+        text = report(figures)
+    except MeasureError as error:
+        print(f"error: loop: {error}", file=sys.stderr)
+        return 1
+
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,147 @@
+# ==============================================================================
+# test_loop.py  cases of the unity-gain frequency and phase margin
+# ==============================================================================
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+import loop
+import make_cases
+
+FIGURES = {"ugf_mhz", "pm_deg", "ugf_vcm_v", "pm_vcm_v"}
+
+
+def exact(name):
+    """UGF in MHz and PM in deg of a case block, from the roots of |T|^2 = 1 in w^2."""
+    gain, poles = make_cases.LOOP_BLOCKS[name]
+    omegas = [2 * math.pi * pole for pole in poles]
+    polynomial = np.array([1.0])
+    for omega in omegas:
+        polynomial = np.polymul(polynomial, [1 / omega ** 2, 1])
+    polynomial[-1] -= gain ** 2
+    roots = np.roots(polynomial)
+    squares = roots[(abs(roots.imag) < 1e-9 * abs(roots)) & (roots.real > 0)].real
+    assert squares.size == 1
+    unity = math.sqrt(squares[0])
+    margin = 180 - sum(math.degrees(math.atan(unity / omega)) for omega in omegas)
+    return unity / (2 * math.pi) / 1e6, margin
+
+
+def sweep(name, points=181):
+    freq = np.logspace(0, 9, points)
+    return freq, make_cases.loop_gain(name, freq)
+
+
+# ------------------------------------------------------------------------------
+# Known transfer functions
+# ------------------------------------------------------------------------------
+
+def test_exact_values_are_plausible():
+    ugf, margin = exact("slow")
+    assert 9 < ugf < 10 and 70 < margin < 75
+
+
+def test_known_transfer_function(bench, case):
+    figures = bench("loop").figures(case("loop_single"))
+    ugf, margin = exact("slow")
+    assert set(figures) == FIGURES
+    assert figures["ugf_mhz"]   == pytest.approx(ugf, rel=0.01)
+    assert figures["pm_deg"]    == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_vcm_v"] == pytest.approx(0.9)
+    assert figures["pm_vcm_v"]  == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("name", ["loop_ab", "loop_ba"])
+def test_worst_of_two_in_either_order(bench, case, name):
+    figures = bench("loop").figures(case(name))
+    assert figures["ugf_mhz"]   == pytest.approx(exact("slow")[0], rel=0.01)
+    assert figures["ugf_vcm_v"] == pytest.approx(0.3)
+    assert figures["pm_deg"]    == pytest.approx(exact("fast")[1], abs=0.5)
+    assert figures["pm_vcm_v"]  == pytest.approx(1.2)
+
+
+def test_phase_past_minus_180(bench, case):
+    figures = bench("loop").figures(case("loop_unstable"))
+    ugf, margin = exact("unstable")
+    assert margin < 0
+    assert figures["pm_deg"]   == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_mhz"]  == pytest.approx(ugf, rel=0.01)
+    assert figures["pm_vcm_v"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("name", list(make_cases.LOOP_BLOCKS))
+def test_fine_sweep(name):
+    ugf, margin = loop.unity_crossing(*sweep(name, 1801))
+    assert ugf / 1e6 == pytest.approx(exact(name)[0], rel=1e-4)
+    assert margin    == pytest.approx(exact(name)[1], abs=0.02)
+
+
+def test_coarse_sweep():
+    freq = np.logspace(0, 9, 19)
+    ugf, margin = loop.unity_crossing(freq, make_cases.loop_gain("slow", freq))
+    assert ugf / 1e6 == pytest.approx(exact("slow")[0], rel=0.005)
+    assert margin    == pytest.approx(exact("slow")[1], abs=0.5)
+
+
+def test_blocks_split_where_frequency_falls():
+    freq, gain = sweep("slow")
+    blocks = loop.split_blocks(np.r_[freq, freq, freq[:50]], np.r_[gain, gain, gain[:50]])
+    assert [block[0].size for block in blocks] == [181, 181, 50]
+
+
+# ------------------------------------------------------------------------------
+# Broken data
+# ------------------------------------------------------------------------------
+
+def test_sweep_short_of_crossing_fails(bench, case):
+    error = bench("loop").refuses(case("loop_short"))
+    assert "sweep 2" in error and "no crossing" in error
+
+
+def test_missing_loop_file_fails(bench, tmp_path):
+    assert "loop.dat" in bench("loop").refuses(tmp_path)
+
+
+def test_missing_cm_file_fails(bench, case, tmp_path):
+    shutil.copy(case("loop_ab") / "loop.dat", tmp_path)
+    assert "loopcm.dat" in bench("loop").refuses(tmp_path)
+
+
+def test_block_count_mismatch_fails(bench, case, tmp_path):
+    shutil.copy(case("loop_ab") / "loop.dat", tmp_path)
+    (tmp_path / "loopcm.dat").write_text(" 0 0.3\n")
+    assert "2 AC sweeps but 1 common-mode" in bench("loop").refuses(tmp_path)
+
+
+def test_empty_loop_file_fails(bench, case, tmp_path):
+    (tmp_path / "loop.dat").write_text("\n")
+    shutil.copy(case("loop_ab") / "loopcm.dat", tmp_path)
+    assert "no data" in bench("loop").refuses(tmp_path)
+
+
+def test_nan_fails(bench, case, tmp_path):
+    lines = (case("loop_ab") / "loop.dat").read_text().splitlines()
+    lines[7] = " 5.0e+00 nan 0.0e+00"
+    (tmp_path / "loop.dat").write_text("\n".join(lines) + "\n")
+    shutil.copy(case("loop_ab") / "loopcm.dat", tmp_path)
+    assert "NaN" in bench("loop").refuses(tmp_path)
+
+
+def test_no_blocks_fails():
+    with pytest.raises(loop.MeasureError, match="no AC sweep"):
+        loop.loop_margins([], [])
+
+
+def test_bad_block_checks():
+    freq, gain = sweep("slow")
+    with pytest.raises(loop.MeasureError, match="fewer than 10"):
+        loop.unity_crossing(freq[:9], gain[:9])
+    with pytest.raises(loop.MeasureError, match="not above 1"):
+        loop.unity_crossing(freq, gain * 1e-5)
+    with pytest.raises(loop.MeasureError, match="sign"):
+        loop.unity_crossing(freq, -gain)
+    with pytest.raises(loop.MeasureError, match="strictly ascending"):
+        loop.unity_crossing(np.r_[freq[:5], freq[4:]], np.r_[gain[:5], gain[4:]])
