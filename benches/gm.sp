@@ -24,19 +24,22 @@ xout    vdd 0 gp gn out pbias_ab nbias_ab pd pdb                    dorail_class
 * ------------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
 vpd     pd      0       0
-ib      vdd     ibias   10u
+vref    vref    0       {vdd}
+iref    nref    0       10u
+xmr1    nref nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
+xmr2    ibias nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
 vin     src     0       dc {vdd/2} ac 1
 rs      src     inp     1k
 
 * ------------------------------------------------------------------------------
-* Load and feedback
+* Load and feedback, as in the loop bench
 * ------------------------------------------------------------------------------
 * Follower at DC, opened for AC by the large inductor and capacitor.
-lfb     out     inn     1
+lfb     out     inn     1meg
 cfb     inn     0       1
 xcl     out     0       sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
-rl      out     cm      20k
-vcm     cm      0       {vdd/2}
+rl      out     mid     20k
+vmid    mid     0       {vdd/2}
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -54,7 +57,6 @@ set appendwrite
 repeat $count
   let vcm_next = 0.1 + 0.025 * $step
   alter vin dc = $&vcm_next
-  alter vcm dc = $&vcm_next
   ac lin 1 10k 10k
   let vcm_v = 0.1 + 0.025 * $step
   let gm_n  = real(i(vnfp) - i(vnfm))

@@ -28,13 +28,14 @@ XM22 zref zref ntail vss   sky130_fd_pr__nfet_01v8_lvt W=15  L=1.5 nf=3  $ repli
 XM15 zout zref ntail vss   sky130_fd_pr__nfet_01v8_lvt W=15  L=1.5 nf=3  $ replica of M1
 XM16 zout zref ptail ptail sky130_fd_pr__pfet_01v8_lvt W=140 L=1   nf=14 $ replica of M3
 XM21 ptail zgate ntail vss sky130_fd_pr__nfet_01v8     W=10  L=0.5 nf=2  $ shunt, up to S - 3 I_r
+XCZ  zout vss sky130_fd_pr__cap_mim_m3_1 W=28 L=28 $ 1.6 pF sets the zener loop's dominant pole, ugf near 11 MHz below the tail poles near 60 MHz; to ntail it couples the tails back and gives less margin
 
 * --- Stabilising branch
-XM20 zstab zgate ntail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
-XM25 ntail zgate zstab vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1
+XM20 zstab zgate ntail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 $ small copy of M21, takes I_8 once the zener conducts
+XM25 ntail zgate zstab vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 $ carries I_8 to the low tail while the zener is off
 
 * --- Power-down
-XM28 zout pd ntail vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+XM28 zout pd ntail vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ pulls zout to the low tail in power-down, minimum size
 
 * --- Wire loads
 CW_ptail ptail vss 20f $ wire estimate
