@@ -48,17 +48,23 @@ vmid    mid     0       {vdd/2}
 set num_threads=1
 op
 let supply = v(vdd)
-let count  = floor((supply - 0.2) / 0.025 + 0.5) + 1
+let count  = ceil((supply - 0.2) / 0.025 - 1e-6) + 1
+let vcm_top = supply - 0.1
 set count  = "$&count"
+set vcm_top = "$&vcm_top"
 set step   = 0
 set appendwrite
 
 * one AC point at 10 kHz for every 25 mV of common mode
 repeat $count
   let vcm_next = 0.1 + 0.025 * $step
+  if vcm_next > $vcm_top
+    let vcm_next = $vcm_top
+  end
   alter vin dc = $&vcm_next
+  set vcm_now = "$&vcm_next"
   ac lin 1 10k 10k
-  let vcm_v = 0.1 + 0.025 * $step
+  let vcm_v = $vcm_now
   let gm_n  = real(i(vnfp) - i(vnfm))
   let gm_p  = real(i(vpfp) - i(vpfm))
   setscale vcm_v

@@ -38,14 +38,19 @@ rs      src     inp     1k
 set num_threads=1
 op
 let supply = v(vdd)
-let count  = floor((supply - 0.2) / 0.025 + 0.5) + 1
+let count  = ceil((supply - 0.2) / 0.025 - 1e-6) + 1
+let vcm_top = supply - 0.1
 set count  = "$&count"
+set vcm_top = "$&vcm_top"
 set step   = 0
 set appendwrite
 
 * one sweep for every 25 mV of common mode, 0.1 V to VDD - 0.1 V
 repeat $count
   let vcm_next = 0.1 + 0.025 * $step
+  if vcm_next > $vcm_top
+    let vcm_next = $vcm_top
+  end
   alter vin dc = $&vcm_next
   ac dec 20 1k 1g
   let t = v(out) / v(inp)
@@ -58,6 +63,7 @@ end
 setplot new
 let sweep    = vector($count)
 let vcm_list = 0.1 + 0.025 * sweep
+let vcm_list = vcm_list - (vcm_list gt $vcm_top) * (vcm_list - $vcm_top)
 setscale sweep = 0.1 + 0.025 * vector($count)
 wrdata loopcm.dat vcm_list
 .endc

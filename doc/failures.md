@@ -1,0 +1,31 @@
+# dorail design failures
+
+Each note below is a design failure met while the first cut was brought up at the typical corner, with its cause and the fix that went in. Figures come from the schematic, run with `signoff sim signoff/dorail.toml BENCH --corner tt` unless a note names another corner.
+
+## 1 gm overlap bump of 40%
+
+The gm bench read a 40% rise where both pairs conduct, with a replica fraction of 3/13 and the P pair at L = 0.5 um. Channel-length modulation of the short P devices let the tail-to-tail voltage drift, so the zener clamped late and both pairs carried more than 2 I_r. The P pair went to L = 1 um and the replica was set to 2 units of the tail array.
+
+## 2 Knee bumps from unequal pair ends
+
+With the pair ends unequal, the gm curve showed one step at each knee. A scan of P width, N length and tail current matched the lone-pair gm at both ends, giving the P pair W = 140 um, L = 1 um, the N pair L = 1.5 um and a tail of 11 units.
+
+## 3 Unity-gain frequency of 6.4 MHz at common mode 0.1 V
+
+The loop bench read 6.4 MHz at the low end. The bottom cascoded mirror entered the triode region when the P pair folded its whole tail current into it, which cut the second-stage gain. MB11 went to W = 1 um, L = 6 um to lower the cascode bias, M35 and M36 to W = 64 um, M31 and M32 to W = 192 um, and the output devices were widened.
+
+## 4 Gain plateau from the Miller zero
+
+With a 3 kohm nulling resistor the left-half-plane zero fell below the unity-gain frequency and the open-loop gain flattened before crossing. The res_high_po nulling resistor was shortened to L = 4 um (about 1.7 kohm).
+
+## 5 Output quiescent current spread of 138 to 163 uA
+
+The class-AB output current moved with common mode because the lvt bias stacks ran at a current density unlike the output devices and their drains saw different V_DS. The stack ratio was set to 1/5 of the output devices so the translinear loops cancel.
+
+## 6 Zener regulation loop unstable
+
+The zener_loop bench read a phase margin of -33 deg with the loop crossing at 95 MHz. The inverter output `zout` carried only about 60 fF, while the tail nodes put two poles near 60 MHz. A 1.6 pF cap_mim_m3_1 (W = L = 28 um) from `zout` to vss now makes the dominant pole, giving 74 deg at 11.2 MHz. The same capacitor to the low tail gave less margin (45 deg against 60 deg at W = L = 22 um) and was not kept.
+
+## 7 Cutoff of 527.5 kHz
+
+The filter bench read 527.5 kHz against the 500 kHz target. The first-cut network was sized from the nominal values of the plan, and in the kit's typical models the product of resistance and capacitance, with the op-amp input included, came out about 5.5% short. Both capacitors were scaled up by 5.5% (C1 W = L = 64.7 um, C2 W = L = 44.2 um), which gave 499.8 kHz.
