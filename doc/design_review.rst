@@ -9,7 +9,7 @@ dorail design review
 1 Findings on the plan
 ======================
 
-The plan was reviewed before design work by working concrete cases at the worst corner by hand. The table below keeps each finding with its failing case, its severity, the fix that went into the design and the bench or record that covers it. Benches are named as in the sign-off configuration, and a bench "at every corner" runs in ``signoff run`` at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table below keeps each finding with its failing case, its severity, the fix that went into the design and the bench or record that covers it. Benches are named as in the sign-off configuration, and a bench "at every corner" runs in ``signoff run`` at tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ The leaf schematics are typed out by `tools/net2sch.py` from the SPICE sources i
 
 ## 2 Results
 
-The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/dorail.toml`. The worst corner is the one that gives the figure nearest its limit. Rows still missed at a corner are listed in `signoff/pending`.
+The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/dorail.toml` made by `.ci/run`. Offsets are the sigma of 30 fixed-seed mismatch samples. The worst corner is the one that gives the figure nearest its limit. Rows still missed at a corner are listed in `signoff/pending`.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
@@ -40,13 +40,13 @@ The figures below come from the schematic, with junction areas and estimated wir
 | gm_variation | 20% or less | 16.59% | 663.3% (ff_hot) | no, hot corners |
 | unity_gain_frequency | 12 MHz or more | 15.86 MHz | 6.12 MHz (ff_hot) | no, hot corners |
 | phase_margin | 55 deg or more | 72.74 deg | 69.27 deg (ff_cold) | yes |
-| zener_loop_phase_margin | 45 deg or more | 74.19 deg | 73.65 deg | yes |
-| offset_sigma_low_cm | 4 mV or less | 1.9 mV | 5.08 mV (ff_hot) | no, ff_hot |
-| offset_sigma_mid_cm | 4 mV or less | | 1.90 mV | yes |
-| offset_sigma_high_cm | 4 mV or less | | 2.11 mV | yes |
+| zener_loop_phase_margin | 45 deg or more | 74.19 deg | 73.65 deg (ff_cold) | yes |
+| offset_sigma_low_cm | 4 mV or less | 1.90 mV | 5.08 mV (ff_hot) | no, ff_hot |
+| offset_sigma_mid_cm | 4 mV or less | 1.72 mV | 1.90 mV (ff_hot) | yes |
+| offset_sigma_high_cm | 4 mV or less | 2.10 mV | 2.11 mV (ss_hot) | yes |
 | quiescent_current | 500 uA or less | 324.1 uA | | yes |
 | thd | -55 dBc or less | -62.57 dBc | -54.60 dBc (ff_hot) | no, ff_hot |
-| step_overshoot | 10% or less | 5.45% | 5.50% | yes |
+| step_overshoot | 10% or less | 5.45% | 5.50% (ff_hot) | yes |
 | startup_time | 20 us or less | 2.78 us | 3.41 us (ss_cold) | yes |
 | rail_gap_stretch | 50 mV or less | 2.26 mV | 13.9 mV (ff_hot) | yes |
 | output_noise | reported | 69.2 uVrms | 54.0 to 83.9 uVrms | |
@@ -60,7 +60,7 @@ The project keeps rows of its own beside those of the specification. They hold b
 | pbias_ab (ss_cold) | 0.2 V or more | 0.468 V | yes |
 | floating_source_margin | 0.1 V or more | 0.302 V (ss_cold) | yes |
 | startup_final_error | 20 mV or less | 4.44 mV (ff_hot) | yes |
-| startup_supply_return | 10% or less | 0 % | yes |
+| startup_supply_return | 10% or less | below 0.001% at every corner | yes |
 | power_down_current | reported | 0.18 uA (tt), 4.05 uA (ff_hot) | |
 
 At the hot corners the P pair's transconductance falls to about a sixth of its mid-range value at common mode 0.1 V, which breaks the gm, unity-gain frequency, low-end offset and distortion rows there. The corners are the next step of the work.
