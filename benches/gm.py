@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import MeasureError, read_columns, report, signoff_dir
+
 DATA_FILE   = "gm.dat"
 COLUMNS     = 4
 RAIL_MARGIN = 0.1     # V, window is RAIL_MARGIN to VDD - RAIL_MARGIN
@@ -18,40 +20,9 @@ END_SLACK   = 1e-3    # V, allowed miss of either window end
 MAX_STEP    = 0.030   # V, the deck steps 25 mV
 
 
-class MeasureError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-
-def read_columns(path, count):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != count:
-            raise MeasureError(f"{path.name} line {number} has {len(words)} columns, expected {count}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numeric: {line.strip()[:80]!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path.name} line {number} holds NaN or Inf")
-        rows.append(values)
-
-    if not rows:
-        raise MeasureError(f"{path.name} holds no data")
-    return np.array(rows)
-
 
 def read_gm(path):
     vcm, gm_n, scale, gm_p = read_columns(path, COLUMNS).T
@@ -75,13 +46,6 @@ def supply(vdd=None):
     if not math.isfinite(vdd) or vdd <= 2 * RAIL_MARGIN:
         raise MeasureError(f"supply {vdd} V leaves no common-mode window")
     return vdd
-
-
-def signoff_dir():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    return Path(folder)
 
 
 # ------------------------------------------------------------------------------
@@ -142,13 +106,6 @@ def gm_variation(vcm, gm_n, gm_p, vdd):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-
-def report(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} came out as {value}")
-    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Input-stage gm variation over common mode, from gm.dat in $SIGNOFF_DIR.")

@@ -5,11 +5,12 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from measure import MeasureError, read_columns, report, signoff_dir
 
 LOOP_FILE   = "loop.dat"
 CM_FILE     = "loopcm.dat"
@@ -17,40 +18,9 @@ MIN_POINTS  = 10
 START_PHASE = 90.0    # deg, largest phase of T allowed at the first point
 
 
-class MeasureError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-
-def read_columns(path, count):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != count:
-            raise MeasureError(f"{path.name} line {number} has {len(words)} columns, expected {count}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numeric: {line.strip()[:80]!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path.name} line {number} holds NaN or Inf")
-        rows.append(values)
-
-    if not rows:
-        raise MeasureError(f"{path.name} holds no data")
-    return np.array(rows)
-
 
 def split_blocks(freq, gain):
     freq, gain = np.asarray(freq, dtype=float), np.asarray(gain, dtype=complex)
@@ -62,13 +32,6 @@ def read_loop(folder):
     freq, real, imaginary = read_columns(Path(folder) / LOOP_FILE, 3).T
     vcm = read_columns(Path(folder) / CM_FILE, 2)[:, 1]
     return split_blocks(freq, real + 1j * imaginary), vcm
-
-
-def signoff_dir():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    return Path(folder)
 
 
 # ------------------------------------------------------------------------------
@@ -143,13 +106,6 @@ def loop_margins(blocks, vcm):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-
-def report(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} came out as {value}")
-    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lowest unity-gain frequency and phase margin over common mode, "

@@ -5,59 +5,17 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from measure import MeasureError, read_columns, report, signoff_dir
 
 DATA_FILE          = "thd.dat"
 SAMPLES_PER_PERIOD = 1024
 MIN_FUNDAMENTAL    = 1e-3      # V peak
 MAX_STEP_PERIODS   = 1 / 200   # periods, largest simulator step
 LENGTH_SLACK       = 1e-6      # periods
-
-
-class MeasureError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Reading
-# ------------------------------------------------------------------------------
-
-def read_columns(path, count):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != count:
-            raise MeasureError(f"{path.name} line {number} has {len(words)} columns, expected {count}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numeric: {line.strip()[:80]!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path.name} line {number} holds NaN or Inf")
-        rows.append(values)
-
-    if not rows:
-        raise MeasureError(f"{path.name} holds no data")
-    return np.array(rows)
-
-
-def signoff_dir():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    return Path(folder)
 
 
 # ------------------------------------------------------------------------------
@@ -129,13 +87,6 @@ def harmonic_distortion(time, vout, f0, periods=4, harmonics=9, settle=1.0):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
-
-def report(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} came out as {value}")
-    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="THD of the last whole periods of thd.dat in $SIGNOFF_DIR.")
