@@ -13,35 +13,16 @@ VENV      = build/venv
 
 export PDK_ROOT
 
-LEAF_SOURCES    = $(wildcard design/leaf/*.cir)
-LEAF_SCHEMATICS = $(patsubst design/leaf/%.cir,design/%.sch,$(LEAF_SOURCES))
-SCHEMATICS      = $(sort $(wildcard design/*.sch) $(LEAF_SCHEMATICS))
+SCHEMATICS      = $(sort $(wildcard design/*.sch))
 NETLISTS        = $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
-LEAF_NETLISTS   = $(patsubst design/leaf/%.cir,build/%.spice,$(LEAF_SOURCES))
 
 XSCHEM_FLAGS = -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
                --rcfile $(XSCHEMRC)
 
-# Generated schematics are committed, so make must never delete them, neither
-# as intermediate files of a netlist nor after a failed run of the generator.
-.PRECIOUS: design/%.sch design/%.sym
 .DELETE_ON_ERROR:
-.PHONY: all schematics check-schematics netlist check-netlist test filter clean
+.PHONY: all netlist check-netlist test filter clean
 
 all: netlist
-
-# ------------------------------------------------------------------------------
-# Leaf schematics
-# ------------------------------------------------------------------------------
-
-schematics:
-	$(PYTHON) tools/net2sch.py $(LEAF_SOURCES)
-
-check-schematics:
-	$(PYTHON) tools/net2sch.py --check $(LEAF_SOURCES)
-
-design/%.sch design/%.sym: design/leaf/%.cir tools/net2sch.py
-	$(PYTHON) tools/net2sch.py $<
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -61,7 +42,7 @@ build/%.spice: design/%.sch $(SCHEMATICS) $(wildcard design/*.sym) | build $(HOM
 	@grep -q '^\.subckt $*\( \|$$\)' $@ || { echo "make: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 
 # The symbol sets the port order of a leaf netlist.
-$(LEAF_NETLISTS): build/%.spice: design/%.sym
+$(NETLISTS): build/%.spice: design/%.sym
 
 build:
 	mkdir -p $@

@@ -1,6 +1,6 @@
 # dorail
 
-dorail is a second-order Sallen-Key low-pass filter with a Butterworth response and a cutoff of 500 kHz, built on SKY130 to drive the SAR ADC of a sub-GHz receiver. It runs from 1.62 V to 1.98 V and from -40 C to 125 C. Its unity-gain op-amp has rail-to-rail complementary input pairs, and an electronic zener made from a regulated CMOS inverter clamps the sum of their gate-source voltages, so the input transconductance stays flat while the common mode follows the signal. A folded summing stage with two cascoded mirrors drives a class-AB output stage with Miller compensation. A pin `pd` turns the whole circuit off.
+dorail is a second-order Sallen-Key low-pass filter with a Butterworth response and a cutoff of 500 kHz, built on SKY130 to drive the SAR ADC of a sub-GHz receiver. It runs from 1.62 V to 1.98 V and from -40 C to 105 C. Its unity-gain op-amp has rail-to-rail complementary input pairs, and an electronic zener made from a regulated CMOS inverter clamps the sum of their gate-source voltages, so the input transconductance stays flat while the common mode follows the signal. A folded summing stage with two cascoded mirrors drives a class-AB output stage with Miller compensation. A pin `pd` turns the whole circuit off.
 
 ## 1 Block diagram
 
@@ -27,7 +27,7 @@ The cells are listed in the table below.
 | `dorail_bias` | `design/dorail_bias.sch` | bias network from the 10 uA reference, lvt class-AB stacks, power-down switches |
 | `dorail_network` | `design/dorail_network.sch` | R1 R2 (res_high_po) and C1 C2 (cap_mim_m3_1) |
 
-The leaf schematics are typed out by `tools/net2sch.py` from the SPICE sources in `design/leaf/`, which carry the reasons for the device sizes. Both the generator and its output are committed, and `make check-schematics` fails when they differ.
+The leaf schematics are the single source of each leaf cell and are edited in xschem. Each device that is not plain carries the reason for its size as a text beside it. The Makefile netlists them into `build/`.
 
 ## 2 Results
 
