@@ -1,5 +1,5 @@
 * ==============================================================================
-* zener_loop.sp  regulation loop of the zener, two-injection probe
+* zener_loop.sp  regulation loop of the zener over common mode
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -47,16 +47,35 @@ rs      src     inp     1k
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* Only VDD/2 is measured here, because the locked row judges it and a failed
+* measure must void the run. Over common mode the loop opens near the rails,
+* so the sweep only writes T and benches/zener_loop.py measures it.
 .control
 set num_threads=1
+op
+let supply  = v(vdd)
+let vcm_mid = supply / 2
+let count   = ceil((supply - 0.2) / 0.025 - 1e-6) + 1
+let vcm_top = supply - 0.1
+set vcm_mid = "$&vcm_mid"
+set count   = "$&count"
+set vcm_top = "$&vcm_top"
+set appendwrite
+save v(zout) v(zgate) i(vinj)
+
+* two injections at one common mode, T left in the plot of the second
+define zener_t(tv, ix) ((tv * (1 - ix) / ix - 1) / (tv + (1 - ix) / ix + 2))
+
+* VDD/2
+alter vin dc = $vcm_mid
+alter vinj ac = 1
+alter iinj ac = 0
 ac dec 20 1k 1g
-let tv = -v(zout) / v(zgate)
+set plot_v = $curplot
 alter vinj ac = 0
 alter iinj ac = 1
 ac dec 20 1k 1g
-let ix = -i(vinj)
-let ti = (1 - ix) / ix
-let t  = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let t = zener_t(-{$plot_v}.v(zout) / {$plot_v}.v(zgate), -i(vinj))
 let t_mag   = mag(t)
 let t_phase = 180 / pi * cph(t)
 let dc_gain_db = db(t[0])
@@ -65,5 +84,34 @@ meas ac phase_ugf find t_phase at=ugf
 let ugf_mhz = ugf / 1e6
 let pm_deg  = 180 + phase_ugf
 print pm_deg ugf_mhz dc_gain_db
+wrdata zener_loop.txt t
+let vcm_list = vector(1) + $vcm_mid
+set vcm_all = "$vcm_mid"
+
+* one pair of sweeps for every 25 mV of common mode, 0.1 V to VDD - 0.1 V
+set step = 0
+repeat $count
+  let vcm_next = 0.1 + 0.025 * $step
+  if vcm_next > $vcm_top
+    let vcm_next = $vcm_top
+  end
+  alter vin dc = $&vcm_next
+  set vcm_now = "$&vcm_next"
+  alter vinj ac = 1
+  alter iinj ac = 0
+  ac dec 20 1k 1g
+  set plot_v = $curplot
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac dec 20 1k 1g
+  let t = zener_t(-{$plot_v}.v(zout) / {$plot_v}.v(zgate), -i(vinj))
+  wrdata zener_loop.txt t
+  set vcm_all = ( $vcm_all $vcm_now )
+  let next = $step + 1
+  set step = "$&next"
+end
+
+* the common modes in sweep order, VDD/2 first
+echo $vcm_all > zener_loop_cm.txt
 .endc
 .end
