@@ -22,6 +22,7 @@ vmid    mid     0       {vdd/2}
 * nets, so its own vdsat stands for the real one's. Sizes must follow
 * design/dorail_input.sch. dorail_summing, dorail_classab and dorail_bias stay
 * schematic in every configuration, so their @m probes are read directly.
+
 * M1 and M2, N pair
 em1d    m1d     0       xamp.nfold_m            0   1
 em1g    m1g     0       inp                     0   1
