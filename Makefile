@@ -95,3 +95,17 @@ filter: bench-filter bench-thd bench-step
 # The venv is kept because rebuilding it needs the package registry.
 clean:
 	@if [ -d build ]; then find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +; fi
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+# Outside CI. Each block's shortest bench at every crossing of the
+# specification's ranges, into build/crossings/table.md.
+CROSSING_BENCHES = gm loop zener_loop headroom iq filter
+
+.PHONY: crossings
+crossings: netlist $(VENV)/.installed
+	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
+	$(VENV)/bin/python crossings/run_crossings.py crossings/dorail_crossings.toml $(CROSSING_BENCHES) \
+	  --out build/crossings --signoff $(SIGNOFF)

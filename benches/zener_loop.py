@@ -114,9 +114,10 @@ def margin_window(blocks, vcm, vdd):
             raise MeasureError(f"sweep {number} (vcm {level:.4g} V): {error}") from None
         inside.append(level)
 
+    # With no window there is no margin to print, and its row must fail as
+    # unmeasured, while VDD/2 is plainly outside the window.
     if not inside:
-        raise MeasureError(f"the loop gain at {WINDOW_FREQ:.4g} Hz exceeds {WINDOW_GAIN:.4g} dB "
-                           f"at no common mode, so the zener never regulates")
+        return {"window_has_mid": 0.0}
 
     inside, margins = np.array(inside), np.array(margins)
     weakest = int(np.argmin(margins))
@@ -149,6 +150,9 @@ def main(argv=None):
         return 1
 
     print(text)
+    if "window_pm_deg" not in figures:
+        print(f"zener_loop: the loop gain at {WINDOW_FREQ:.4g} Hz exceeds {WINDOW_GAIN:.4g} dB at no common "
+              f"mode, so the zener never regulates and window_pm_deg is left unmeasured", file=sys.stderr)
     return 0
 
 

@@ -140,11 +140,15 @@ def test_other_supply_fails(bench, case):
     assert "VDD/2" in bench("zener_loop").refuses(case("zener_known"), vdd=1.62)
 
 
-def test_no_window_fails(case):
+def test_no_window_leaves_margin_unmeasured(bench, case, tmp_path):
     blocks, vcm = zener_loop.read_zener(case("zener_known"))
-    quiet = [(freq, gain * 1e-3) for freq, gain in blocks]
-    with pytest.raises(zener_loop.MeasureError, match="never regulates"):
-        zener_loop.margin_window(quiet, vcm, 1.8)
+    quiet = np.vstack([np.column_stack([freq, 1e-3 * gain.real, 1e-3 * gain.imag]) for freq, gain in blocks])
+    np.savetxt(tmp_path / "zener_loop.txt", quiet)
+    shutil.copy(case("zener_known") / "zener_loop_cm.txt", tmp_path)
+    done = bench("zener_loop").start(tmp_path, vdd=1.8)
+    assert done.returncode == 0
+    assert done.stdout.split() == ["window_has_mid", "=", "0"]
+    assert "never regulates" in done.stderr
 
 
 def test_wrong_sign_inside_window_fails(case):
