@@ -63,7 +63,7 @@ set vcm_top = "$&vcm_top"
 set appendwrite
 save v(zout) v(zgate) i(vinj)
 
-* two injections at one common mode, T left in the plot of the second
+* loop gain from the two injections
 define zener_t(tv, ix) ((tv * (1 - ix) / ix - 1) / (tv + (1 - ix) / ix + 2))
 
 * VDD/2
@@ -85,7 +85,6 @@ let ugf_mhz = ugf / 1e6
 let pm_deg  = 180 + phase_ugf
 print pm_deg ugf_mhz dc_gain_db
 wrdata zener_loop.txt t
-let vcm_list = vector(1) + $vcm_mid
 set vcm_all = "$vcm_mid"
 
 * one pair of sweeps for every 25 mV of common mode, 0.1 V to VDD - 0.1 V
