@@ -33,7 +33,7 @@ rs      src     inp     1k
 * Analysis
 * ------------------------------------------------------------------------------
 * C_in = Im(i_in / v(inp)) / (2 pi f) at 10 kHz, where the follower's loop
-* gain is high; i_in = -i(vin) flows through rs into inp.
+* gain is high. The current i_in = -i(vin) flows through rs into inp.
 .control
 set num_threads=1
 op
