@@ -26,12 +26,13 @@ T {Regulated-inverter zener} -120 1440 0 0 0.6 0.6 {}
 T {replica of M1} -100 1660 0 0 0.25 0.25 {}
 T {replica of M1} 460 1660 0 0 0.25 0.25 {}
 T {replica of M3} 1020 1660 0 0 0.25 0.25 {}
-T {shunt, up to S - 3 I_r} 1580 1660 0 0 0.25 0.25 {}
+T {shunt, up to S - 3 I_r; W 80 keeps its V_GS
+under the zener voltage at ff_hot} 1580 1660 0 0 0.25 0.25 {}
 T {1.6 pF sets the zener loop's dominant pole, ugf near 11
 MHz below the tail poles near 60 MHz; to ntail it
 couples the tails back and gives less margin} 2140 1660 0 0 0.25 0.25 {}
 T {Stabilising branch} -120 1832 0 0 0.6 0.6 {}
-T {small copy of M21, takes I_8 once the zener conducts} -100 2052 0 0 0.25 0.25 {}
+T {small copy of M21 (1/80), takes I_8 once the zener conducts} -100 2052 0 0 0.25 0.25 {}
 T {carries I_8 to the low tail while the zener is off} 460 2052 0 0 0.25 0.25 {}
 T {Power-down} -120 2192 0 0 0.6 0.6 {}
 T {pulls zout to the low tail in power-down, minimum size} -100 2412 0 0 0.25 0.25 {}
@@ -302,9 +303,9 @@ C {devices/lab_pin.sym} 1040 1570 0 0 {name=l58 lab=zref}
 C {devices/lab_pin.sym} 1140 1500 0 1 {name=l59 lab=ptail}
 C {devices/lab_pin.sym} 1340 1570 0 1 {name=l60 lab=ptail}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1570 0 0 {name=M21
-W=10
+W=80
 L=0.5
-nf=2
+nf=16
 mult=1
 model=nfet_01v8
 spiceprefix=X}

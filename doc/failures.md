@@ -29,3 +29,7 @@ The zener_loop bench read a phase margin of -33 deg with the loop crossing at 95
 ## 7 Cutoff of 527.5 kHz
 
 The filter bench read 527.5 kHz against the 500 kHz target. The first-cut network was sized from the nominal values of the plan, and in the kit's typical models the product of resistance and capacitance, with the op-amp input included, came out about 5.5% short. Both capacitors were scaled up by 5.5% (C1 W = L = 64.7 um, C2 W = L = 44.2 um), which gave 499.8 kHz.
+
+## 8 Zener loop open at ff_hot
+
+The zener_loop bench at ff_hot read a loop gain at 1 kHz of 7.2 dB at VDD/2, so the common-mode window where the loop regulates was empty. The shunt M21 is a standard nfet with body effect; at W = 10 um its V_GS near 0.71 V put `zout` at about 1.145 V while `ptail` sat at 1.229 V, because the lvt zener voltage falls hot and fast (0.79 V) and M21's V_GS does not. The inverter's PMOS M16 then had 84 mV of V_SD and ran in triode. Attempts, schematic, zener_loop bench: W = 40 um, nf = 8 gave 19.0 dB at ff_hot and 11.6 dB at the fs_hot crossing; W = 80 um, nf = 16 gave 23.0 dB and a phase margin of 68.1 deg over the window 0.475 V to 1.775 V at ff_hot, and 16.95 dB over 0.525 V to 1.65 V at fs_hot, and was kept.
