@@ -14,14 +14,16 @@ T {Floating current source gates} -120 720 0 0 0.6 0.6 {}
 T {unit of M41} 460 940 0 0 0.25 0.25 {}
 T {unit of M42} 1580 940 0 0 0.25 0.25 {}
 T {Cascode gates} -120 1080 0 0 0.6 0.6 {}
-T {low W L sets V_DS of M31 M32} 460 1300 0 0 0.25 0.25 {}
-T {low W L sets V_DS of M35 M36} 1580 1300 0 0 0.25 0.25 {}
+T {M33 density at 5 uA} 460 1300 0 0 0.25 0.25 {}
+T {M37 density at 5 uA} 1580 1300 0 0 0.25 0.25 {}
 T {Class-AB gate stacks} -120 1440 0 0 0.6 0.6 {}
-T {M39 / 5 at 10 uA, for 80 uA with its CLM} -100 1660 0 0 0.25 0.25 {}
+T {M39 / 5 at 10 uA} -100 1660 0 0 0.25 0.25 {}
 T {copy of M43, own well} 460 1660 0 0 0.25 0.25 {}
 T {M40 / 5 at 10 uA, for 80 uA with its CLM} 1580 1660 0 0 0.25 0.25 {}
 T {copy of M44} 2140 1660 0 0 0.25 0.25 {}
 T {Power-down} -120 1800 0 0 0.6 0.6 {}
+T {triode, sets V_SD of M31 M32} 2140 1300 0 0 0.25 0.25 {}
+T {triode, sets V_DS of M35 M36} 2700 1300 0 0 0.25 0.25 {}
 N 20 100 20 60 {lab=ibias}
 N -20 130 -80 130 {lab=pdb}
 N 20 160 20 200 {lab=nbias_tail}
@@ -60,7 +62,7 @@ N 20 1240 20 1280 {lab=vss}
 N 20 1210 220 1210 {lab=vss}
 N 580 1240 580 1280 {lab=pbias_casc}
 N 540 1210 480 1210 {lab=pbias_casc}
-N 580 1180 580 1140 {lab=vdd}
+N 580 1180 580 1140 {lab=ptrep}
 N 580 1210 780 1210 {lab=vdd}
 N 1140 1240 1140 1280 {lab=nbias_casc}
 N 1100 1210 1040 1210 {lab=pbias_tail}
@@ -68,7 +70,7 @@ N 1140 1180 1140 1140 {lab=vdd}
 N 1140 1210 1340 1210 {lab=vdd}
 N 1700 1180 1700 1140 {lab=nbias_casc}
 N 1660 1210 1600 1210 {lab=nbias_casc}
-N 1700 1240 1700 1280 {lab=vss}
+N 1700 1240 1700 1280 {lab=nbrep}
 N 1700 1210 1900 1210 {lab=vss}
 N 20 1600 20 1640 {lab=pab}
 N -20 1570 -80 1570 {lab=pab}
@@ -134,6 +136,14 @@ N 1700 2200 1700 2240 {lab=pbias_ab}
 N 1660 2170 1600 2170 {lab=pdb}
 N 1700 2140 1700 2100 {lab=vdd}
 N 1700 2170 1900 2170 {lab=vdd}
+N 2260 1180 2260 1140 {lab=vdd}
+N 2220 1210 2160 1210 {lab=pbias_casc}
+N 2260 1240 2260 1280 {lab=ptrep}
+N 2260 1210 2460 1210 {lab=vdd}
+N 2820 1180 2820 1140 {lab=nbrep}
+N 2780 1210 2720 1210 {lab=nbias_casc}
+N 2820 1240 2820 1280 {lab=vss}
+N 2820 1210 3020 1210 {lab=vss}
 C {devices/iopin.sym} -440 40 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -440 80 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} -440 120 0 0 {name=p3 lab=ibias sim_pinnumber=3}
@@ -247,15 +257,15 @@ C {devices/lab_pin.sym} -80 1210 0 0 {name=l34 lab=nbias_tail}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 220 1210 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1210 0 0 {name=MB9
-W=4
-L=2
-nf=1
+W=20
+L=0.5
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1280 0 1 {name=l37 lab=pbias_casc}
 C {devices/lab_pin.sym} 480 1210 0 0 {name=l38 lab=pbias_casc}
-C {devices/lab_pin.sym} 580 1140 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 580 1140 0 1 {name=l39 lab=ptrep}
 C {devices/lab_pin.sym} 780 1210 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 1210 0 0 {name=MB10
 W=40
@@ -269,20 +279,20 @@ C {devices/lab_pin.sym} 1040 1210 0 0 {name=l42 lab=pbias_tail}
 C {devices/lab_pin.sym} 1140 1140 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1340 1210 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1210 0 0 {name=MB11
-W=1
-L=6
-nf=1
+W=15
+L=0.5
+nf=3
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1140 0 1 {name=l45 lab=nbias_casc}
 C {devices/lab_pin.sym} 1600 1210 0 0 {name=l46 lab=nbias_casc}
-C {devices/lab_pin.sym} 1700 1280 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 1700 1280 0 1 {name=l47 lab=nbrep}
 C {devices/lab_pin.sym} 1900 1210 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1570 0 0 {name=MB12
-W=40
-L=0.35
-nf=4
+W=30
+L=1
+nf=3
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -455,3 +465,25 @@ C {devices/lab_pin.sym} 1700 2240 0 1 {name=l109 lab=pbias_ab}
 C {devices/lab_pin.sym} 1600 2170 0 0 {name=l110 lab=pdb}
 C {devices/lab_pin.sym} 1700 2100 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1900 2170 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 1210 0 0 {name=MB28
+W=2
+L=0.75
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1280 0 1 {name=l113 lab=ptrep}
+C {devices/lab_pin.sym} 2160 1210 0 0 {name=l114 lab=pbias_casc}
+C {devices/lab_pin.sym} 2260 1140 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 2460 1210 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1210 0 0 {name=MB29
+W=1.5
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1280 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 2720 1210 0 0 {name=l118 lab=nbias_casc}
+C {devices/lab_pin.sym} 2820 1140 0 1 {name=l119 lab=nbrep}
+C {devices/lab_pin.sym} 3020 1210 0 1 {name=l120 lab=vss}

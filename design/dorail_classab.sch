@@ -10,11 +10,11 @@ T {Class-AB control} -120 0 0 0 0.6 0.6 {}
 T {own well on gp, I_F/2} -100 220 0 0 0.25 0.25 {}
 T {I_F/2} 460 220 0 0 0.25 0.25 {}
 T {Output devices} -120 360 0 0 0.6 0.6 {}
-T {8 x MB12 density, saturated at 0.1 V} -100 580 0 0 0.25 0.25 {}
-T {8 x MB15 density, saturated at 0.1 V} 460 580 0 0 0.25 0.25 {}
+T {5 x MB12, L 1 um for V_SG above 0.3 V at ff_hot} -100 580 0 0 0.25 0.25 {}
+T {5 x MB15, saturated at 0.1 V} 460 580 0 0 0.25 0.25 {}
 T {Miller compensation} -120 720 0 0 0.6 0.6 {}
-T {half of 2.3 pF} -100 940 0 0 0.25 0.25 {}
-T {half of 2.3 pF} 460 940 0 0 0.25 0.25 {}
+T {smaller than CM2 to even the crossing} -100 940 0 0 0.25 0.25 {}
+T {1.2 pF} 460 940 0 0 0.25 0.25 {}
 T {nulling, near 1 / gm of M39 M40} 1020 940 0 0 0.25 0.25 {}
 T {Power-down} -120 1080 0 0 0.6 0.6 {}
 T {Wire loads} -120 1440 0 0 0.6 0.6 {}
@@ -84,9 +84,9 @@ C {devices/lab_pin.sym} 480 130 0 0 {name=l6 lab=nbias_ab}
 C {devices/lab_pin.sym} 580 200 0 1 {name=l7 lab=gn}
 C {devices/lab_pin.sym} 780 130 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 490 0 0 {name=M39
-W=200
-L=0.35
-nf=20
+W=150
+L=1
+nf=15
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 580 420 0 1 {name=l13 lab=out}
 C {devices/lab_pin.sym} 480 490 0 0 {name=l14 lab=gn}
 C {devices/lab_pin.sym} 580 560 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 780 490 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 850 0 0 {name=CM1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 850 0 0 {name=CM1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 780 0 1 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 0 920 0 1 {name=l18 lab=mill}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 850 0 0 {name=CM2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}

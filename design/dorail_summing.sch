@@ -7,17 +7,18 @@ S {}
 E {}
 T {dorail_summing} -440 -260 0 0 0.6 0.6 {}
 T {Top mirror} -120 0 0 0 0.6 0.6 {}
-T {L 3 um for offset} -100 220 0 0 0.25 0.25 {}
-T {L 3 um for offset} 460 220 0 0 0.25 0.25 {}
+T {W/L 128, V_DSsat 0.19 V at 50 uA ff_hot} -100 220 0 0 0.25 0.25 {}
+T {L 0.75 um, pole above 4 x crossing} 460 220 0 0 0.25 0.25 {}
 T {Bottom mirror} -120 360 0 0 0.6 0.6 {}
-T {L 3 um for offset} -100 580 0 0 0.25 0.25 {}
-T {L 3 um for offset} 460 580 0 0 0.25 0.25 {}
+T {wide, leaves M3 M4 0.26 V at ff_hot} -100 580 0 0 0.25 0.25 {}
+T {L 0.5 um, pole above 4 x crossing} 460 580 0 0 0.25 0.25 {}
 T {Floating current source} -120 720 0 0 0.6 0.6 {}
 T {I_F into bottom mirror input} -100 940 0 0 0.25 0.25 {}
 T {I_F out of top mirror input} 460 940 0 0 0.25 0.25 {}
 T {Wire loads} -120 1080 0 0 0.6 0.6 {}
 T {wire estimate} -100 1300 0 0 0.25 0.25 {}
 T {wire estimate} 460 1300 0 0 0.25 0.25 {}
+T {wide, low fold impedance} 1020 580 0 0 0.25 0.25 {}
 N 20 160 20 200 {lab=nfold_p}
 N -20 130 -80 130 {lab=ptop}
 N 20 100 20 60 {lab=vdd}
@@ -75,9 +76,9 @@ C {devices/iopin.sym} -440 400 0 0 {name=p10 lab=nbias_casc sim_pinnumber=10}
 C {devices/iopin.sym} -440 440 0 0 {name=p11 lab=pbias_fcs sim_pinnumber=11}
 C {devices/iopin.sym} -440 480 0 0 {name=p12 lab=nbias_fcs sim_pinnumber=12}
 C {sky130_fd_pr/pfet_01v8.sym} 0 130 0 0 {name=M31
-W=192
-L=3
-nf=16
+W=96
+L=0.75
+nf=12
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -86,9 +87,9 @@ C {devices/lab_pin.sym} -80 130 0 0 {name=l2 lab=ptop}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 560 130 0 0 {name=M32
-W=192
-L=3
-nf=16
+W=96
+L=0.75
+nf=12
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -119,9 +120,9 @@ C {devices/lab_pin.sym} 1600 130 0 0 {name=l14 lab=pbias_casc}
 C {devices/lab_pin.sym} 1700 60 0 1 {name=l15 lab=nfold_m}
 C {devices/lab_pin.sym} 1900 130 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 490 0 0 {name=M35
-W=64
-L=3
-nf=8
+W=96
+L=0.5
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -130,9 +131,9 @@ C {devices/lab_pin.sym} -80 490 0 0 {name=l18 lab=nbot}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 490 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 560 490 0 0 {name=M36
-W=64
-L=3
-nf=8
+W=96
+L=0.5
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -141,9 +142,9 @@ C {devices/lab_pin.sym} 480 490 0 0 {name=l22 lab=nbot}
 C {devices/lab_pin.sym} 580 560 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 780 490 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 490 0 0 {name=M37
-W=10
+W=60
 L=0.5
-nf=2
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -152,9 +153,9 @@ C {devices/lab_pin.sym} 1040 490 0 0 {name=l26 lab=nbias_casc}
 C {devices/lab_pin.sym} 1140 560 0 1 {name=l27 lab=pfold_p}
 C {devices/lab_pin.sym} 1340 490 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 490 0 0 {name=M38
-W=10
+W=60
 L=0.5
-nf=2
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X}
