@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py  unity-gain frequency and phase margin over common mode
+# loop.py  crossing, phase margin and 20 kHz gain over common mode
 # ==============================================================================
 
 import argparse
@@ -10,12 +10,16 @@ from pathlib import Path
 
 import numpy as np
 
+from gm import supply
 from measure import MeasureError, read_columns, report, signoff_dir
 
 LOOP_FILE   = "loop.dat"
 CM_FILE     = "loopcm.dat"
 MIN_POINTS  = 10
 START_PHASE = 90.0    # deg, largest phase of T allowed at the first point
+TONE_FREQ   = 20e3    # Hz
+TONE_SWING  = 0.6     # V, tone peak about VDD/2
+END_SLACK   = 1e-3    # V, allowed miss of either end of the tone's range
 
 
 # ------------------------------------------------------------------------------
@@ -76,7 +80,29 @@ def unity_crossing(freq, gain):
     return math.exp(log_ugf), 180 + math.degrees(crossing_phase)
 
 
-def loop_margins(blocks, vcm):
+def gain_at(freq, gain, target):
+    freq, magnitude = np.asarray(freq, dtype=float), np.abs(np.asarray(gain, dtype=complex))
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(f"the sweep from {freq[0]:.4g} Hz to {freq[-1]:.4g} Hz misses {target:.4g} Hz")
+    if np.any(magnitude <= 0):
+        raise MeasureError("|T| is zero at some point")
+    log_gain = np.interp(math.log(target), np.log(freq), np.log(magnitude))
+    return 20 * log_gain / math.log(10)
+
+
+def tone_gain(blocks, vcm, vdd):
+    low, high = vdd / 2 - TONE_SWING, vdd / 2 + TONE_SWING
+    if vcm.min() > low + END_SLACK or vcm.max() < high - END_SLACK:
+        raise MeasureError(f"common mode {vcm.min():.4g} V to {vcm.max():.4g} V does not cover "
+                           f"the tone's range {low:.4g} V to {high:.4g} V")
+    inside = [(level, freq, gain) for (freq, gain), level in zip(blocks, vcm)
+              if low - END_SLACK <= level <= high + END_SLACK]
+    levels = [gain_at(freq, gain, TONE_FREQ) for _, freq, gain in inside]
+    weakest = int(np.argmin(levels))
+    return levels[weakest], inside[weakest][0]
+
+
+def loop_margins(blocks, vcm, vdd):
     vcm = np.asarray(vcm, dtype=float)
     if not len(blocks):
         raise MeasureError("no AC sweep found")
@@ -95,11 +121,15 @@ def loop_margins(blocks, vcm):
         margin.append(crossing[1])
 
     slowest, weakest = int(np.argmin(ugf)), int(np.argmin(margin))
+    gain_db, gain_vcm = tone_gain(blocks, vcm, vdd)
     return {
-        "ugf_mhz":   ugf[slowest] / 1e6,
-        "pm_deg":    margin[weakest],
-        "ugf_vcm_v": float(vcm[slowest]),
-        "pm_vcm_v":  float(vcm[weakest]),
+        "ugf_mhz":        ugf[slowest] / 1e6,
+        "pm_deg":         margin[weakest],
+        "ugf_vcm_v":      float(vcm[slowest]),
+        "pm_vcm_v":       float(vcm[weakest]),
+        "ugf_spread_pct": 100 * (max(ugf) - min(ugf)) / min(ugf),
+        "gain_20k_db":    gain_db,
+        "gain_vcm_v":     float(gain_vcm),
     }
 
 
@@ -109,11 +139,13 @@ def loop_margins(blocks, vcm):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lowest unity-gain frequency and phase margin over common mode, "
-                                                 "from loop.dat and loopcm.dat in $SIGNOFF_DIR.")
-    parser.parse_args(argv)
+                                                 "their spread and the least loop gain at 20 kHz over the tone's "
+                                                 "range, from loop.dat and loopcm.dat in $SIGNOFF_DIR.")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
 
     try:
-        figures = loop_margins(*read_loop(signoff_dir()))
+        figures = loop_margins(*read_loop(signoff_dir()), supply(args.vdd))
         text = report(figures)
     except MeasureError as error:
         print(f"error: loop: {error}", file=sys.stderr)

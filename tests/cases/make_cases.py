@@ -62,15 +62,22 @@ LOOP_BLOCKS = {
     "slow":     (1e4, (1e3, 30e6)),
     "fast":     (2e4, (1e3, 15e6)),
     "unstable": (1e4, (1e3, 3e6, 3e6)),
+    "lean":     (2e3, (1e3, 60e6)),
 }
 
 # each block as (name, vcm in V, highest frequency in Hz)
+# At VDD = 1.8 V the tone spans 0.3 V to 1.5 V, and the lean blocks outside it
+# must not set the 20 kHz gain.
 LOOP_CASES = {
-    "loop_single":   [("slow", 0.9, 1e9)],
-    "loop_ab":       [("slow", 0.3, 1e9), ("fast", 1.2, 1e9)],
-    "loop_ba":       [("fast", 1.2, 1e9), ("slow", 0.3, 1e9)],
-    "loop_unstable": [("slow", 0.3, 1e9), ("unstable", 0.9, 1e9)],
-    "loop_short":    [("slow", 0.3, 1e9), ("fast", 1.2, 1e6)],
+    "loop_single":   [("slow", 0.3, 1e9), ("slow", 0.9, 1e9), ("slow", 1.5, 1e9)],
+    "loop_ab":       [("slow", 0.3, 1e9), ("fast", 1.5, 1e9)],
+    "loop_ba":       [("fast", 1.5, 1e9), ("slow", 0.3, 1e9)],
+    "loop_unstable": [("slow", 0.3, 1e9), ("unstable", 0.9, 1e9), ("slow", 1.5, 1e9)],
+    "loop_short":    [("slow", 0.3, 1e9), ("fast", 1.5, 1e6)],
+    "loop_tone":     [("lean", 0.1, 1e9), ("fast", 0.3, 1e9), ("slow", 0.9, 1e9), ("fast", 1.5, 1e9),
+                      ("lean", 1.7, 1e9)],
+    "loop_tone_rev": [("lean", 1.7, 1e9), ("fast", 1.5, 1e9), ("slow", 0.9, 1e9), ("fast", 0.3, 1e9),
+                      ("lean", 0.1, 1e9)],
 }
 
 LOOP_POINTS_PER_DECADE = 20

@@ -14,10 +14,11 @@ The table below lists the cases and what each one holds.
 | gm_sign | gm.dat | 1.62 V sweep from 0 V to 1.6 V, flat gm_n with a ramp of gm_p, large gm outside the window |
 | gm_short | gm.dat | gm_known without its last three rows |
 | gm_cut | gm.dat | gm_known with its last row cut after two columns |
-| loop_single | loop.dat, loopcm.dat | one sweep of a two-pole loop gain |
-| loop_ab, loop_ba | loop.dat, loopcm.dat | a slow and a fast two-pole sweep, in both orders |
-| loop_unstable | loop.dat, loopcm.dat | a two-pole and a three-pole sweep, the second with negative margin |
+| loop_single | loop.dat, loopcm.dat | one two-pole loop gain at 0.3 V, 0.9 V and 1.5 V |
+| loop_ab, loop_ba | loop.dat, loopcm.dat | a slow and a fast two-pole sweep at 0.3 V and 1.5 V, in both orders |
+| loop_unstable | loop.dat, loopcm.dat | two-pole sweeps at 0.3 V and 1.5 V around a three-pole sweep with negative margin |
 | loop_short | loop.dat, loopcm.dat | two sweeps, the second ending at 1 MHz before its crossing |
+| loop_tone, loop_tone_rev | loop.dat, loopcm.dat | five sweeps from 0.1 V to 1.7 V whose lowest 20 kHz gain lies outside the tone's range, in both orders |
 | thd_known | thd.dat | 20 kHz tone on a random time grid with its 2nd, 3rd, 9th and 10th harmonics |
 | thd_swapped | thd.dat | thd_known with the levels of the 2nd and 3rd exchanged |
 | thd_settling | thd.dat | thd_known with a large 2nd harmonic in the first period only |
