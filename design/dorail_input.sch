@@ -7,8 +7,8 @@ S {}
 E {}
 T {dorail_input} -440 -260 0 0 0.6 0.6 {}
 T {N pair} -120 0 0 0 0.6 0.6 {}
-T {W L 22 um2 for offset, gm/Id near 15} -100 220 0 0 0.25 0.25 {}
-T {W L 22 um2 for offset, gm/Id near 15} 460 220 0 0 0.25 0.25 {}
+T {W L 22 um2 for offset, gm/Id near 15, nf=4 for the centroid row} -100 220 0 0 0.25 0.25 {}
+T {W L 22 um2 for offset, gm/Id near 15, nf=4 for the centroid row} 460 220 0 0 0.25 0.25 {}
 T {P pair} -120 360 0 0 0.6 0.6 {}
 T {W L 140 um2 for offset, well on source} -100 580 0 0 0.25 0.25 {}
 T {W L 140 um2 for offset, well on source} 460 580 0 0 0.25 0.25 {}
@@ -35,10 +35,6 @@ T {small copy of M21, takes I_8 once the zener conducts} -100 2052 0 0 0.25 0.25
 T {carries I_8 to the low tail while the zener is off} 460 2052 0 0 0.25 0.25 {}
 T {Power-down} -120 2192 0 0 0.6 0.6 {}
 T {pulls zout to the low tail in power-down, minimum size} -100 2412 0 0 0.25 0.25 {}
-T {Wire loads} -120 2552 0 0 0.6 0.6 {}
-T {wire estimate} -100 2772 0 0 0.25 0.25 {}
-T {wire estimate} 460 2772 0 0 0.25 0.25 {}
-T {wire estimate} 1020 2772 0 0 0.25 0.25 {}
 N 20 100 20 60 {lab=nfold_m}
 N -20 130 -80 130 {lab=inp}
 N 20 160 20 200 {lab=ntail}
@@ -117,12 +113,6 @@ N 20 2292 20 2252 {lab=zout}
 N -20 2322 -80 2322 {lab=pd}
 N 20 2352 20 2392 {lab=ntail}
 N 20 2322 220 2322 {lab=vss}
-N 0 2652 0 2612 {lab=ptail}
-N 0 2712 0 2752 {lab=vss}
-N 560 2652 560 2612 {lab=ntail}
-N 560 2712 560 2752 {lab=vss}
-N 1120 2652 1120 2612 {lab=zout}
-N 1120 2712 1120 2752 {lab=vss}
 C {devices/iopin.sym} -440 40 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -440 80 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} -440 120 0 0 {name=p3 lab=inp sim_pinnumber=3}
@@ -139,7 +129,7 @@ C {devices/iopin.sym} -440 520 0 0 {name=p13 lab=pd sim_pinnumber=13}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 130 0 0 {name=M1
 W=15
 L=1.5
-nf=3
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -150,7 +140,7 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 130 0 0 {name=M2
 W=15
 L=1.5
-nf=3
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -271,7 +261,7 @@ C {devices/lab_pin.sym} 1900 1210 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1570 0 0 {name=M22
 W=15
 L=1.5
-nf=3
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -282,7 +272,7 @@ C {devices/lab_pin.sym} 220 1570 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1570 0 0 {name=M15
 W=15
 L=1.5
-nf=3
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -348,12 +338,3 @@ C {devices/lab_pin.sym} 20 2252 0 1 {name=l75 lab=zout}
 C {devices/lab_pin.sym} -80 2322 0 0 {name=l76 lab=pd}
 C {devices/lab_pin.sym} 20 2392 0 1 {name=l77 lab=ntail}
 C {devices/lab_pin.sym} 220 2322 0 1 {name=l78 lab=vss}
-C {devices/capa.sym} 0 2682 0 0 {name=CW_ptail value=20f m=1}
-C {devices/lab_pin.sym} 0 2612 0 1 {name=l79 lab=ptail}
-C {devices/lab_pin.sym} 0 2752 0 1 {name=l80 lab=vss}
-C {devices/capa.sym} 560 2682 0 0 {name=CW_ntail value=20f m=1}
-C {devices/lab_pin.sym} 560 2612 0 1 {name=l81 lab=ntail}
-C {devices/lab_pin.sym} 560 2752 0 1 {name=l82 lab=vss}
-C {devices/capa.sym} 1120 2682 0 0 {name=CW_zout value=5f m=1}
-C {devices/lab_pin.sym} 1120 2612 0 1 {name=l83 lab=zout}
-C {devices/lab_pin.sym} 1120 2752 0 1 {name=l84 lab=vss}

@@ -1,0 +1,347 @@
+# ==============================================================================
+# dorail_input.tcl  layout of the rail-to-rail input stage
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# One unit is one kit device cell. w is the finger width and nf the fingers of
+# a unit, so the schematic's W is w * nf * units. Nets are drain, gate, source.
+
+array set device {
+    M1   {nfet_01v8_lvt  3.75 1.5  1  nfold_m     inp         ntail}
+    M2   {nfet_01v8_lvt  3.75 1.5  1  nfold_p     inn         ntail}
+    M22  {nfet_01v8_lvt  3.75 1.5  1  zref        zref        ntail}
+    M15  {nfet_01v8_lvt  3.75 1.5  1  zout        zref        ntail}
+    DN   {nfet_01v8_lvt  3.75 1.5  1  ntail       ntail       ntail}
+    M3   {pfet_01v8_lvt  10   1    1  pfold_m     inp         ptail}
+    M4   {pfet_01v8_lvt  10   1    1  pfold_p     inn         ptail}
+    M16  {pfet_01v8_lvt  10   1    1  zout        zref        ptail}
+    DP   {pfet_01v8_lvt  10   1    1  ptail       ptail       ptail}
+    M5   {pfet_01v8      20   2    2  ptail       pbias_tail  vdd}
+    M24  {pfet_01v8      20   2    2  zref        pbias_tail  vdd}
+    M8   {pfet_01v8      20   2    2  zstab       pbias_tail  vdd}
+    M26  {pfet_01v8      20   2    2  vdd         vdd         vdd}
+    M25  {pfet_01v8      2    0.5  1  ntail       zgate       zstab}
+    M6   {nfet_01v8      5    2    2  ntail       nbias_tail  vss}
+    M23  {nfet_01v8      5    2    2  ntail       nbias_tail  vss}
+    M7   {nfet_01v8      5    2    2  ntail       nbias_tail  vss}
+    M27  {nfet_01v8      5    2    2  vss         vss         vss}
+    M21  {nfet_01v8      5    0.5  2  ptail       zgate       ntail}
+    M20  {nfet_01v8      1    0.5  1  zstab       zgate       ntail}
+    M28  {nfet_01v8      1    0.15 1  zout        pd          ntail}
+}
+
+# ------------------------------------------------------------------------------
+# Unit table
+# ------------------------------------------------------------------------------
+# Rows read left to right. A trailing * turns a unit's source to the right, so
+# the right half of each pair row mirrors the left half. The tail arrays must
+# keep 16 units each; I_r/S is the count of M24 (and M23) over that of M5.
+
+set source_row {M26 M5 M5 M24 M5 M5 M5 M8 M5 M5 M5 M5 M24 M5 M5 M26 - M25}
+set sink_row   {M27 M6 M6 M23 M6 M6 M6 M7 M6 M6 M6 M6 M23 M6 M6 M27 - M21 M20 M28}
+
+set npair_half {M22 M1 M2 M15 M15 M2 M1 M22}
+set ppair_half {M3 M4 M16 M4 M3 M16 M3 M4 M16 M4 M3 M16 M3 M4 M16 M4 M3 M16 M3 M4 M16}
+
+proc mirrored {dummy half} {
+    set row [list $dummy {*}$half]
+    foreach unit [lreverse $half] { lappend row ${unit}* }
+    lappend row ${dummy}*
+    return $row
+}
+set npair_row [mirrored DN $npair_half]
+set ppair_row [mirrored DP $ppair_half]
+
+# ------------------------------------------------------------------------------
+# Drawing rules
+# ------------------------------------------------------------------------------
+
+set unit_gap     0.6     ;# diffusion to diffusion between units
+set group_gap    3.0     ;# before a unit group after "-"
+set track_width  0.4
+set track_pitch  1.0
+set track_clear  1.0     ;# diffusion or gate contact to the first track
+set ring_margin  1.5     ;# tracks and devices to the guard ring centre
+set ring_gap     4.0     ;# between guard rings
+set row_gap      1.0     ;# between the tracks of two rows in one ring
+set bus_pitch    1.2
+set bus_width    0.4
+
+# Gate contact of a kit cell drawn with botc 0, from the top of its diffusion,
+# and the shift of its diffusion below the cell origin
+array set pad_low  {n 0.16  p 0.205}
+array set pad_high {n 0.39  p 0.435}
+array set shift    {n 0.155 p 0.18}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# straight strap, horizontal or vertical, from its centre line
+proc hstrap {layer x1 x2 y width} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
+proc vstrap {layer x y1 y2 width} { rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 }
+
+proc via {layer x y {wide 0.4} {high 0.4}} {
+    rect $layer [expr {$x - $wide / 2.0}] [expr {$y - $high / 2.0}] \
+                [expr {$x + $wide / 2.0}] [expr {$y + $high / 2.0}]
+}
+
+proc kind {type} { return [string index $type 0] }
+
+# every track a net gets, for the bus that joins them
+set tracks [dict create]
+proc add_track {net y x1} {
+    global tracks
+    dict lappend tracks $net [list $y $x1]
+}
+
+set cells [dict create]
+proc unit_cell {name} {
+    global device cells
+    if {[dict exists $cells $name]} { return [dict get $cells $name] }
+    lassign $device($name) type w l nf
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+                  w $w l $l nf $nf guard 0 topc 1 botc 0]
+    dict set cells $name $cell
+    return $cell
+}
+
+# ------------------------------------------------------------------------------
+# Row of units
+# ------------------------------------------------------------------------------
+# Tracks start at y_floor, and diffusions sit above them. Source and drain columns drop in metal 1 to the
+# tracks below the row, gate contacts rise to the tracks above it. Returns the
+# row's extent {x1 y1 x2 y2} including its tracks.
+
+proc place_row {units x_left y_floor} {
+    global device unit_gap group_gap track_width track_pitch track_clear
+    global pad_low pad_high shift
+
+    # nets of the row, in order of first use
+    set sd_nets {}
+    set gate_nets {}
+    foreach entry $units {
+        if {$entry eq "-"} continue
+        lassign $device([string trimright $entry *]) type w l nf drain gate source
+        foreach net [list $source $drain] {
+            if {$net ni $sd_nets} { lappend sd_nets $net }
+        }
+        if {$gate ni $gate_nets} { lappend gate_nets $gate }
+    }
+
+    set y_bottom [expr {$y_floor + $track_clear + [llength $sd_nets] * $track_pitch}]
+    set pad_top 0
+    foreach entry $units {
+        if {$entry eq "-"} continue
+        lassign $device([string trimright $entry *]) type w
+        set top [expr {$w + $pad_high([kind $type])}]
+        if {$top > $pad_top} { set pad_top $top }
+    }
+    set pad_top [expr {$y_bottom + $pad_top}]
+
+    foreach net $sd_nets index [iota [llength $sd_nets]] {
+        set sd_y($net) [expr {$y_bottom - $track_clear - $index * $track_pitch - $track_width / 2.0}]
+    }
+    foreach net $gate_nets index [iota [llength $gate_nets]] {
+        set gate_y($net) [expr {$pad_top + $track_clear + $index * $track_pitch + $track_width / 2.0}]
+    }
+
+    # units
+    set x $x_left
+    foreach entry $units {
+        if {$entry eq "-"} { set x [expr {$x + $group_gap}]; continue }
+        set name [string trimright $entry *]
+        set flipped [expr {$entry ne $name}]
+        lassign $device($name) type w l nf drain gate source
+        set pitch [expr {$l + 0.29}]
+        set half [expr {$nf * $pitch / 2.0 + 0.145}]
+        set x0 [expr {$x + $half}]
+        set y0 [expr {$y_bottom + $w / 2.0 + $shift([kind $type])}]
+
+        box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
+        getcell [unit_cell $name] child 0 0
+
+        # source and drain columns
+        for {set column 0} {$column <= $nf} {incr column} {
+            set cx [expr {$x0 + ($column - $nf / 2.0) * $pitch}]
+            set net [expr {($column % 2 == 0) != $flipped ? $source : $drain}]
+            set ty $sd_y($net)
+            vstrap m1 $cx [expr {$ty - $track_width / 2.0}] [expr {$y_bottom + 0.1}] 0.23
+            via via1 $cx $ty 0.26 $track_width
+        }
+
+        # gate contacts
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set gx [expr {$x0 + ($finger - ($nf - 1) / 2.0) * $pitch}]
+            set ty $gate_y($gate)
+            vstrap m1 $gx [expr {$y_bottom + $w + $pad_low([kind $type])}] [expr {$ty + $track_width / 2.0}] 0.26
+            via via1 $gx $ty 0.26 $track_width
+        }
+        set x [expr {$x0 + $half + $unit_gap}]
+    }
+
+    set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
+    foreach net $sd_nets   { add_track $net $sd_y($net) $x }
+    foreach net $gate_nets { add_track $net $gate_y($net) $x }
+    return [list $x_left $y_floor $x $y_high]
+}
+
+proc iota {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} { lappend values $i }
+    return $values
+}
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+# The kit's ring procedure, centred on the box, with metal 1 on its left side
+# where the net's track lands.
+
+proc guard_ring {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } else {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    }
+    set parameters [dict merge $sky130::ruleset $types \
+        {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100 \
+         viagl 100 viagr 0 viagt 0 viagb 0}]
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    box values [grid $xc]um [grid $yc]um [grid $xc]um [grid $yc]um
+    sky130::guard_ring [grid [expr {$x2 - $x1}]] [grid [expr {$y2 - $y1}]] $parameters
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+# The kit's generator leaves the box in the cell it drew, so every cell is
+# made before the top cell is opened.
+foreach name [array names device] { unit_cell $name }
+set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 28 l 28]
+
+load dorail_input
+box values 0 0 0 0
+snap internal
+
+# NMOS rows in one substrate ring on vss
+set x_left 0.0
+set ring_bottom 0.0
+set extent [place_row $sink_row $x_left [expr {$ring_bottom + $ring_margin}]]
+set extent [place_row $npair_row $x_left [expr {[lindex $extent 3] + $row_gap}]]
+set right_edge [lindex $extent 2]
+set nmos_top [expr {[lindex $extent 3] + $ring_margin}]
+
+# P pair and its replica in a well on ptail
+set ppair_low [expr {$nmos_top + $ring_gap}]
+set extent [place_row $ppair_row $x_left [expr {$ppair_low + $ring_margin}]]
+set ppair_high [expr {[lindex $extent 3] + $ring_margin}]
+set right_edge [expr {max($right_edge, [lindex $extent 2])}]
+
+# tail source array in a well on vdd
+set source_low [expr {$ppair_high + $ring_gap}]
+set extent [place_row $source_row $x_left [expr {$source_low + $ring_margin}]]
+set source_high [expr {[lindex $extent 3] + $ring_margin}]
+set right_edge [expr {max($right_edge, [lindex $extent 2])}]
+
+set ring_left  [expr {$x_left - $ring_margin}]
+set ring_right [expr {$right_edge + $ring_margin}]
+guard_ring n $ring_left $ring_bottom $ring_right $nmos_top
+guard_ring p $ring_left $ppair_low   $ring_right $ppair_high
+guard_ring p $ring_left $source_low  $ring_right $source_high
+
+# each ring meets its net's track on the left side
+foreach {net low high} [list vss $ring_bottom $nmos_top ptail $ppair_low $ppair_high \
+                             vdd $source_low $source_high] {
+    foreach track [dict get $tracks $net] {
+        set y [lindex $track 0]
+        if {$y > $low && $y < $high} { via via1 $ring_left $y 0.26 $track_width }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Bus
+# ------------------------------------------------------------------------------
+# One metal 3 line per net right of the rings. Every track runs from the left
+# side of its ring to its net's line.
+
+set bus_nets {vss vdd ntail ptail zout zref zstab zgate pd inp inn
+              nfold_p nfold_m pfold_p pfold_m pbias_tail nbias_tail}
+set bus_left [expr {$ring_right + 2.0}]
+foreach net $bus_nets index [iota [llength $bus_nets]] {
+    set bus_x($net) [expr {$bus_left + $index * $bus_pitch}]
+}
+set bus_right [expr {$bus_left + [llength $bus_nets] * $bus_pitch}]
+
+foreach net $bus_nets {
+    set ys {}
+    foreach track [dict get $tracks $net] {
+        set y [lindex $track 0]
+        hstrap m2 $ring_left [expr {$bus_x($net) + $bus_width / 2.0}] $y $track_width
+        via via2 $bus_x($net) $y
+        lappend ys $y
+    }
+    set bus_low($net)  [tcl::mathfunc::min {*}$ys]
+    set bus_high($net) [tcl::mathfunc::max {*}$ys]
+}
+
+# ------------------------------------------------------------------------------
+# Zener capacitor
+# ------------------------------------------------------------------------------
+# Its bottom plate reaches vss through metal 2 in the free band between the
+# NMOS ring and the P pair's well; its top plate reaches zout in metal 4.
+
+set strap_y [expr {($nmos_top + $ppair_low) / 2.0}]
+set cap_x [expr {$bus_right + 3.0 + 14.93}]
+box values [grid $cap_x]um [grid $strap_y]um [grid $cap_x]um [grid $strap_y]um
+getcell $cap child 0 0
+set cap_left [expr {$cap_x - 14.93}]
+
+hstrap m3 [expr {$cap_left - 1.5}] [expr {$cap_left + 0.5}] $strap_y 0.6
+via via2 [expr {$cap_left - 1.1}] $strap_y
+hstrap m2 $bus_x(vss) [expr {$cap_left - 0.8}] $strap_y $track_width
+via via2 $bus_x(vss) $strap_y
+set bus_high(vss) [expr {max($bus_high(vss), $strap_y)}]
+
+set zout_y [expr {$strap_y + 8.0}]
+hstrap m4 $bus_x(zout) [expr {$cap_left + 1.0}] $zout_y 1.0
+via via3 $bus_x(zout) $zout_y
+set bus_high(zout) [expr {max($bus_high(zout), $zout_y)}]
+set bus_low(zout)  [expr {min($bus_low(zout), $zout_y)}]
+
+# ------------------------------------------------------------------------------
+# Bus lines and ports
+# ------------------------------------------------------------------------------
+
+set ports {vdd vss inp inn nfold_p nfold_m pfold_p pfold_m pbias_tail nbias_tail zout zgate pd}
+foreach net $bus_nets {
+    vstrap m3 $bus_x($net) [expr {$bus_low($net) - 1.2}] [expr {$bus_high($net) + 0.2}] $bus_width
+}
+foreach net $ports index [iota [llength $ports]] {
+    set y [expr {$bus_low($net) - 0.8}]
+    box values [grid [expr {$bus_x($net) - 0.2}]]um [grid [expr {$y - 0.2}]]um \
+               [grid [expr {$bus_x($net) + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    label $net c m3
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "dorail_input: [box width] x [box height] internal units"
+file mkdir build/layout
+gds write build/layout/dorail_input.gds
+quit -noprompt
