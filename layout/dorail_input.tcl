@@ -122,7 +122,7 @@ proc unit_cell {name} {
 # tracks below the row, gate contacts rise to the tracks above it. Returns the
 # row's extent {x1 y1 x2 y2} including its tracks.
 
-proc place_row {units x_left y_floor} {
+proc place_row {units x_left y_floor {well_tap 0}} {
     global device unit_gap group_gap track_width track_pitch track_clear
     global pad_low pad_high shift
 
@@ -190,6 +190,16 @@ proc place_row {units x_left y_floor} {
     }
 
     set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
+
+    # Tall p units are more than 15 um from the ring at their centre (LU.3),
+    # so a row of well taps runs between the gate contacts and their tracks.
+    if {$well_tap} {
+        set tap_y [expr {$pad_top + 0.5}]
+        hstrap nsd $x_left $x $tap_y 0.41
+        box values [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um \
+                   [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um
+        sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 nsd nsc li horz
+    }
     foreach net $sd_nets   { add_track $net $sd_y($net) $x }
     foreach net $gate_nets { add_track $net $gate_y($net) $x }
     return [list $x_left $y_floor $x $y_high]
@@ -251,7 +261,7 @@ set right_edge [expr {max($right_edge, [lindex $extent 2])}]
 
 # tail source array in a well on vdd
 set source_low [expr {$ppair_high + $ring_gap}]
-set extent [place_row $source_row $x_left [expr {$source_low + $ring_margin}]]
+set extent [place_row $source_row $x_left [expr {$source_low + $ring_margin}] 1]
 set source_high [expr {[lindex $extent 3] + $ring_margin}]
 set right_edge [expr {max($right_edge, [lindex $extent 2])}]
 
