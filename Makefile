@@ -20,7 +20,7 @@ XSCHEM_FLAGS = -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
                --rcfile $(XSCHEMRC)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist check-netlist test filter clean
+.PHONY: all netlist check-netlist test filter layout clean
 
 all: netlist
 
@@ -87,6 +87,24 @@ bench-%: netlist
 
 filter: override CORNER = tt
 filter: bench-filter bench-thd bench-step
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGIC      ?= magic
+MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_TCL  = $(wildcard layout/*.tcl)
+
+layout: build/layout/dorail_input.gds
+
+# Magic exits 0 after a Tcl error in the script, so the GDS is removed first
+# and its absence is the failure.
+build/layout/%.gds: layout/%.tcl | build
+	@command -v $(MAGIC) >/dev/null || { echo "make: $(MAGIC) not found on PATH" >&2; exit 1; }
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout.log 2>&1
+	@test -s $@ || { tail -20 build/layout.log >&2; echo "make: $< wrote no $@" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Cleanup

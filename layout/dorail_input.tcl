@@ -18,15 +18,15 @@ array set device {
     M4   {pfet_01v8_lvt  10   1    1  pfold_p     inn         ptail}
     M16  {pfet_01v8_lvt  10   1    1  zout        zref        ptail}
     DP   {pfet_01v8_lvt  10   1    1  ptail       ptail       ptail}
-    M5   {pfet_01v8      20   2    2  ptail       pbias_tail  vdd}
-    M24  {pfet_01v8      20   2    2  zref        pbias_tail  vdd}
-    M8   {pfet_01v8      20   2    2  zstab       pbias_tail  vdd}
-    M26  {pfet_01v8      20   2    2  vdd         vdd         vdd}
+    M5   {pfet_01v8      40   2    1  ptail       pbias_tail  vdd}
+    M24  {pfet_01v8      40   2    1  zref        pbias_tail  vdd}
+    M8   {pfet_01v8      40   2    1  zstab       pbias_tail  vdd}
+    M26  {pfet_01v8      40   2    1  vdd         vdd         vdd}
     M25  {pfet_01v8      2    0.5  1  ntail       zgate       zstab}
-    M6   {nfet_01v8      5    2    2  ntail       nbias_tail  vss}
-    M23  {nfet_01v8      5    2    2  ntail       nbias_tail  vss}
-    M7   {nfet_01v8      5    2    2  ntail       nbias_tail  vss}
-    M27  {nfet_01v8      5    2    2  vss         vss         vss}
+    M6   {nfet_01v8      10   2    1  ntail       nbias_tail  vss}
+    M23  {nfet_01v8      10   2    1  ntail       nbias_tail  vss}
+    M7   {nfet_01v8      10   2    1  ntail       nbias_tail  vss}
+    M27  {nfet_01v8      10   2    1  vss         vss         vss}
     M21  {nfet_01v8      5    0.5  2  ptail       zgate       ntail}
     M20  {nfet_01v8      1    0.5  1  zstab       zgate       ntail}
     M28  {nfet_01v8      1    0.15 1  zout        pd          ntail}
@@ -60,6 +60,7 @@ set ppair_row [mirrored DP $ppair_half]
 
 set unit_gap     0.6     ;# diffusion to diffusion between units
 set group_gap    3.0     ;# before a unit group after "-"
+set tap_gap      1.4     ;# diffusion to diffusion across a column of well taps
 set track_width  0.4
 set track_pitch  1.0
 set track_clear  1.0     ;# diffusion or gate contact to the first track
@@ -97,6 +98,11 @@ proc via {layer x y {wide 0.4} {high 0.4}} {
 
 proc kind {type} { return [string index $type 0] }
 
+proc tap_types {type} {
+    if {[kind $type] eq "n"} { return {psd psc} }
+    return {nsd nsc}
+}
+
 # every track a net gets, for the bus that joins them
 set tracks [dict create]
 proc add_track {net y x1} {
@@ -120,10 +126,12 @@ proc unit_cell {name} {
 # ------------------------------------------------------------------------------
 # Tracks start at y_floor, and diffusions sit above them. Source and drain columns drop in metal 1 to the
 # tracks below the row, gate contacts rise to the tracks above it. Returns the
-# row's extent {x1 y1 x2 y2} including its tracks.
+# row's extent {x1 y1 x2 y2} including its tracks. Taps is none, column (a
+# column of well taps after each unit) or row (a row of them over the gate
+# contacts).
 
-proc place_row {units x_left y_floor {well_tap 0}} {
-    global device unit_gap group_gap track_width track_pitch track_clear
+proc place_row {units x_left y_floor {taps none}} {
+    global device unit_gap group_gap tap_gap track_width track_pitch track_clear
     global pad_low pad_high shift
 
     # nets of the row, in order of first use
@@ -186,20 +194,30 @@ proc place_row {units x_left y_floor {well_tap 0}} {
             vstrap m1 $gx [expr {$y_bottom + $w + $pad_low([kind $type])}] [expr {$ty + $track_width / 2.0}] 0.26
             via via1 $gx $ty 0.26 $track_width
         }
-        set x [expr {$x0 + $half + $unit_gap}]
+        if {$taps eq "column"} {
+            set tap_x [expr {$x0 + $half + $tap_gap / 2.0}]
+            lassign [tap_types $type] tap contact
+            vstrap $tap $tap_x $y_bottom [expr {$y_bottom + $w}] 0.41
+            box values [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um \
+                       [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um
+            sky130::draw_contact 0 [expr {$w - 0.4}] 0 0.08 0.17 $tap $contact li vert
+            set x [expr {$x0 + $half + $tap_gap}]
+        } else {
+            set x [expr {$x0 + $half + $unit_gap}]
+        }
     }
 
     set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
 
-    # Tall p units are more than 15 um from the ring at their centre (LU.3),
-    # so a row of well taps runs between the gate contacts and their tracks.
-    if {$well_tap} {
+    if {$taps eq "row"} {
         set tap_y [expr {$pad_top + 0.5}]
-        hstrap nsd $x_left $x $tap_y 0.41
+        lassign [tap_types $type] tap contact
+        hstrap $tap $x_left $x $tap_y 0.41
         box values [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um \
                    [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um
-        sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 nsd nsc li horz
+        sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 $tap $contact li horz
     }
+
     foreach net $sd_nets   { add_track $net $sd_y($net) $x }
     foreach net $gate_nets { add_track $net $gate_y($net) $x }
     return [list $x_left $y_floor $x $y_high]
@@ -248,8 +266,8 @@ snap internal
 # NMOS rows in one substrate ring on vss
 set x_left 0.0
 set ring_bottom 0.0
-set extent [place_row $sink_row $x_left [expr {$ring_bottom + $ring_margin}]]
-set extent [place_row $npair_row $x_left [expr {[lindex $extent 3] + $row_gap}]]
+set extent [place_row $sink_row $x_left [expr {$ring_bottom + $ring_margin}] row]
+set extent [place_row $npair_row $x_left [expr {[lindex $extent 3] + $row_gap}] row]
 set right_edge [lindex $extent 2]
 set nmos_top [expr {[lindex $extent 3] + $ring_margin}]
 
@@ -261,7 +279,7 @@ set right_edge [expr {max($right_edge, [lindex $extent 2])}]
 
 # tail source array in a well on vdd
 set source_low [expr {$ppair_high + $ring_gap}]
-set extent [place_row $source_row $x_left [expr {$source_low + $ring_margin}] 1]
+set extent [place_row $source_row $x_left [expr {$source_low + $ring_margin}] column]
 set source_high [expr {[lindex $extent 3] + $ring_margin}]
 set right_edge [expr {max($right_edge, [lindex $extent 2])}]
 
