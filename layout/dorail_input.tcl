@@ -3,6 +3,29 @@
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
+# Unit table
+# ------------------------------------------------------------------------------
+# Rows read left to right, and "-" leaves a gap. A trailing * turns a unit's
+# source to the right, so the right half of each pair row mirrors the left
+# half. Each tail array keeps 16 units, and I_r/S is the count of M24 over that
+# of M5 (M23 and M6 in the sink), so the spares take up any change of count.
+
+set source_row {M26 M5 M5 M24 M5 M5 M5 M8 M5 M5 M5 M5 M24 M5 M5 M26 - M25}
+set sink_row   {M27 M6 M6 M23 M6 M6 M6 M7 M6 M6 M6 M6 M23 M6 M6 M27 - M21 M20 M28}
+
+set npair_half {M22 M1 M2 M15 M15 M2 M1 M22}
+set ppair_half {M3 M4 M16 M4 M3 M16 M3 M4 M16 M4 M3 M16 M3 M4 M16 M4 M3 M16 M3 M4 M16}
+
+proc mirrored {dummy half} {
+    set row [list $dummy {*}$half]
+    foreach unit [lreverse $half] { lappend row ${unit}* }
+    lappend row ${dummy}*
+    return $row
+}
+set npair_row [mirrored DN $npair_half]
+set ppair_row [mirrored DP $ppair_half]
+
+# ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 # One unit is one kit device cell. w is the finger width and nf the fingers of
@@ -31,28 +54,6 @@ array set device {
     M20  {nfet_01v8      1    0.5  1  zstab       zgate       ntail}
     M28  {nfet_01v8      1    0.15 1  zout        pd          ntail}
 }
-
-# ------------------------------------------------------------------------------
-# Unit table
-# ------------------------------------------------------------------------------
-# Rows read left to right. A trailing * turns a unit's source to the right, so
-# the right half of each pair row mirrors the left half. The tail arrays must
-# keep 16 units each; I_r/S is the count of M24 (and M23) over that of M5.
-
-set source_row {M26 M5 M5 M24 M5 M5 M5 M8 M5 M5 M5 M5 M24 M5 M5 M26 - M25}
-set sink_row   {M27 M6 M6 M23 M6 M6 M6 M7 M6 M6 M6 M6 M23 M6 M6 M27 - M21 M20 M28}
-
-set npair_half {M22 M1 M2 M15 M15 M2 M1 M22}
-set ppair_half {M3 M4 M16 M4 M3 M16 M3 M4 M16 M4 M3 M16 M3 M4 M16 M4 M3 M16 M3 M4 M16}
-
-proc mirrored {dummy half} {
-    set row [list $dummy {*}$half]
-    foreach unit [lreverse $half] { lappend row ${unit}* }
-    lappend row ${dummy}*
-    return $row
-}
-set npair_row [mirrored DN $npair_half]
-set ppair_row [mirrored DP $ppair_half]
 
 # ------------------------------------------------------------------------------
 # Drawing rules
@@ -103,11 +104,17 @@ proc tap_types {type} {
     return {nsd nsc}
 }
 
+proc iota {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} { lappend values $i }
+    return $values
+}
+
 # every track a net gets, for the bus that joins them
 set tracks [dict create]
-proc add_track {net y x1} {
+proc add_track {net y} {
     global tracks
-    dict lappend tracks $net [list $y $x1]
+    dict lappend tracks $net $y
 }
 
 set cells [dict create]
@@ -124,15 +131,18 @@ proc unit_cell {name} {
 # ------------------------------------------------------------------------------
 # Row of units
 # ------------------------------------------------------------------------------
-# Tracks start at y_floor, and diffusions sit above them. Source and drain columns drop in metal 1 to the
-# tracks below the row, gate contacts rise to the tracks above it. Returns the
-# row's extent {x1 y1 x2 y2} including its tracks. Taps is none, column (a
-# column of well taps after each unit) or row (a row of them over the gate
-# contacts).
+# The row's source and drain tracks start at y_floor, and its diffusions sit
+# above them. Source and drain columns drop in metal 1 to those tracks, gate
+# contacts rise to the tracks above the row. Taps is none, column (well taps
+# after each unit) or row (well taps over the gate contacts). Returns the
+# row's extent {x1 y1 x2 y2} with its tracks.
 
 proc place_row {units x_left y_floor {taps none}} {
     global device unit_gap group_gap tap_gap track_width track_pitch track_clear
     global pad_low pad_high shift
+
+    lassign $device([string trimright [lindex $units 0] *]) row_type
+    lassign [tap_types $row_type] tap contact
 
     # nets of the row, in order of first use
     set sd_nets {}
@@ -194,9 +204,11 @@ proc place_row {units x_left y_floor {taps none}} {
             vstrap m1 $gx [expr {$y_bottom + $w + $pad_low([kind $type])}] [expr {$ty + $track_width / 2.0}] 0.26
             via via1 $gx $ty 0.26 $track_width
         }
+
+        # Tall p units are more than 15 um from the ring at their centre
+        # (LU.3), so a column of taps follows each of them.
         if {$taps eq "column"} {
             set tap_x [expr {$x0 + $half + $tap_gap / 2.0}]
-            lassign [tap_types $type] tap contact
             vstrap $tap $tap_x $y_bottom [expr {$y_bottom + $w}] 0.41
             box values [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um \
                        [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um
@@ -209,24 +221,19 @@ proc place_row {units x_left y_floor {taps none}} {
 
     set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
 
+    # NMOS rows sit too far from the ring for LU.2, so taps run in the clear
+    # band above the gate contacts.
     if {$taps eq "row"} {
         set tap_y [expr {$pad_top + 0.5}]
-        lassign [tap_types $type] tap contact
         hstrap $tap $x_left $x $tap_y 0.41
         box values [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um \
                    [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um
         sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 $tap $contact li horz
     }
 
-    foreach net $sd_nets   { add_track $net $sd_y($net) $x }
-    foreach net $gate_nets { add_track $net $gate_y($net) $x }
+    foreach net $sd_nets   { add_track $net $sd_y($net) }
+    foreach net $gate_nets { add_track $net $gate_y($net) }
     return [list $x_left $y_floor $x $y_high]
-}
-
-proc iota {count} {
-    set values {}
-    for {set i 0} {$i < $count} {incr i} { lappend values $i }
-    return $values
 }
 
 # ------------------------------------------------------------------------------
@@ -292,8 +299,7 @@ guard_ring p $ring_left $source_low  $ring_right $source_high
 # each ring meets its net's track on the left side
 foreach {net low high} [list vss $ring_bottom $nmos_top ptail $ppair_low $ppair_high \
                              vdd $source_low $source_high] {
-    foreach track [dict get $tracks $net] {
-        set y [lindex $track 0]
+    foreach y [dict get $tracks $net] {
         if {$y > $low && $y < $high} { via via1 $ring_left $y 0.26 $track_width }
     }
 }
@@ -313,12 +319,10 @@ foreach net $bus_nets index [iota [llength $bus_nets]] {
 set bus_right [expr {$bus_left + [llength $bus_nets] * $bus_pitch}]
 
 foreach net $bus_nets {
-    set ys {}
-    foreach track [dict get $tracks $net] {
-        set y [lindex $track 0]
+    set ys [dict get $tracks $net]
+    foreach y $ys {
         hstrap m2 $ring_left [expr {$bus_x($net) + $bus_width / 2.0}] $y $track_width
         via via2 $bus_x($net) $y
-        lappend ys $y
     }
     set bus_low($net)  [tcl::mathfunc::min {*}$ys]
     set bus_high($net) [tcl::mathfunc::max {*}$ys]
@@ -352,16 +356,16 @@ set bus_low(zout)  [expr {min($bus_low(zout), $zout_y)}]
 # Bus lines and ports
 # ------------------------------------------------------------------------------
 
+# The inner nets are labelled too, so that benches can probe them in a
+# layout that does not match.
 set ports {vdd vss inp inn nfold_p nfold_m pfold_p pfold_m pbias_tail nbias_tail zout zgate pd}
 foreach net $bus_nets {
     vstrap m3 $bus_x($net) [expr {$bus_low($net) - 1.2}] [expr {$bus_high($net) + 0.2}] $bus_width
-}
-foreach net $ports index [iota [llength $ports]] {
     set y [expr {$bus_low($net) - 0.8}]
     box values [grid [expr {$bus_x($net) - 0.2}]]um [grid [expr {$y - 0.2}]]um \
                [grid [expr {$bus_x($net) + 0.2}]]um [grid [expr {$y + 0.2}]]um
     label $net c m3
-    port make
+    if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
 }
 
 # ------------------------------------------------------------------------------
