@@ -65,7 +65,11 @@ set vcm_top = "$&vcm_top"
 set step   = 0
 set appendwrite
 
-* one AC point at 10 kHz for every 25 mV of common mode
+* One AC point at 1 MHz for every 25 mV of common mode, as in the gm bench. At
+* 10 kHz the opened loop swings gn and gp by hundreds of volts, and the
+* cascodes pass enough of that to the fold nodes to skew the fold currents at
+* the rails (at ff_hot and CM 0.1 V the P fold node moved 4.6 V per volt of
+* input). At 1 MHz the Miller capacitors hold the fold nodes still.
 repeat $count
   let vcm_next = 0.1 + 0.025 * $step
   if vcm_next > $vcm_top
@@ -73,7 +77,7 @@ repeat $count
   end
   alter vin dc = $&vcm_next
   set vcm_now = "$&vcm_next"
-  ac lin 1 10k 10k
+  ac lin 1 1meg 1meg
   let vcm_v = $vcm_now
   let gm_n  = real(i(vnfp) - i(vnfm))
   let gm_p  = real(i(vpfp) - i(vpfm))

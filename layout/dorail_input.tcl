@@ -50,7 +50,7 @@ array set device {
     M23  {nfet_01v8      10   2    1  ntail       nbias_tail  vss}
     M7   {nfet_01v8      10   2    1  ntail       nbias_tail  vss}
     M27  {nfet_01v8      10   2    1  vss         vss         vss}
-    M21  {nfet_01v8      5    0.5  2  ptail       zgate       ntail}
+    M21  {nfet_01v8      5    0.5  16 ptail       zgate       ntail}
     M20  {nfet_01v8      1    0.5  1  zstab       zgate       ntail}
     M28  {nfet_01v8      1    0.15 1  zout        pd          ntail}
 }
