@@ -29,13 +29,13 @@ em1g    m1g     0       inp                     0   1
 em2d    m2d     0       xamp.nfold_p            0   1
 em2g    m2g     0       out                     0   1
 ens     ns      0       xamp.xinput.ntail       0   1
-xm1     m1d m1g ns 0    sky130_fd_pr__nfet_01v8_lvt L=1.5 W=15 nf=3
-+       ad='int((3+1)/2) * 15/3 * 0.29' as='int((3+2)/2) * 15/3 * 0.29'
-+       pd='2*int((3+1)/2) * (15/3 + 0.29)' ps='2*int((3+2)/2) * (15/3 + 0.29)'
+xm1     m1d m1g ns 0    sky130_fd_pr__nfet_01v8_lvt L=1.5 W=15 nf=4
++       ad='int((4+1)/2) * 15/4 * 0.29' as='int((4+2)/2) * 15/4 * 0.29'
++       pd='2*int((4+1)/2) * (15/4 + 0.29)' ps='2*int((4+2)/2) * (15/4 + 0.29)'
 +       nrd='0.29 / 15' nrs='0.29 / 15' sa=0 sb=0 sd=0
-xm2     m2d m2g ns 0    sky130_fd_pr__nfet_01v8_lvt L=1.5 W=15 nf=3
-+       ad='int((3+1)/2) * 15/3 * 0.29' as='int((3+2)/2) * 15/3 * 0.29'
-+       pd='2*int((3+1)/2) * (15/3 + 0.29)' ps='2*int((3+2)/2) * (15/3 + 0.29)'
+xm2     m2d m2g ns 0    sky130_fd_pr__nfet_01v8_lvt L=1.5 W=15 nf=4
++       ad='int((4+1)/2) * 15/4 * 0.29' as='int((4+2)/2) * 15/4 * 0.29'
++       pd='2*int((4+1)/2) * (15/4 + 0.29)' ps='2*int((4+2)/2) * (15/4 + 0.29)'
 +       nrd='0.29 / 15' nrs='0.29 / 15' sa=0 sb=0 sd=0
 
 * M3 and M4, P pair, well tied to the tail

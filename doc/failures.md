@@ -33,3 +33,13 @@ The filter bench read 527.5 kHz against the 500 kHz target. The first-cut networ
 ## 8 Zener loop open at ff_hot
 
 The zener_loop bench at ff_hot read a loop gain at 1 kHz of 7.2 dB at VDD/2, so the common-mode window where the loop regulates was empty. The shunt M21 is a standard nfet with body effect; at W = 10 um its V_GS near 0.71 V put `zout` at about 1.145 V while `ptail` sat at 1.229 V, because the lvt zener voltage falls hot and fast (0.79 V) and M21's V_GS does not. The inverter's PMOS M16 then had 84 mV of V_SD and ran in triode. Attempts, schematic, zener_loop bench: W = 40 um, nf = 8 gave 19.0 dB at ff_hot and 11.6 dB at the fs_hot crossing; W = 80 um, nf = 16 gave 23.0 dB and a phase margin of 68.1 deg over the window 0.475 V to 1.775 V at ff_hot, and 16.95 dB over 0.525 V to 1.65 V at fs_hot, and was kept.
+
+## 9 Crossing spread of 40 to 121% over common mode
+
+With the summing mirrors resized for finding L3, the loop bench read ugf_spread of 72.1% at tt (22.7 MHz at common mode 1.7 V against 38.8 MHz at 1.4 V), 40.0% at ss_cold, 87.7% at ss_hot, 63.9% at ff_cold and 120.7% at ff_hot (17.6 MHz at 1.88 V against 38.9 MHz at 0.475 V), against the project's own limit of 25%; extracted input stage, other cells schematic. Between 0.3 V and VDD - 0.15 V the crossing at tt stays within 30.7 to 37.9 MHz (23.5%), so the mirror pole of L3 no longer moves it; the spread comes from the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode (M39 at 1.7 V, tt: V_SD 0.100 V, g_ds 495 uS against 19 uS at 1.4 V), gp swings at 0.59 of the output against 0.05 at mid-range, and the Miller capacitor and the 1.3 pF gate of M39 draw that much more of the summing stage's current: the loop gain at 1 MHz falls by 3.5 dB, and the crossing with it. Attempts, each a sweep of the loop bench's circuit at tt at common modes 0.1, 0.3, 0.5, 1.0, 1.4, 1.6, 1.65 and 1.7 V:
+
+- A: M39 at L = 0.5 um and W = 75 um (a quarter of the gate area, same W/L): 29.5 to 42.9 MHz, spread 67%, 25.7 MHz at 1.7 V. The class-AB bias stacks copy M39 at L = 1 um, so this also breaks their match.
+- B: A with both Miller capacitors doubled in area: 13.9 to 23.3 MHz, spread 68%. The end loss does not depend on the crossing's frequency.
+- C: the Miller capacitance moved from gp to gn (CM1 8 um square, CM2 26.5 um square): 31.5 to 56.5 MHz, spread 79%, and the phase margin falls to 48.6 deg at 1.4 V.
+
+The end loss is set by the source device's saturation voltage at 0.1 V from the rail, which a wider M39 would lower only by lowering its V_SG and with it the room of the cascode M34 (finding L2). The row stays unmet on the pending list with the design unchanged.
