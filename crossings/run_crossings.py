@@ -89,15 +89,29 @@ def parse(text, code, bench, crossing):
 # Table
 # ------------------------------------------------------------------------------
 
-def view_name(text):
+def drawn_cells(tree):
+    # Cells given a layout in any included configuration; signoff simulates
+    # their extracted netlists and names only the schematic ones in its line.
+    config, parts = tree
+    cells = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    for part in parts:
+        cells += drawn_cells(part)
+    return cells
+
+
+def view_name(text, drawn):
     if not text:
         return "unknown"
-    if text.startswith("Schematic of") and ";" not in text:
+    if not text.startswith("Schematic of") or ";" in text:
+        return text
+    schematic = [name.strip() for name in text[len("Schematic of"):].split(",")]
+    extracted = [name for name in drawn if name not in schematic]
+    if not extracted:
         return "schematic"
-    return text
+    return f"extracted {', '.join(extracted)}, schematic {', '.join(schematic)}"
 
 
-def table(config, crossings, benches, results, rows):
+def table(config, crossings, benches, results, rows, drawn):
     figure_rows = {}
     for name, figure in rows.items():
         figure_rows.setdefault(figure, []).append(name)
@@ -128,7 +142,7 @@ def table(config, crossings, benches, results, rows):
         if any(failed):
             lines.append(f"| {bench} | void run | | " + " | ".join(text[:80] for text in failed) + " |")
         lines.append(f"| {bench} | view | | "
-                     + " | ".join(view_name(results[bench, crossing]["view"]) for crossing in crossings) + " |")
+                     + " | ".join(view_name(results[bench, crossing]["view"], drawn) for crossing in crossings) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -158,7 +172,7 @@ def main(argv=None):
         futures = {job: pool.submit(simulate, args.signoff, args.config, *job, out) for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
 
-    text = table(args.config, crossings, args.benches, results, crossing_rows(tree))
+    text = table(args.config, crossings, args.benches, results, crossing_rows(tree), drawn_cells(tree))
     (out / "table.md").write_text(text)
     print(text, end="")
 

@@ -46,18 +46,26 @@ Note that `--corner` replaces each row's own corners. A row that the specificati
 
 ## 4 Results
 
-The table below is filled from the run on the final design. Every figure comes from the configuration `crossings/dorail_crossings.toml`, with the bench named in its row, at the crossing named in its column, and in the view given in the last column.
+The table below holds the figures of one `make crossings` run on 2026-12-25, on the design of the commit that gives `dorail_input` its layout in the sign-off configuration. Every figure comes from the configuration `crossings/dorail_crossings.toml`, with the bench named in its row, at the crossing named in its column. In every run `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only), and the bias, summing and class-AB cells and the network are their schematics. The table that this run wrote, `build/crossings/table.md`, labels the view "schematic", because `run_crossings.py` then read only signoff's list of schematic cells; the script now also names the drawn cells, and the figures are unchanged by that.
 
-| row | bench | limit | ss_cold_1v98 | ff_hot_1v62 | sf_cold | sf_hot | fs_cold | fs_hot | ff_rc_high | ss_rc_low | view |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| gm_variation | gm | 20% or less | | | | | | | | | |
-| unity_gain_frequency | loop | 12 MHz or more | | | | | | | | | |
-| phase_margin | loop | 55 deg or more | | | | | | | | | |
-| zener_loop_phase_margin | zener_loop | 45 deg or more | | | | | | | | | |
-| zener_loop_margin_window | zener_loop | 45 deg or more | | | | | | | | | |
-| zener_loop_window_mid | zener_loop | 1 | | | | | | | | | |
-| floating_source_margin | headroom | 0.1 V or more | | | | | | | | | |
-| input_pair_margin | headroom | 0.05 V or more | | | | | | | | | |
-| summing_margin | headroom | 0.05 V or more | | | | | | | | | |
-| quiescent current | iq | recorded | | | | | | | | | |
-| cutoff | filter | 350 to 720 kHz | | | | | | | | | |
+| row | bench | limit | ss_cold_1v98 | ff_hot_1v62 | sf_cold | sf_hot | fs_cold | fs_hot | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gm_variation | gm | 20% or less | 18.02% | 10.11% | 12.50% | 15.45% | 13.13% | 16.96% | 10.12% | 14.59% |
+| unity_gain_frequency | loop | 12 MHz or more | 34.90 MHz | 17.82 MHz | 38.35 MHz | 18.00 MHz | 28.39 MHz | 16.35 MHz | 15.28 MHz | 38.17 MHz |
+| phase_margin | loop | 55 deg or more | 64.83 deg | 62.45 deg | 58.16 deg | 65.22 deg | 64.37 deg | 69.63 deg | 73.02 deg | **53.34 deg** (CM 1.4 V) |
+| ugf_spread | loop | 25% or less | **48.25%** | **101.0%** | **39.68%** | **90.01%** | **66.40%** | **111.9%** | **105.2%** | **28.72%** |
+| loop_gain_20k | loop | 50 dB or more | 64.33 dB | 63.66 dB | 65.34 dB | 62.89 dB | 65.12 dB | 62.80 dB | 61.65 dB | 65.81 dB |
+| zener_loop_phase_margin | zener_loop | 45 deg or more | 73.34 deg | 68.54 deg | 71.25 deg | 68.74 deg | 70.75 deg | 76.59 deg | 72.81 deg | 68.75 deg |
+| zener_loop_margin_window | zener_loop | 45 deg or more | 72.72 deg | 68.02 deg | 70.79 deg | 67.96 deg | 69.74 deg | 76.60 deg | 72.37 deg | 68.41 deg |
+| zener_loop_window_mid | zener_loop | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| floating_source_margin | headroom | 0.1 V or more | 0.724 V | 0.596 V | 0.516 V | 0.714 V | 0.604 V | 0.802 V | 0.596 V | 0.370 V |
+| input_pair_margin | headroom | 0.05 V or more | 0.623 V | 0.139 V | 0.559 V | 0.374 V | 0.386 V | 0.065 V | 0.139 V | 0.589 V |
+| summing_margin | headroom | 0.05 V or more | 0.058 V (M32) | 0.055 V (M34) | 0.056 V (M35) | 0.060 V (M36) | 0.056 V (M32) | **0.013 V** (M34, CM 0.1 V) | 0.055 V (M34) | 0.057 V (M32) |
+| tail_stack, recorded | headroom | (1.52 V or less at ss_cold) | 1.466 V | 0.970 V | 1.460 V | 1.200 V | 1.229 V | 0.975 V | 0.970 V | 1.433 V |
+| quiescent current, recorded | iq | (500 uA or less at tt) | 265.7 uA | 292.7 uA | 252.4 uA | 280.4 uA | 273.1 uA | 310.3 uA | 292.7 uA | 236.6 uA |
+| cutoff | filter | 350 to 720 kHz | 407.5 kHz | 621.2 kHz | 512.6 kHz | 475.9 kHz | 512.4 kHz | 475.5 kHz | 369.8 kHz | 684.0 kHz |
+
+Figures in bold miss their limit. The ugf_spread row misses at every crossing, as it does at the five corners (design failure 9), and stands on the pending list. Two more misses belong to the crossings alone, and each stands on the pending list with its figure:
+
+- phase_margin at ss_rc_low, 53.34 deg at common mode 1.4 V. With slow devices at -40 C and the low resistor and capacitor values, the crossing stays at 38.2 MHz or more over common mode, and the least margin falls at 1.4 V, near the upper knee where both pairs still conduct. A nulling resistor 25% longer (L = 5 um) was tried on the schematic and gave 53.31 deg, so the resistor does not set it, and the design was not changed.
+- summing_margin at fs_hot, 12.7 mV on the cascode M34 at common mode 0.1 V. With fast N and slow P devices, hot, the output at 0.1 V leaves M39 at its least current, `gp` rises toward VDD and M34's drain comes within its saturation voltage of its source. The five corners leave M34 at least 55 mV.
