@@ -81,7 +81,7 @@ test: netlist $(VENV)/.installed
 # Benches
 # ------------------------------------------------------------------------------
 
-bench-%: netlist
+bench-%: netlist layout
 	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
 	$(SIGNOFF) sim signoff/dorail.toml $* --corner $(CORNER)
 

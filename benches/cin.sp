@@ -52,7 +52,9 @@ ac lin 1 10k 10k
 let cin_mid_ff = input_ff(i(vin), v(inp), frequency)
 set cin_mid = "$&cin_mid_ff"
 
-* every 25 mV of common mode, 0.1 V to VDD - 0.1 V
+* every 25 mV of common mode, 0.1 V to VDD - 0.1 V, each point also written
+* to cin.dat (common mode in V, capacitance in fF) for the datasheet's curve
+set appendwrite
 set cin_max     = -1e9
 set cin_min     = 1e9
 set cin_max_vcm = -1
@@ -67,6 +69,9 @@ repeat $count
   set vcm_now = "$&vcm_next"
   ac lin 1 10k 10k
   let cin_now = input_ff(i(vin), v(inp), frequency)
+  let vcm_v   = $vcm_now
+  setscale vcm_v
+  wrdata cin.dat cin_now
   if cin_now > $cin_max
     set cin_max     = "$&cin_now"
     set cin_max_vcm = $vcm_now

@@ -23,7 +23,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - R1
      - At ss_cold the zener voltage plus both tail saturation voltages exceeds the supply, so the zener never turns on and gm dips at mid common mode.
      - high
-     - Input pairs near gm/Id of 15, tails with V_DSsat below 0.1 V, P pair n-well tied to its source. The stack reads 1.434 V at ss_cold against a budget of 1.52 V.
+     - Input pairs near gm/Id of 15, tails with V_DSsat below 0.1 V, P pair n-well tied to its source. The stack reads 1.433 V at ss_cold against a budget of 1.52 V.
      - gm and zener_loop at every corner; headroom at ss_cold (rows tail_stack, pbias_ab); headroom table of the README
    * - R2
      - The tail multiplier sets no overlap gm, leaving a plateau step of 11 to 19%.
@@ -34,7 +34,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Offset at common mode 0.1 V fails with small P devices and a bottom mirror carrying the whole P tail.
      - high
      - P pair W L of 140 um2, N pair 22.5 um2, replicas alike, summing mirrors at L of 3 um or more.
-     - offset, 30 samples at every corner. Still open at ff_hot, 0.1 V (5.08 mV), on the pending list
+     - offset, 30 samples at every corner. With the extracted input stage the sigma at 0.1 V is 1.77 to 1.94 mV over the five corners, and the largest, at VDD - 0.1 V, 3.07 mV (ss_hot)
    * - R4
      - Fixed top sources over one bottom mirror let the class-AB current follow the common mode.
      - medium
@@ -48,7 +48,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - R6
      - With M43's well at VDD, pbias_ab falls near or below VSS at ss_cold and M43 cuts off.
      - high
-     - M43 and its replica in an n-well tied to their source. pbias_ab reads 0.468 V at ss_cold.
+     - M43 and its replica in an n-well tied to their source. pbias_ab reads 0.263 V at ss_cold with the output stage resized for finding L2.
      - headroom at ss_cold (row pbias_ab); loop at ss_cold
    * - R7
      - The phase margin budget does not close at common mode VDD - 0.1 V (about 42 deg).
@@ -88,7 +88,7 @@ A second reading of the plan gave three more cases. Each was simulated with the 
    * - S1
      - At ss_cold the floating source stacks a standard V_SG, a standard V_GS and the V_DS of M41 M42 in one branch, which does not fit in 1.62 V, so I_F cannot flow.
      - high
-     - M41 (PMOS) sources I_F into the bottom mirror's input and M42 (NMOS) sinks I_F from the top mirror's input, each in its own branch. At ss_cold M42 has 0.374 V of V_DS against 0.073 V of V_DSsat, and M41 0.925 V against 0.077 V.
+     - M41 (PMOS) sources I_F into the bottom mirror's input and M42 (NMOS) sinks I_F from the top mirror's input, each in its own branch. At ss_cold, in the run ``signoff sim signoff/dorail.toml headroom --corner ss_cold`` of 2026-12-25 with the extracted input stage, M42 has 0.443 V of V_DS against 0.073 V of V_DSsat, and M41 0.957 V against 0.077 V.
      - headroom at every corner (row floating_source_margin)
    * - S2
      - gm read as open-loop gain times frequency falls with the output-stage gain near the rails, so a gm rise of 25% reads as 6%.
@@ -100,3 +100,53 @@ A second reading of the plan gave three more cases. Each was simulated with the 
      - medium
      - The startup bench starts the output at 0 V and prints settle_us only when the final output is within 20 mV of the input and the supply current is within 10% of the operating point's.
      - startup at every corner (rows startup_time, startup_final_error, startup_supply_return)
+
+3 Review after the first landing
+================================
+
+The first landing met every row at tt. Its review found the seven faults below from single operating points, netlists and waveforms of the landed design. Figures in the fix column come from the runs ``signoff sim signoff/dorail.toml BENCH --corner CORNER`` of 2026-12-25, with ``dorail_input`` extracted from its layout (capacitance only) and the other cells from their schematics, unless the text names another view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - At ff_hot and common mode 0.1 V the P pair ran in triode (M3 V_SD 64 mV against V_DSsat 158 mV), and its fold gm fell to 49.5 uS. The cascode gate came from a long diode that did not track the cascodes.
+     - high
+     - The cascode gates come from replicas at the cascodes' own current density, and the bottom mirror is wide. The least margin of M1 to M4 at their own common-mode end is 0.138 V at ff_hot (0.305 V at ss_hot), and gm_variation reads 12.1% at ff_hot and 16.7% at ss_hot.
+     - headroom at every corner (own row input_pair_margin); gm at every corner (row gm_variation)
+   * - L2
+     - At ff_hot the cascode M34 had 13 mV of V_SD against 190 mV of V_DSsat, because the weakly inverted output device M39 had too little V_SG. The loop gain fell to 50 to 60 dB and thd missed at ff_hot (-54.6 dBc).
+     - high
+     - M39 moved to L = 1 um, so its V_SG clears the top mirror and cascode, and the mirror V_SD is set by tracking triode devices. The least margin of M31 to M38 over common mode is 0.057 V (ss_cold) to 0.070 V (ss_hot); the least loop gain at 20 kHz over the tone's range is 61.1 dB (ss_hot); thd reads -66.0 dBc at ff_hot and -55.5 dBc at ss_cold, its worst corner. At the crossing fs_hot M34 keeps only 12.7 mV, which stands on the pending list.
+     - headroom at every corner (own row summing_margin); loop at every corner (own row loop_gain_20k); thd at every corner; the crossings
+   * - L3
+     - At tt the crossing moved from 30.6 MHz at common mode 0.3 V to 17.6 MHz at 1.65 V, because the top mirror's pole sat near it.
+     - high
+     - The mirrors are shorter and wider (top L = 0.75 um, bottom L = 0.5 um), with their poles above four times the crossing. Between 0.3 V and 1.65 V the crossing at tt now stays within 30.7 to 37.9 MHz. Over the whole range the row still misses (72.1% at tt, 120.7% at ff_hot): in the last 50 mV before a rail the source device M39 runs in triode and the crossing falls. Three attempts are kept in the design failures; the row stands on the pending list.
+     - loop at every corner (own row ugf_spread)
+   * - L4
+     - The zener loop was judged at VDD/2 only, where its gain changes least, and a sweep to the rails voided the run.
+     - medium
+     - The zener_loop post reads the least phase margin over the common modes where the loop's gain at 1 kHz exceeds 10 dB, with the window's ends, and does not void when the loop is open near the rails. M21 is 80 um wide so the window holds VDD/2 at ff_hot. The least margin over the window is 68.2 deg or more at the five corners and 67.96 deg or more at the crossings.
+     - zener_loop at every corner (own rows zener_loop_margin_window, zener_loop_window_mid); pytest cases of the zener_loop post
+   * - L5
+     - The headroom rows read ``@m`` probes, which the extracted netlist renumbers, so they would void once the input stage was drawn.
+     - high
+     - The headroom bench reads labelled nets of ``dorail_input`` and takes V_DSsat of M1 to M6 from kit devices of the same type and size driven to the same terminal voltages; ``@m`` probes remain only in the schematic cells. The headroom rows give figures at every corner with the extracted input stage.
+     - headroom at every corner, with dorail_input's layout key set
+   * - L6
+     - A finger moved off its common-centroid place keeps its nets, and capacitance-only extraction with gradient-free models cannot catch it.
+     - medium
+     - The planted layout fault changes connectivity instead: one drain contact of an M3 finger is left out, so that finger's drain floats.
+     - the layout fault of the drawn input stage's configuration, caught by lvs
+   * - L7
+     - The drafted model had no term for the op-amp's input capacitance, which changes with common mode and works against 112.6 kohm of the network.
+     - high
+     - Recorded for the model: the cin bench now writes the input capacitance at every 25 mV of common mode. At tt it reads 58.2 fF at VDD/2, 233 fF at 0.55 V, 336.5 fF at 1.5 V and at most 361.6 fF at 1.7 V. The model is not built yet.
+     - cin at every corner; the model bench and row model_thd_agreement, on the pending list

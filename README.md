@@ -31,71 +31,100 @@ The leaf schematics are the single source of each leaf cell and are edited in xs
 
 ## 2 Results
 
-The figures below come from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/dorail.toml` made by `.ci/run`. Offsets are the sigma of 30 fixed-seed mismatch samples. The worst corner is the one that gives the figure nearest its limit. Rows still missed at a corner are listed in `signoff/pending`.
+The figures below come from the sign-off configuration `signoff/dorail.toml`, each bench run alone at each corner with `signoff sim signoff/dorail.toml BENCH --corner CORNER` on 2026-12-25, and were compared with the whole run `signoff run signoff/dorail.toml` that `.ci/run` made on the same design. In every figure `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing`, `dorail_classab` and `dorail_network` are their schematics with junction areas and estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples. The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| cutoff_typical | 475 to 525 kHz | 499.34 kHz | | yes |
-| cutoff | 350 to 720 kHz | 499.34 kHz | 378.7 kHz and 671.3 kHz | yes |
-| gm_variation | 20% or less | 16.59% | 663.3% (ff_hot) | no, hot corners |
-| unity_gain_frequency | 12 MHz or more | 15.86 MHz | 6.12 MHz (ff_hot) | no, hot corners |
-| phase_margin | 55 deg or more | 72.74 deg | 69.27 deg (ff_cold) | yes |
-| zener_loop_phase_margin | 45 deg or more | 74.19 deg | 73.65 deg (ff_cold) | yes |
-| offset_sigma_low_cm | 4 mV or less | 1.90 mV | 5.08 mV (ff_hot) | no, ff_hot |
-| offset_sigma_mid_cm | 4 mV or less | 1.72 mV | 1.90 mV (ff_hot) | yes |
-| offset_sigma_high_cm | 4 mV or less | 2.10 mV | 2.11 mV (ss_hot) | yes |
-| quiescent_current | 500 uA or less | 324.1 uA | | yes |
-| thd | -55 dBc or less | -62.57 dBc | -54.60 dBc (ff_hot) | no, ff_hot |
-| step_overshoot | 10% or less | 5.45% | 5.50% (ff_hot) | yes |
-| startup_time | 20 us or less | 2.78 us | 3.41 us (ss_cold) | yes |
-| rail_gap_stretch | 50 mV or less | 2.26 mV | 13.9 mV (ff_hot) | yes |
-| output_noise | reported | 69.2 uVrms | 54.0 to 83.9 uVrms | |
+| cutoff_typical | 475 to 525 kHz | 498.2 kHz | | yes |
+| cutoff | 350 to 720 kHz | 498.2 kHz | 377.9 kHz (ss_hot), 669.6 kHz (ff_cold) | yes |
+| gm_variation | 20% or less | 11.73% | 16.67% (ss_hot) | yes |
+| unity_gain_frequency | 12 MHz or more | 22.69 MHz | 16.03 MHz (ss_hot) | yes |
+| phase_margin | 55 deg or more | 65.37 deg | 60.55 deg (ss_cold) | yes |
+| zener_loop_phase_margin | 45 deg or more | 69.66 deg | 69.22 deg (ff_cold) | yes |
+| offset_sigma_low_cm | 4 mV or less | 1.89 mV | 1.94 mV (ff_cold) | yes |
+| offset_sigma_mid_cm | 4 mV or less | 2.13 mV | 2.18 mV (ss_cold) | yes |
+| offset_sigma_high_cm | 4 mV or less | 3.04 mV | 3.07 mV (ss_hot) | yes |
+| quiescent_current | 500 uA or less | 276.2 uA | | yes |
+| thd | -55 dBc or less | -60.89 dBc | -55.54 dBc (ss_cold) | yes |
+| step_overshoot | 10% or less | 5.29% | 5.31% (ff_hot) | yes |
+| startup_time | 20 us or less | 2.95 us | 3.63 us (ss_hot) | yes |
+| rail_gap_stretch | 50 mV or less | 6.52 mV | 8.25 mV (ss_hot) | yes |
+| gm_variation_stretch | 10% or less | 11.73% | 16.67% (ss_hot) | no, a stretch row that gates nothing |
+| output_noise | reported | 79.7 uVrms | 64.3 to 94.3 uVrms | |
 | model_thd_agreement | 3 dB or less | | | not built |
 
-The project keeps rows of its own beside those of the specification. They hold budgets of the design review and keep a start-up that never happens from passing.
+The project keeps rows of its own beside those of the specification. They hold the budgets of the design reviews and keep a start-up that never happens from passing.
 
-| row | limit | figure | met |
-|---|---|---|---|
-| tail_stack (ss_cold) | 1.52 V or less | 1.434 V | yes |
-| pbias_ab (ss_cold) | 0.2 V or more | 0.468 V | yes |
-| floating_source_margin | 0.1 V or more | 0.302 V (ss_cold) | yes |
-| startup_final_error | 20 mV or less | 4.44 mV (ff_hot) | yes |
-| startup_supply_return | 10% or less | below 0.001% at every corner | yes |
-| power_down_current | reported | 0.18 uA (tt), 4.05 uA (ff_hot) | |
+| row | limit | tt | worst corner | met |
+|---|---|---|---|---|
+| tail_stack (ss_cold only) | 1.52 V or less | | 1.433 V | yes |
+| pbias_ab (ss_cold only) | 0.2 V or more | | 0.263 V | yes |
+| floating_source_margin | 0.1 V or more | 0.651 V | 0.370 V (ss_cold) | yes |
+| input_pair_margin | 0.05 V or more | 0.392 V | 0.138 V (ff_hot) | yes |
+| summing_margin | 0.05 V or more | 0.063 V | 0.057 V (ss_cold) | yes |
+| loop_gain_20k | 50 dB or more | 64.02 dB | 61.12 dB (ss_hot) | yes |
+| ugf_spread | 25% or less | 72.08% | 120.7% (ff_hot) | no, at every corner |
+| zener_loop_margin_window | 45 deg or more | 68.77 deg | 68.18 deg (ff_cold) | yes |
+| zener_loop_window_mid | 1 | 1 | 1 | yes |
+| startup_final_error | 20 mV or less | 0.53 mV | 1.96 mV (ff_hot) | yes |
+| startup_supply_return | 10% or less | below 0.001% | below 0.001% | yes |
+| power_down_current | reported | 0.039 uA | 3.73 uA (ff_hot) | |
 
-At the hot corners the P pair's transconductance falls to about a sixth of its mid-range value at common mode 0.1 V, which breaks the gm, unity-gain frequency, low-end offset and distortion rows there. The corners are the next step of the work.
+The crossing frequency misses its own row only in the last 50 mV before either rail: between 0.3 V and VDD - 0.15 V it stays within 30.7 to 37.9 MHz at tt. There the output device that sources the 20 kohm load runs in triode and the Miller loop loses gain; the attempts are kept in `doc/failures.md`.
+
+The drawn input stage has its own configuration, `signoff/dorail_input.toml`, of kind analog. Its run `signoff run signoff/dorail_input.toml` gives zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, an area of 19442 um2, and the row below on the extracted netlist, with the planted layout fault caught by lvs.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | met |
+|---|---|---|---|---|---|---|---|
+| input_gm_variation | 20% or less | 11.73% | 14.57% | 16.67% | 13.83% | 12.10% | yes |
+
+The layout, drawn by `layout/dorail_input.tcl`, is shown below; `tools/layout_png.py` makes the picture from the GDS that `make layout` writes.
+
+![dorail_input layout](doc/dorail_input_layout.png)
+
+### Input capacitance over common mode
+
+The op-amp's input capacitance changes with common mode and works against the 112.6 kohm of the network, so it bounds what any change of the op-amp can do for thd. The cin bench reads it at 10 kHz at every 25 mV of common mode; at tt, in the run `signoff sim signoff/dorail.toml cin --corner tt` of 2026-12-25 (extracted input stage), it is:
+
+| common mode | 0.1 V | 0.3 V | 0.55 V | 0.7 V | 0.9 V (VDD/2) | 1.1 V | 1.3 V | 1.5 V | 1.7 V |
+|---|---|---|---|---|---|---|---|---|---|
+| input capacitance | 92.4 fF | 118.7 fF | 233.0 fF | 83.6 fF | 58.2 fF | 55.8 fF | 152.8 fF | 336.5 fF | 361.6 fF |
+
+### Crossings
+
+Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges (`make crossings`). `doc/crossings.md` keeps every figure. Two rows miss at a crossing alone, phase_margin at ss_rc_low (53.34 deg) and summing_margin at fs_hot (12.7 mV), and both stand in `signoff/pending`.
 
 ## 3 Headroom at ss_cold
 
-The input stage must fit the zener and both tail devices between the rails at 1.62 V and -40 C, and the lvt class-AB stack must leave pbias_ab above ground. The terms below come from the schematic, in the run `signoff sim signoff/dorail.toml headroom --corner ss_cold`, at common mode VDD/2.
+The input stage must fit the zener and both tail devices between the rails at 1.62 V and -40 C, and the lvt class-AB stack must leave pbias_ab above ground. The terms below come from the run `signoff sim signoff/dorail.toml headroom --corner ss_cold` of 2026-12-25, with the extracted input stage, at common mode VDD/2.
 
 | term | value |
 |---|---|
-| V_Z, tail to tail | 1.2833 V |
+| V_Z, tail to tail | 1.2830 V |
 | V_DSsat of the tail source M5 | 0.0768 V |
 | V_DSsat of the tail sink M6 | 0.0735 V |
-| V_Z + 2 V_DSsat, taken as V_Z + V_DSsat M5 + V_DSsat M6 | 1.4337 V |
-| headroom to 1.62 V | 0.186 V |
-| pbias_ab | 0.4675 V |
+| V_Z + V_DSsat M5 + V_DSsat M6 | 1.4333 V |
+| headroom to 1.62 V | 0.1867 V |
+| pbias_ab | 0.2628 V |
 | nbias_ab | 1.3197 V |
-| pbias_fcs | 0.419 V |
-| nbias_fcs | 0.684 V |
+| pbias_fcs | 0.4186 V |
+| nbias_fcs | 0.6837 V |
 
-The tail devices run at V_DS of 0.153 V (M5) and 0.184 V (M6), about twice their V_DSsat.
+The tail devices run at V_DS of 0.156 V (M5) and 0.181 V (M6), about twice their V_DSsat.
 
 ## 4 Setting up
 
-The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-On a fresh machine, the first command runs the main job (the filter, THD and step benches at tt), and the second runs the tests.
+On a fresh machine, the first command draws the input stage and runs the main job (the filter, THD and step benches at tt, with the extracted input stage), and the second runs the tests.
 
 ```
 make filter
 make test
 ```
 
-CI runs `.ci/run`, which installs what the image lacks, builds every netlist, runs `make test` and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+CI runs `.ci/run`, which installs what the image lacks, builds every netlist and the layout, runs `make test` and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
 
 ## 5 Documents
 
-The review table of the plan is in `doc/design_review.rst`, and the design failures met so far, each with its cause and fix, are in `doc/failures.md`.
+The review tables of the plan and of the first landing are in `doc/design_review.rst`, the design failures met so far, each with its cause and fix, are in `doc/failures.md`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
