@@ -1,6 +1,6 @@
 # dorail design failures
 
-Each note below is a design failure met while the first cut was brought up at the typical corner, with its cause and the fix that went in. Figures come from the schematic, run with `signoff sim signoff/dorail.toml BENCH --corner tt` unless a note names another corner.
+Each note below is a design failure met while the design was brought up, first at the typical corner and then at the five corners, with its cause and the fix that went in, or the attempts made where no fix was found. Figures come from runs of `signoff sim signoff/dorail.toml BENCH --corner tt` unless a note names another corner or run. Up to note 8 every cell is its schematic; from note 9 on `dorail_input` is its netlist extracted from the drawn layout, as a note says.
 
 ## 1 gm overlap bump of 40%
 
