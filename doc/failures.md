@@ -36,7 +36,7 @@ The zener_loop bench at ff_hot read a loop gain at 1 kHz of 7.2 dB at VDD/2, so 
 
 ## 9 Crossing spread of 40 to 121% over common mode
 
-With the summing mirrors resized for finding L3, the loop bench read ugf_spread of 72.1% at tt (22.7 MHz at common mode 1.7 V against 38.8 MHz at 1.4 V), 40.0% at ss_cold, 87.7% at ss_hot, 63.9% at ff_cold and 120.7% at ff_hot (17.6 MHz at 1.88 V against 38.9 MHz at 0.475 V), against the project's own limit of 25%; extracted input stage, other cells schematic. Between 0.3 V and VDD - 0.15 V the crossing at tt stays within 30.7 to 37.9 MHz (23.5%), so the mirror pole of L3 no longer moves it; the spread comes from the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode (M39 at 1.7 V, tt: V_SD 0.100 V, g_ds 495 uS against 19 uS at 1.4 V), gp swings at 0.59 of the output against 0.05 at mid-range, and the Miller capacitor and the 1.3 pF gate of M39 draw that much more of the summing stage's current: the loop gain at 1 MHz falls by 3.5 dB, and the crossing with it. Attempts, each a sweep of the loop bench's circuit at tt at common modes 0.1, 0.3, 0.5, 1.0, 1.4, 1.6, 1.65 and 1.7 V:
+With the summing mirrors resized for finding L3, the loop bench read ugf_spread of 72.1% at tt (22.7 MHz at common mode 1.7 V against 38.8 MHz at 1.4 V), 40.0% at ss_cold, 87.7% at ss_hot, 63.9% at ff_cold and 120.7% at ff_hot (17.6 MHz at 1.88 V against 38.9 MHz at 0.475 V), against the project's own limit of 25%; extracted input stage, other cells schematic. Between 0.3 V and VDD - 0.15 V the crossing at tt stays within 30.7 to 37.9 MHz (23.5%), so the mirror pole of L3 no longer moves it; the spread comes from the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode (M39 at 1.7 V, tt: V_SD 0.100 V, g_ds 495 uS against 19 uS at 1.4 V), gp swings at 0.59 of the output against 0.05 at mid-range, and the Miller capacitor and the 1.3 pF gate of M39 draw that much more of the summing stage's current: the loop gain at 1 MHz falls by 3.5 dB, and the crossing with it. Attempts, each run on a copy of the loop bench's tt run folder with the cells' netlist edited, the crossing read by an ngspice measure at common modes 0.1, 0.3, 0.5, 1.0, 1.4, 1.6, 1.65 and 1.7 V (the same circuit read at these points alone gave 22.6 to 38.7 MHz, spread 71%):
 
 - A: M39 at L = 0.5 um and W = 75 um (a quarter of the gate area, same W/L): 29.5 to 42.9 MHz, spread 67%, 25.7 MHz at 1.7 V. The class-AB bias stacks copy M39 at L = 1 um, so this also breaks their match.
 - B: A with both Miller capacitors doubled in area: 13.9 to 23.3 MHz, spread 68%. The end loss does not depend on the crossing's frequency.
