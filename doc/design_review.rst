@@ -123,7 +123,7 @@ The first landing met every row at tt. Its review found the seven faults below f
    * - L2
      - At ff_hot the cascode M34 had 13 mV of V_SD against 190 mV of V_DSsat, because the weakly inverted output device M39 had too little V_SG. The loop gain fell to 50 to 60 dB and thd missed at ff_hot (-54.6 dBc).
      - high
-     - M39 moved to L = 1 um, so its V_SG clears the top mirror and cascode, and the mirror V_SD is set by tracking triode devices. The least margin of M31 to M38 over common mode is 0.057 V (ss_cold) to 0.070 V (ss_hot); the least loop gain at 20 kHz over the tone's range is 61.1 dB (ss_hot); thd reads -66.0 dBc at ff_hot and -55.5 dBc at ss_cold, its worst corner. At the crossing fs_hot M34 keeps only 12.7 mV, which stands on the pending list.
+     - M39 moved to L = 1 um, so its V_SG clears the top mirror and cascode, and the mirror V_SD is set by tracking triode devices. The least margin of M31 to M38 over common mode is 0.0565 V (ff_cold) to 0.070 V (ss_hot); the least loop gain at 20 kHz over the tone's range is 61.1 dB (ss_hot); thd reads -66.0 dBc at ff_hot and -55.5 dBc at ss_cold, its worst corner. At the crossing fs_hot M34 keeps only 12.7 mV, which stands on the pending list.
      - headroom at every corner (own row summing_margin); loop at every corner (own row loop_gain_20k); thd at every corner; the crossings
    * - L3
      - At tt the crossing moved from 30.6 MHz at common mode 0.3 V to 17.6 MHz at 1.65 V, because the top mirror's pole sat near it.

@@ -31,7 +31,7 @@ The leaf schematics are the single source of each leaf cell and are edited in xs
 
 ## 2 Results
 
-The figures below come from the sign-off configuration `signoff/dorail.toml`, each bench run alone at each corner with `signoff sim signoff/dorail.toml BENCH --corner CORNER` on 2026-12-25, and were compared with the whole run `signoff run signoff/dorail.toml` that `.ci/run` made on the same design. In every figure `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing`, `dorail_classab` and `dorail_network` are their schematics with junction areas and estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples. The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`.
+The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml` that `.ci/run` made on a clean clone on 2026-12-25, and, for the figures that the run reports only at the worst corner, in runs of one bench at each corner with `signoff sim signoff/dorail.toml BENCH --corner CORNER` on the same design. In every figure `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing`, `dorail_classab` and `dorail_network` are their schematics with junction areas and estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples. The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The project keeps rows of its own beside those of the specification. They hold t
 | pbias_ab (ss_cold only) | 0.2 V or more | | 0.263 V | yes |
 | floating_source_margin | 0.1 V or more | 0.651 V | 0.370 V (ss_cold) | yes |
 | input_pair_margin | 0.05 V or more | 0.392 V | 0.138 V (ff_hot) | yes |
-| summing_margin | 0.05 V or more | 0.063 V | 0.057 V (ss_cold) | yes |
+| summing_margin | 0.05 V or more | 0.063 V | 0.0565 V (ff_cold) | yes |
 | loop_gain_20k | 50 dB or more | 64.02 dB | 61.12 dB (ss_hot) | yes |
 | ugf_spread | 25% or less | 72.08% | 120.7% (ff_hot) | no, at every corner |
 | zener_loop_margin_window | 45 deg or more | 68.77 deg | 68.18 deg (ff_cold) | yes |
