@@ -71,7 +71,7 @@ check-netlist:
 
 $(VENV)/.installed:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install numpy pytest
+	$(VENV)/bin/pip install numpy scipy pytest
 	touch $@
 
 test: netlist $(VENV)/.installed
