@@ -127,3 +127,20 @@ crossings: netlist $(VENV)/.installed
 	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
 	$(VENV)/bin/python crossings/run_crossings.py crossings/dorail_crossings.toml $(CROSSING_BENCHES) \
 	  --out build/crossings --signoff $(SIGNOFF)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+# Outside CI. Curves from the folders of the last `signoff run
+# signoff/dorail.toml`, and the layout picture from the GDS.
+PYTHON_EXE ?= python3
+
+.PHONY: plots
+$(VENV)/.plots: $(VENV)/.installed
+	$(VENV)/bin/pip install matplotlib
+	touch $@
+
+plots: $(VENV)/.plots layout
+	$(VENV)/bin/python tools/datasheet_plots.py
+	$(PYTHON_EXE) tools/layout_png.py build/layout/dorail_input.gds doc/dorail_input_layout.png

@@ -35,6 +35,10 @@ rs      src     in      1k
 .control
 set num_threads=1
 noise v(out) vin dec 50 1k 500k
+
+* output density for the datasheet's curve, V/sqrt(Hz)
+setplot noise1
+wrdata noise.dat onoise_spectrum
 setplot noise2
 let out_uvrms = onoise_total * 1e6
 print out_uvrms
