@@ -21,7 +21,7 @@ The cells are listed in the table below.
 |---|---|---|
 | `dorail` | `design/dorail.spice` | filter network and op-amp |
 | `dorail_opamp` | `design/dorail_opamp.spice` | the four leaf cells of the op-amp, zener loop closed |
-| `dorail_input` | `design/dorail_input.sch` | N and P lvt pairs, tail source and sink array, regulated-inverter zener |
+| `dorail_input` | `design/dorail_input.sch`, drawn by `layout/dorail_input.tcl` | N and P lvt pairs, tail source and sink array, regulated-inverter zener |
 | `dorail_summing` | `design/dorail_summing.sch` | two cascoded mirrors and the floating current source |
 | `dorail_classab` | `design/dorail_classab.sch` | class-AB control, output devices, Miller capacitors and nulling resistor |
 | `dorail_bias` | `design/dorail_bias.sch` | bias network from the 10 uA reference, lvt class-AB stacks, power-down switches |
