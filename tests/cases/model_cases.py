@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_cases.py  generates the model's parameter file cases
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+VDD           = 1.8       # V
+TEMP          = 27.0      # C
+BOLTZMANN     = 1.380649e-23
+TONE          = 20e3      # Hz
+GM_FREQ       = 1e6       # Hz
+NETWORK_FREQ  = (1.0, 1e6)
+NOISE_FREQ    = np.logspace(1, 7, 61)
+
+# network of the known case
+R1, R2        = 55e3, 56e3
+C1, C2, CX    = 8.4e-12, 3.9e-12, 20e-15
+
+# op-amp of the known case
+MILLER        = 2e-12     # F
+DC_GAIN       = 1e4
+OFFSET        = 0.5e-3    # V at VDD/2
+OFFSET_SLOPE  = 1e-4      # V/V over common mode
+LAG           = 4e-6      # V, ramp lag that the mean must cancel
+
+
+def common_modes():
+    return 0.1 + 0.025 * np.arange(65)
+
+
+def gm_curves(vcm):
+    gm_n = 400e-6 * np.clip((vcm - 0.4) / 0.6, 0, 1)
+    gm_p = 400e-6 * np.clip((1.4 - vcm) / 0.6, 0, 1)
+    return gm_n, gm_p
+
+
+def input_capacitance(vcm):
+    return 60e-15 + 200e-15 * np.exp(-((vcm - 0.55) / 0.05) ** 2)
+
+
+# ------------------------------------------------------------------------------
+# Writing as ngspice's wrdata does
+# ------------------------------------------------------------------------------
+
+def write(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(" " + "  ".join(f"{value:.10e}" for value in row) + " \n" for row in rows))
+
+
+def network_port(driven, freq):
+    # nodes mid, inp, out with in held; one of inp and out driven at 1 V
+    s = 2j * math.pi * freq
+    y_mid = 1 / R1 + 1 / R2 + s * (C1 + CX)
+    drive = {"inp": (1.0, 0.0), "out": (0.0, 1.0)}[driven]
+    mid = (drive[0] / R2 + s * C1 * drive[1]) / y_mid
+    if driven == "inp":
+        current = (1 - mid) / R2 + s * C2
+    else:
+        current = s * C1 * (1 - mid)
+    return [freq, mid.real, mid.imag, freq, current.real, current.imag]
+
+
+def thermal_density(freq):
+    s = 2j * math.pi * freq
+    z_mid = 1 / (1 / R1 + s * (C1 + CX))
+    z_inp = 1 / (s * C2 + 1 / (R2 + z_mid))
+    return np.sqrt(4 * BOLTZMANN * (TEMP + 273.15) * z_inp.real)
+
+
+def ramp_rows(low, high, points=100):
+    rise = np.linspace(low, high, points)
+    return np.concatenate([[low] * 3, rise, [high] * 3, rise[::-1]]), np.r_[[0] * 3, [1] * points, [0] * 3, [-1] * points]
+
+
+def known():
+    files = {}
+    files["network_inp.txt"] = [network_port("inp", freq) for freq in NETWORK_FREQ]
+    files["network_out.txt"] = [network_port("out", freq) for freq in NETWORK_FREQ]
+
+    # gm, loop gain and input charge over common mode
+    rows, common = [], []
+    for vcm, gm_n, gm_p, cin in zip(common_modes(), *gm_curves(common_modes()), input_capacitance(common_modes())):
+        for freq in (TONE, (TONE + GM_FREQ) / 2, GM_FREQ):
+            gain = 1 / (1 / DC_GAIN + 2j * math.pi * freq * MILLER / (gm_n + gm_p))
+            rows.append([freq, vcm, freq, gm_n, freq, gm_p, freq, gain.real, gain.imag])
+        common.append([TONE, vcm, TONE, 1e-10, 2 * math.pi * TONE * cin])
+    files["differential.txt"] = rows
+    files["common.txt"] = common
+
+    # follower error and open-loop output ramps, with a lag of either sign
+    sweep, direction = ramp_rows(0.1, VDD - 0.1)
+    error = OFFSET + OFFSET_SLOPE * (sweep - VDD / 2) + LAG * direction
+    time = np.arange(sweep.size) * 5e-6
+    files["follower.txt"] = np.column_stack([time, sweep, time, error])
+    output, direction = ramp_rows(VDD - 0.05, 0.05)
+    needed = OFFSET + (output - VDD / 2) / DC_GAIN - LAG * direction
+    files["output.txt"] = np.column_stack([time, output, time, needed, time, VDD / 2 - output])
+
+    # noise densities
+    opamp = 50e-9 * np.sqrt(1 + 1e4 / NOISE_FREQ)
+    files["opamp_noise.txt"] = np.column_stack([NOISE_FREQ, opamp, NOISE_FREQ, opamp])
+    files["network_noise.txt"] = np.column_stack([NOISE_FREQ, thermal_density(NOISE_FREQ)])
+    return files
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def cases():
+    files = known()
+    short = dict(files, **{"differential.txt": files["differential.txt"][:-3]})
+    cut = dict(files, **{"output.txt": files["output.txt"][:len(files["output.txt"]) // 2]})
+    return {"model_known": files, "model_short": short, "model_cut": cut}
+
+
+def make(folder=HERE):
+    for case, files in cases().items():
+        for name, rows in files.items():
+            write(Path(folder) / case / name, rows)
+
+
+if __name__ == "__main__":
+    make(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE)

@@ -1,0 +1,235 @@
+# ==============================================================================
+# test_model.py  cases of the distortion and noise model
+# ==============================================================================
+
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import dorail_model as model   # noqa: E402
+import model_cases             # noqa: E402
+
+VDD = 1.8
+
+
+def read_case(name):
+    return model.read_parameters(model_cases.HERE / name, model_cases.VDD, model_cases.TEMP)
+
+
+def flat_parameters(gm_n=200e-6, gm_p=200e-6, miller=2e-12, output_input=None, cx=0.0):
+    vcm = model.common_mode_grid_v(VDD)
+    static = np.linspace(0.05, VDD - 0.05, 137)
+    needed = static / 1e5 if output_input is None else output_input(static)
+    opamp = model.Opamp(vcm, np.full(vcm.size, gm_n), np.full(vcm.size, gm_p), np.zeros(vcm.size), miller,
+                        static, np.zeros(static.size), static, needed, VDD)
+    network = model.Network(55e3, 56e3, 8.4e-12, 3.9e-12, cx, 27.0)
+    return model.Parameters(network, opamp, np.array([10.0, 1e7]), np.full(2, 1e-18), np.full(2, 1e-18))
+
+
+def fundamental(vout, periods):
+    return np.fft.rfft(vout)[periods] * 2 / len(vout)
+
+
+# ------------------------------------------------------------------------------
+# Known harmonics
+# ------------------------------------------------------------------------------
+
+def test_cubic_harmonics():
+    amplitude, cubic = 0.6, 0.01
+    phase = 2 * math.pi * np.arange(4 * 1024) / 1024
+    wave = amplitude * np.cos(phase)
+    levels = model.harmonics_dbc(0.9 + wave + cubic * wave ** 3, 4)
+    first = amplitude + 3 * cubic * amplitude ** 3 / 4
+    third = cubic * amplitude ** 3 / 4
+    assert levels["h3_dbc"] == pytest.approx(20 * math.log10(third / first), abs=1e-6)
+    assert levels["thd_dbc"] == pytest.approx(levels["h3_dbc"], abs=1e-6)
+    assert levels["h2_dbc"] < -200
+    assert levels["fund_vpk"] == pytest.approx(first, rel=1e-9)
+
+
+def test_output_cubic_through_filter():
+    # At 100 Hz the network passes the tone, so vo + k (vo - VDD/2)^3 = vs, solved here sample by sample.
+    cubic = 0.01
+    parameters = flat_parameters(output_input=lambda vout: vout / 1e5 + cubic * (vout - VDD / 2) ** 3)
+    levels = model.thd_dbc(parameters, amplitude_vpp=1.2, freq_hz=100.0, terms=("output",))
+
+    source = 0.6 * np.sin(2 * math.pi * np.arange(1024) / 1024)
+    vout = source.copy()
+    for _ in range(30):
+        vout -= (vout + cubic * vout ** 3 - source) / (1 + 3 * cubic * vout ** 2)
+    expected = model.harmonics_dbc(vout, 1)
+    assert levels["h3_dbc"] == pytest.approx(expected["h3_dbc"], abs=0.005)
+    assert levels["h3_dbc"] == pytest.approx(20 * math.log10(cubic * 0.6 ** 2 / 4), abs=0.2)
+    assert levels["h2_dbc"] < -120
+
+
+def test_terms_add_up():
+    parameters = read_case("model_known")
+    alone = {term: model.thd_dbc(parameters, terms=(term,))["thd_dbc"] for term in model.TERMS}
+    together = model.thd_dbc(parameters)["thd_dbc"]
+    assert alone["charge"] == max(alone.values())
+    assert together == pytest.approx(alone["charge"], abs=3)
+
+
+# ------------------------------------------------------------------------------
+# Linear loop
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("freq", [20e3, 500e3, 2e6])
+def test_linear_loop_closed_form(freq):
+    # Sallen-Key with follower gain K = 1 / (1 + s C/gm): vo/vs = K / (1 + s (C2 (Ra + R2) + C1 Ra (1 - K)) + s^2 Ra R2 C1 C2)
+    parameters = flat_parameters()
+    network = parameters.network
+    time, vout = model.filter_output_v(parameters, 0.2, freq, periods=2, terms=("loop",))
+    measured = fundamental(vout, 2) / (0.1 / 1j)
+
+    s = 2j * math.pi * freq
+    gain = 1 / (1 + s * 2e-12 / 400e-6)
+    ra, r2, c1, c2 = network.ra_ohm, network.r2_ohm, network.c1_f, network.c2_f
+    expected = gain / (1 + s * (c2 * (ra + r2) + c1 * ra * (1 - gain)) + s ** 2 * ra * r2 * c1 * c2)
+    ideal = 1 / (1 + s * c2 * (ra + r2) + s ** 2 * ra * r2 * c1 * c2)
+    assert measured == pytest.approx(expected, rel=1e-9)
+    assert abs(measured - ideal) > 1e-4 * abs(ideal)
+
+
+def test_cutoff_of_butterworth_network():
+    parameters = flat_parameters(miller=1e-18)
+    network = parameters.network
+    ra, r2, c1, c2 = network.ra_ohm, network.r2_ohm, network.c1_f, network.c2_f
+    omega = np.geomspace(1e5, 1e8, 200001)
+    level = np.abs(1 / (1 + 1j * omega * c2 * (ra + r2) - omega ** 2 * ra * r2 * c1 * c2))
+    expected = omega[np.argmin(np.abs(level - 1 / math.sqrt(2)))] / (2 * math.pi)
+    assert model.cutoff_hz(parameters) == pytest.approx(expected, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Unequal N and P gm
+# ------------------------------------------------------------------------------
+
+def test_pair_offsets_follow_their_gm():
+    draw = model.Draw(pair_n_v=1e-3)
+    unequal = flat_parameters(gm_n=300e-6, gm_p=100e-6).opamp
+    swapped = flat_parameters(gm_n=100e-6, gm_p=300e-6).opamp
+    base = unequal.offset_v(0.9)
+    assert unequal.offset_v(0.9, draw) - base == pytest.approx(0.75e-3, rel=1e-9)
+    assert swapped.offset_v(0.9, draw) - base == pytest.approx(0.25e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_curves_in_either_order(order):
+    vcm = model.common_mode_grid_v(VDD)[::order]
+    gm_n, gm_p = model_cases.gm_curves(vcm)
+    cin = model_cases.input_capacitance(vcm)
+    static = np.linspace(0.05, VDD - 0.05, 137)[::order]
+    opamp = model.Opamp(vcm, gm_n, gm_p, cin, 2e-12, static, 1e-3 * static, static, static / 1e4, VDD)
+    points = np.array([0.3, 0.7, 1.1, 1.5])
+    assert opamp.gm_n_s(points) == pytest.approx(model_cases.gm_curves(points)[0], rel=1e-9, abs=1e-12)
+    assert opamp.gm_p_s(points) == pytest.approx(model_cases.gm_curves(points)[1], rel=1e-9, abs=1e-12)
+    assert opamp.offset_v(1.1) - opamp.offset_v(0.7) == pytest.approx(0.4e-3 - 0.4e-4, rel=1e-6)
+
+    # lowest loop gain where total gm is lowest, at either end
+    tone_range = np.linspace(0.1, 1.7, 161)
+    weakest = tone_range[np.argmin(opamp.loop_gain_at_tone(tone_range))]
+    assert weakest < 0.41 or weakest > 1.39
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_sigmas_split(order):
+    shares = [(0.0, 1.0), (0.6, 0.4), (1.0, 0.0)][::order]
+    sigma_n, sigma_p, sigma_m = 2.6e-3, 1.1e-3, 1.5e-3
+    totals = [math.sqrt((n * sigma_n) ** 2 + (p * sigma_p) ** 2 + sigma_m ** 2) for n, p in shares]
+    assert model.offset_sigmas_v(shares, totals) == pytest.approx((sigma_n, sigma_p, sigma_m), rel=1e-9)
+
+
+def test_offset_sigmas_refused_when_impossible():
+    with pytest.raises(model.ModelError, match="cannot be split"):
+        model.offset_sigmas_v([(0.0, 1.0), (0.5, 0.5), (1.0, 0.0)], [1e-3, 5e-3, 1e-3])
+
+
+# ------------------------------------------------------------------------------
+# Ramps and noise
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ramp_lag_cancels(order):
+    sweep, direction = model_cases.ramp_rows(0.1, 1.7)
+    sweep, direction = sweep[::order], direction[::order] * order
+    value = 1e-3 * sweep + 5e-6 * direction
+    grid, mean = model.ramp_mean_v(sweep, sweep, value, 0.1, 1.7, "ramp")
+    assert mean == pytest.approx(1e-3 * grid, abs=1e-12)
+
+
+def test_noise_record_power():
+    parameters = flat_parameters()
+    count, sample_hz = 1 << 16, 20e6
+    sources = model.noise_sources(parameters, count, sample_hz, seed=3)
+    record = np.fft.irfft(sources.opamp_v, count)
+    assert np.sqrt(np.mean(record ** 2)) == pytest.approx(math.sqrt(1e-18 * sample_hz / 2), rel=0.02)
+
+
+def test_thermal_noise_of_resistors():
+    network = model.Network(55e3, 56e3, 8.4e-12, 3.9e-12, 0.0, 27.0)
+    density = model.thermal_density_v2_per_hz(network, [1.0])[0]
+    assert density == pytest.approx(4 * model.BOLTZMANN_J_PER_K * 300.15 * 111e3, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Parameter files
+# ------------------------------------------------------------------------------
+
+def test_known_case_read_back():
+    parameters = read_case("model_known")
+    network, opamp = parameters.network, parameters.opamp
+    assert network.r1_ohm == pytest.approx(model_cases.R1, rel=1e-6)
+    assert network.r2_ohm == pytest.approx(model_cases.R2, rel=1e-6)
+    assert network.c1_f == pytest.approx(model_cases.C1, rel=1e-6)
+    assert network.c2_f == pytest.approx(model_cases.C2, rel=1e-6)
+    assert network.cx_f == pytest.approx(model_cases.CX, rel=1e-3)
+    assert opamp.miller_f == pytest.approx(model_cases.MILLER, rel=1e-9)
+    assert opamp.dc_gain == pytest.approx(model_cases.DC_GAIN, rel=1e-6)
+    assert opamp.input_capacitance_f(0.55) == pytest.approx(260e-15, rel=1e-3)
+    assert opamp.output_stage_error_v(1.4) == pytest.approx(0.5 / model_cases.DC_GAIN, rel=1e-6)
+    assert opamp.offset_v(1.4) == pytest.approx(model_cases.OFFSET + 0.5 * model_cases.OFFSET_SLOPE
+                                                - 0.5 / model_cases.DC_GAIN, rel=1e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    shutil.copytree(model_cases.HERE / "model_known", tmp_path / "run")
+    (tmp_path / "run" / "differential.txt").unlink()
+    with pytest.raises(model.ModelError, match="parameter file differential.txt is missing"):
+        model.read_parameters(tmp_path / "run", VDD, 27.0)
+
+
+def test_short_file_fails():
+    with pytest.raises(model.ModelError, match=r"differential.txt has 192 rows, expected 195"):
+        read_case("model_short")
+
+
+def test_cut_ramp_fails():
+    with pytest.raises(model.ModelError, match="output.txt does not sweep up and back"):
+        read_case("model_cut")
+
+
+def test_cut_line_fails(tmp_path):
+    shutil.copytree(model_cases.HERE / "model_known", tmp_path / "run")
+    path = tmp_path / "run" / "common.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [" ".join(lines[-1].split()[:3])]) + "\n")
+    with pytest.raises(model.ModelError, match="common.txt line 65 has 3 columns, expected 5"):
+        model.read_parameters(tmp_path / "run", VDD, 27.0)
+
+
+def test_cases_are_current(tmp_path):
+    model_cases.make(tmp_path)
+    made = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.txt"))
+    kept = sorted(path.relative_to(model_cases.HERE) for path in model_cases.HERE.glob("model_*/*.txt"))
+    assert made == kept, "rerun tests/cases/model_cases.py"
+    for name in made:
+        assert (tmp_path / name).read_text() == (model_cases.HERE / name).read_text(), name
