@@ -534,8 +534,20 @@ def noise_sources(parameters, count, sample_hz, seed):
                         phasors(np.full(freq.size, four_kt / network.r2_ohm)))
 
 
-def long_record_dbc(parameters, periods, seed, amplitude_vpp=TONE_VPP, freq_hz=TONE_FREQ_HZ):
+def long_record_v(parameters, periods, seed, amplitude_vpp=TONE_VPP, freq_hz=TONE_FREQ_HZ):
     count = periods * SAMPLES_PER_PERIOD
     noise = noise_sources(parameters, count, SAMPLES_PER_PERIOD * freq_hz, seed)
     _, vout = filter_output_v(parameters, amplitude_vpp, freq_hz, periods, noise=noise)
-    return harmonics_dbc(vout, periods)
+    return vout
+
+
+def long_record_dbc(parameters, periods, seed, amplitude_vpp=TONE_VPP, freq_hz=TONE_FREQ_HZ):
+    return harmonics_dbc(long_record_v(parameters, periods, seed, amplitude_vpp, freq_hz), periods)
+
+
+def spectrum_dbc(vout_v, periods, freq_hz=TONE_FREQ_HZ):
+    # every bin of a record of whole periods, relative to the fundamental
+    amplitude = np.abs(np.fft.rfft(np.asarray(vout_v, dtype=float))) * 2 / len(vout_v)
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(amplitude / amplitude[periods])
+    return np.arange(amplitude.size) * freq_hz / periods, level

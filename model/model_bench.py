@@ -27,6 +27,7 @@ MISMATCH_DRAWS    = 200
 MISMATCH_SEED     = 1
 NOISE_SEED        = 2
 LONG_PERIODS      = 128
+SPECTRUM_TOP_HZ   = 250e3     # Hz, the written long-record spectrum
 AMPLITUDE_STEP    = 0.1       # Vpp
 AMPLITUDE_MARGIN  = 0.15      # V, tone peak to either rail
 AMPLITUDE_POINTS  = (0.4, 0.8)
@@ -328,8 +329,12 @@ def model_figures(parameters, folder, vdd):
         figures[f"thd_{term}_dbc"] = model.thd_dbc(parameters, terms=(term,))["thd_dbc"]
 
     # long record with noise
-    figures["thd_long_dbc"] = model.long_record_dbc(parameters, LONG_PERIODS, NOISE_SEED)["thd_dbc"]
+    record = model.long_record_v(parameters, LONG_PERIODS, NOISE_SEED)
+    figures["thd_long_dbc"] = model.harmonics_dbc(record, LONG_PERIODS)["thd_dbc"]
     figures["long_periods"] = LONG_PERIODS
+    freq, level = model.spectrum_dbc(record, LONG_PERIODS)
+    shown = (freq > 0) & (freq <= SPECTRUM_TOP_HZ)
+    write_table(folder / "model_spectrum.csv", ("freq_hz", "level_dbc"), zip(freq[shown], level[shown]))
 
     # mismatch
     draws = model.mismatch_draws(opamp, MISMATCH_DRAWS, MISMATCH_SEED)

@@ -19,9 +19,12 @@ from gm import read_gm                 # noqa: E402
 from loop import read_loop             # noqa: E402
 from measure import read_columns       # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-SIZE    = (5.6, 3.4)                   # in
-DPI     = 110
+CORNERS   = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+SIZE      = (5.6, 3.4)                 # in
+DPI       = 110
+TONE_HZ   = 20e3
+PERIODS   = 4                          # of the transistor run, as the thd bench reads it
+HARMONICS = 9
 
 
 # ------------------------------------------------------------------------------
@@ -71,6 +74,32 @@ def output_noise_density(runs, out):
     save(figure, out / "dorail_noise.png")
 
 
+def transistor_harmonics_dbc(path):
+    time, vout = read_columns(path, 2).T
+    period = 1 / TONE_HZ
+    samples = 256 * PERIODS
+    grid = time[-1] - PERIODS * period + np.arange(samples) * (PERIODS * period / samples)
+    amplitude = np.abs(np.fft.rfft(np.interp(grid, time, vout)))
+    levels = amplitude[PERIODS * np.arange(1, HARMONICS + 1)]
+    return np.arange(2, HARMONICS + 1) * TONE_HZ, 20 * np.log10(levels[1:] / levels[0])
+
+
+def thd_spectrum(runs, out):
+    model = np.genfromtxt(runs / "model" / "tt" / "model_spectrum.csv", delimiter=",", names=True)
+    if model.size == 0:
+        raise SystemExit("datasheet_plots: model_spectrum.csv holds no rows")
+    freq, level = transistor_harmonics_dbc(runs / "model" / "tt" / "thd.dat")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(model["freq_hz"] / 1e3, model["level_dbc"], linewidth=0.7, label="model, 128 periods with noise")
+    axes.plot(freq / 1e3, level, "o", label="transistors, 4 periods, harmonics")
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("level (dBc)")
+    axes.set_ylim(-140, 5)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "dorail_thd_spectrum.png")
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -94,6 +123,7 @@ def main(argv=None):
     gm_over_common_mode(args.runs, args.out)
     loop_at_common_mode_ends(args.runs, args.out)
     output_noise_density(args.runs, args.out)
+    thd_spectrum(args.runs, args.out)
 
 
 if __name__ == "__main__":
