@@ -55,7 +55,7 @@ vhigh   out_high    0           {vdd - 0.1}
 * ------------------------------------------------------------------------------
 * The drift is the faster of two mean rates of the free output: 5 us to 15 us
 * after pd rises, which leakage sets at the hot corners, and 1 ms to 10 ms
-* after, once the floating bias nodes have settled.
+* after, once the slower settling that follows the switch-off is over.
 * Positive leakage flows out of the output into its holding source.
 .control
 set num_threads=1
