@@ -58,8 +58,8 @@ The plan was reviewed before design work by working concrete cases through it at
    * - R8
      - Power-down leaves gp, gn and the zener output floating, and the reference diode keeps drawing.
      - medium
-     - Switches pull gp to VDD, gn to VSS and zout to the low tail, and a series switch opens the reference path.
-     - startup at every corner (rows startup_time, startup_supply_return, power_down_current)
+     - Switches pull gp to VDD, gn to VSS and zout to the low tail, and a series switch opens the reference path. The output is high-impedance at 27 C and below (0.58 nA at most at tt), but at 105 C the lvt output PMOS M39 leaks below threshold with its gate at VDD, so the output gives up to 8.7 nA at ss_hot and 487 nA at ff_hot; the datasheet states it.
+     - startup at every corner (rows startup_time, startup_supply_return, power_down_current); pd_output at every corner (rows power_down_leakage, power_down_drift, power_down_level, reported); pd_pulse at every corner (row power_down_recovery)
    * - R9
      - The gm and zener_loop benches cannot give their figures without ports into the loop.
      - high
