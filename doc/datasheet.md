@@ -69,9 +69,23 @@ The output noise density of the filter from `.noise`, with the 1 kohm source, is
 
 ![output noise density](dorail_noise.png)
 
-MODEL_CURVES
+The THD spectrum of the thd tone at tt is shown below: the model's record of 128 periods with the op-amp's and resistors' noise, beside the harmonics of the 4-period transistor run that the model bench makes at tt. The model's figures come from its bench `model` in the same sign-off run.
 
-POWER_DOWN
+![THD spectrum, model and transistors](dorail_thd_spectrum.png)
+
+The model's THD against tone amplitude and frequency at tt, from the tables `model_thd_amplitude.csv` and `model_thd_frequency.csv` that the model bench writes, is given below.
+
+MODEL_SWEEPS
+
+## 6 Power-down
+
+With `pd` high every branch of the op-amp is off: the reference path opens, gp is pulled to VDD, gn to VSS and the zener's output to the low tail, so the output floats. The figures below come from the benches startup, pd_output and pd_pulse in the sign-off run, at the five corners.
+
+POWER_TABLE
+
+The output is high-impedance at 27 C and below. At 105 C the lvt output PMOS M39, whose gate is then at VDD, still leaks below threshold, so the output gives current to the line and, left alone, drifts up to VDD. A second filter that drives a shared line holds it with its low closed-loop output resistance. A held level must not be left to a powered-down dorail hot.
+
+When `pd` falls, the output recovers within the wake-up time. About 0.5 us after `pd` falls it spikes by up to 1.3 V for about 50 ns, because the tail bias settles after gp and gn are released, so the ADC must not sample during the wake-up time.
 
 ## 7 Input-stage layout
 
