@@ -55,24 +55,32 @@ def limit_text(row):
     return " ".join(word for word in words if word)
 
 
+def source(row):
+    # the model bench prints the model's figures, and every other bench
+    # simulates the extracted input stage with the other cells' schematics
+    if row["figure"] == "model.thd_error_db":
+        return "model against extracted input stage"
+    return "model" if row["figure"].startswith("model.") else "extracted input stage"
+
+
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
 def table(rows, values):
-    lines = ["| row | condition | limit | min | typ (tt) | max | corners of min, max | unit |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | condition | limit | min | typ (tt) | max | corners of min, max | unit | from |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         measured = values.get(row["name"])
         if not measured:
             lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | | | | "
-                         f"not measured in this run | {row.get('unit', '')} |")
+                         f"not measured in this run | {row.get('unit', '')} | {source(row)} |")
             continue
         least = min(measured, key=measured.get)
         most = max(measured, key=measured.get)
         lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | {number(measured[least])} | "
                      f"{number(measured.get('tt'))} | {number(measured[most])} | {least}, {most} | "
-                     f"{row.get('unit', '')} |")
+                     f"{row.get('unit', '')} | {source(row)} |")
     return "\n".join(lines)
 
 
