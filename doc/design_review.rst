@@ -148,5 +148,5 @@ The first landing met every row at tt. Its review found the seven faults below f
    * - L7
      - The drafted model had no term for the op-amp's input capacitance, which changes with common mode and works against 112.6 kohm of the network.
      - high
-     - Recorded for the model: the cin bench now writes the input capacitance at every 25 mV of common mode. At tt it reads 58.2 fF at VDD/2, 233 fF at 0.55 V, 336.5 fF at 1.5 V and at most 361.6 fF at 1.7 V. The model is not built yet.
-     - cin at every corner; the model bench and row model_thd_agreement, on the pending list
+     - The cin bench writes the input capacitance at every 25 mV of common mode. At tt it reads 58.2 fF at VDD/2, 233 fF at 0.55 V, 336.5 fF at 1.5 V and at most 361.6 fF at 1.7 V. The model takes the input charge Q(v) from the input current at each common-mode step and prints each term's THD alone: at tt the input charge alone gives -59.91 dBc, the offset -78.78 dBc and the loop gain -96.06 dBc, and all terms -60.17 dBc against -60.89 dBc on transistors.
+     - the model bench at every corner (row model_thd_agreement at tt, 0.72 dB; row model_thd); pytest cases of the model

@@ -31,7 +31,7 @@ The leaf schematics are the single source of each leaf cell and are edited in xs
 
 ## 2 Results
 
-The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml` that `.ci/run` made on a clean clone on 2026-12-25, and, for the figures that the run reports only at the worst corner, in runs of one bench at each corner with `signoff sim signoff/dorail.toml BENCH --corner CORNER` on the same design. In every figure `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing`, `dorail_classab` and `dorail_network` are their schematics with junction areas and estimated wire loads. Offsets are the sigma of 30 fixed-seed mismatch samples. The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`.
+The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml --release` made on a clean clone on 2026-12-25, whose `values.csv` holds every row at every corner. In every transistor figure `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing`, `dorail_classab` and `dorail_network` are their schematics with junction areas and estimated wire loads. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
@@ -51,9 +51,9 @@ The figures below come from the sign-off configuration `signoff/dorail.toml`, in
 | rail_gap_stretch | 50 mV or less | 6.52 mV | 8.25 mV (ss_hot) | yes |
 | gm_variation_stretch | 10% or less | 11.73% | 16.67% (ss_hot) | no, a stretch row that gates nothing |
 | output_noise | reported | 79.7 uVrms | 64.3 to 94.3 uVrms | |
-| model_thd_agreement | 3 dB or less | | | not built |
+| model_thd_agreement (tt only) | 3 dB or less | 0.72 dB (model -60.17 dBc, transistors -60.89 dBc) | | yes |
 
-The project keeps rows of its own beside those of the specification. They hold the budgets of the design reviews and keep a start-up that never happens from passing.
+The project keeps rows of its own beside those of the specification. They hold the budgets of the design reviews, keep a start-up that never happens from passing, characterise the power-down pin and hold the model to the THD limit.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
@@ -69,6 +69,11 @@ The project keeps rows of its own beside those of the specification. They hold t
 | startup_final_error | 20 mV or less | 0.53 mV | 1.96 mV (ff_hot) | yes |
 | startup_supply_return | 10% or less | below 0.001% | below 0.001% | yes |
 | power_down_current | reported | 0.039 uA | 3.73 uA (ff_hot) | |
+| power_down_recovery | 20 us or less | 1.98 us | 2.32 us (ss_hot) | yes |
+| power_down_leakage | reported | 0.58 nA | 487 nA (ff_hot) | |
+| power_down_drift | reported | -0.072 mV/us | 30.1 mV/us (ff_hot) | |
+| power_down_level | reported | 1.18 V | 0.77 V (ss_cold) to 1.98 V (ff_hot) | |
+| model_thd, from the model | -55 dBc or less | -60.17 dBc | -55.68 dBc (ss_cold) | yes |
 
 The crossing frequency misses its own row only in the last 50 mV before either rail: between 0.3 V and VDD - 0.15 V it stays within 30.7 to 37.9 MHz at tt. There the output device that sources the 20 kohm load runs in triode and the Miller loop loses gain; the attempts are kept in `doc/failures.md`.
 
@@ -93,6 +98,27 @@ The op-amp's input capacitance changes with common mode and works against the 11
 ### Crossings
 
 Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges (`make crossings`). `doc/crossings.md` keeps every figure. Two rows miss at a crossing alone, phase_margin at ss_rc_low (53.34 deg) and summing_margin at fs_hot (12.7 mV), and both stand in `signoff/pending`.
+
+### Model
+
+A Python model of the filter's errors and noise, `model/dorail_model.py`, carries what CI cannot run on transistors: long THD records, THD over mismatch, and the in-band noise. Its bench `model` simulates its own parameters at the corner of the run (gm and input charge over common mode, offset, open-loop gain over output voltage, `.noise`) and, at tt, the transistor THD of the thd tone. The model's figures of the release run are given below; `model/README.md` holds its equations.
+
+| figure, from the model | tt | worst corner |
+|---|---|---|
+| THD of the thd tone, all terms | -60.17 dBc | -55.68 dBc (ss_cold) |
+| the same, input charge alone | -59.91 dBc | -55.73 dBc (ss_cold) |
+| the same, offset over common mode alone | -78.78 dBc | -77.32 dBc (ss_cold) |
+| the same, loop gain alone | -96.06 dBc | -90.28 dBc (ss_hot) |
+| the same, output stage alone | -132.8 dBc | -122.3 dBc (ss_hot) |
+| THD over 128 periods with noise | -60.19 dBc | -55.70 dBc (ss_cold) |
+| THD over 200 mismatch draws, worst | -53.40 dBc | -50.78 dBc (ss_cold) |
+| output noise, 1 kHz to 500 kHz | 80.87 uVrms | 95.22 uVrms (ss_hot) |
+
+The input charge sets the THD, and the model agrees with the transistors within 0.72 dB at tt. The worst mismatch draw misses the THD limit, which the specification states at nominal matching, so its row is a stretch row.
+
+### Release run
+
+`signoff run --release` was run once on each configuration, on a clean clone on 2026-12-25. `signoff/dorail_input.toml` passed (SIGNOFF PASS). `signoff/dorail.toml` failed on the row ugf_spread alone (SIGNOFF FAIL), which stands on the pending list with its three attempts; every other row was met, and both planted faults were caught. No row carries an out-of-reach record, so no release can be cut yet.
 
 ## 3 Headroom at ss_cold
 
@@ -127,4 +153,4 @@ CI runs `.ci/run`, which installs what the image lacks, builds every netlist and
 
 ## 5 Documents
 
-The review tables of the plan and of the first landing are in `doc/design_review.rst`, the design failures met so far, each with its cause and fix, are in `doc/failures.md`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
+The datasheet is `doc/datasheet.md`, with its curves drawn by `make plots` from the folders of a sign-off run. The review tables of the plan and of the first landing are in `doc/design_review.rst`, the design failures met so far, each with its cause and fix, are in `doc/failures.md`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
