@@ -42,4 +42,6 @@ With the summing mirrors resized for finding L3, the loop bench read ugf_spread 
 - B: A with both Miller capacitors doubled in area: 13.9 to 23.3 MHz, spread 68%. The end loss does not depend on the crossing's frequency.
 - C: the Miller capacitance moved from gp to gn (CM1 8 um square, CM2 26.5 um square): 31.5 to 56.5 MHz, spread 79%, and the phase margin falls to 48.6 deg at 1.4 V.
 
+- D: M39 and its class-AB bias copy MB12 both at L = 0.5 um (W = 150 um and 30 um), so the translinear loop keeps its match and M39 runs nearer weak inversion. Read by the loop post on copies of the loop bench's run folders: spread 48.1% at tt (30.4 MHz at 0.1 V against 44.6 MHz at 1.375 V), 73.2% at ff_hot and 65.3% at ss_cold (against 39.2% before). The headroom bench's copy at ff_hot puts M34 in triode (V_SD - V_DSsat of -41 mV at common mode 0.1 V), so finding L2 returns.
+
 The end loss is set by the source device's saturation voltage at 0.1 V from the rail, which a wider M39 would lower only by lowering its V_SG and with it the room of the cascode M34 (finding L2). The row stays unmet on the pending list with the design unchanged.
