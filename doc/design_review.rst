@@ -128,7 +128,7 @@ The first landing met every row at tt. Its review found the seven faults below f
    * - L3
      - At tt the crossing moved from 30.6 MHz at common mode 0.3 V to 17.6 MHz at 1.65 V, because the top mirror's pole sat near it.
      - high
-     - The mirrors are shorter and wider (top L = 0.75 um, bottom L = 0.5 um), with their poles above four times the crossing. Between 0.3 V and 1.65 V the crossing at tt now stays within 30.7 to 37.9 MHz. Over the whole range the row still misses (72.1% at tt, 120.7% at ff_hot): in the last 50 mV before a rail the source device M39 runs in triode and the crossing falls. Three attempts are kept in the design failures; the row stands on the pending list.
+     - The mirrors are shorter and wider (top L = 0.75 um, bottom L = 0.5 um), with their poles above four times the crossing. Between 0.3 V and 1.65 V the crossing at tt now stays within 30.7 to 37.9 MHz. Over the whole range the row still misses (72.1% at tt, 120.7% at ff_hot): in the last 50 mV before a rail the source device M39 runs in triode and the crossing falls. Four attempts are kept in the design failures; the row stands on the pending list.
      - loop at every corner (own row ugf_spread)
    * - L4
      - The zener loop was judged at VDD/2 only, where its gain changes least, and a sweep to the rails voided the run.

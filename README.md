@@ -118,7 +118,7 @@ The input charge sets the THD, and the model agrees with the transistors within 
 
 ### Release run
 
-`signoff run --release` was run once on each configuration, on a clean clone on 2026-12-25. `signoff/dorail_input.toml` passed (SIGNOFF PASS). `signoff/dorail.toml` failed on the row ugf_spread alone (SIGNOFF FAIL), which stands on the pending list with its three attempts; every other row was met, and both planted faults were caught. No row carries an out-of-reach record, so no release can be cut yet.
+`signoff run --release` was run once on each configuration, on a clean clone on 2026-12-25. `signoff/dorail_input.toml` passed (SIGNOFF PASS). `signoff/dorail.toml` failed on the row ugf_spread alone (SIGNOFF FAIL), which stands on the pending list with its four recorded attempts; every other row was met, and both planted faults were caught. No row carries an out-of-reach record, so no release can be cut yet.
 
 ## 3 Headroom at ss_cold
 

@@ -180,7 +180,7 @@ The limits below are not met by the present design. Each stands on the pending l
 
 | limit | figure | where | reason |
 |---|---|---|---|
-| ugf_spread, the crossing's spread over common mode, 25% or less (project's own) | 120.7% at ff_hot, 72.1% at tt, 40.0% at ss_cold | every corner | In the last 50 mV before either rail the output device that sources the 20 kohm load runs in triode, so the Miller loop loses gain and the crossing falls. Between 0.3 V and VDD - 0.15 V the crossing at tt stays within 30.7 to 37.9 MHz. Three attempts on the output device and the Miller capacitors are recorded in the design failures. |
+| ugf_spread, the crossing's spread over common mode, 25% or less (project's own) | 120.7% at ff_hot, 72.1% at tt, 40.0% at ss_cold | every corner | In the last 50 mV before either rail the output device that sources the 20 kohm load runs in triode, so the Miller loop loses gain and the crossing falls. Between 0.3 V and VDD - 0.15 V the crossing at tt stays within 30.7 to 37.9 MHz. Four attempts on the output device, its bias copy and the Miller capacitors are recorded in the design failures. |
 | phase_margin, 55 deg or more, at the crossing of slow devices, 1.62 V, -40 C with low resistors and capacitors | 53.34 deg at common mode 1.4 V | outside the five corners, run by `make crossings` | The crossing stays at 38.2 MHz or more over common mode there. A longer nulling resistor did not move the margin. |
 | summing_margin, 50 mV or more (project's own), at the crossing of fs devices, 1.8 V, 105 C | 12.7 mV on the cascode M34 at common mode 0.1 V | outside the five corners | The output device M39 runs at its least current with the output near VSS, so gp rises toward the cascode's source. |
 
