@@ -65,7 +65,7 @@ The table below holds the figures of one `make crossings` run on 2026-12-25, on 
 | quiescent current, recorded | iq | (500 uA or less at tt) | 265.7 uA | 292.7 uA | 252.4 uA | 280.4 uA | 273.1 uA | 310.3 uA | 292.7 uA | 236.6 uA |
 | cutoff | filter | 350 to 720 kHz | 407.5 kHz | 621.2 kHz | 512.6 kHz | 475.9 kHz | 512.4 kHz | 475.5 kHz | 369.8 kHz | 684.0 kHz |
 
-Figures in bold miss their limit. The ugf_spread row misses at every crossing, as it does at the five corners (design failure 9), and stands on the pending list. Two more misses belong to the crossings alone, and each stands on the pending list with its figure:
+Figures in bold miss their limit. The ugf_spread row misses at every crossing, as it does at the five corners (the design failure 'Crossing spread of 40 to 121% over common mode'), and stands on the pending list. Two more misses belong to the crossings alone, and each stands on the pending list with its figure:
 
 - phase_margin at ss_rc_low, 53.34 deg at common mode 1.4 V. With slow devices at -40 C and the low resistor and capacitor values, the crossing stays at 38.2 MHz or more over common mode, and the least margin falls at 1.4 V, near the upper knee where both pairs still conduct. A nulling resistor 25% longer (L = 5 um) was tried on the schematic and gave 53.31 deg, so the resistor does not set it, and the design was not changed.
 - summing_margin at fs_hot, 12.7 mV on the cascode M34 at common mode 0.1 V. With fast N and slow P devices, hot, the output at 0.1 V leaves M39 at its least current, `gp` rises toward VDD and M34's drain comes within its saturation voltage of its source. The five corners leave M34 at least 55 mV.

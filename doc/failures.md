@@ -1,6 +1,6 @@
 # dorail design failures
 
-Each note below is a design failure met while the design was brought up, first at the typical corner and then at the five corners, with its cause and the fix that went in, or the attempts made where no fix was found. Figures come from runs of `signoff sim signoff/dorail.toml BENCH --corner tt` unless a note names another corner or run. Up to note 8 every cell is its schematic; from note 9 on `dorail_input` is its netlist extracted from the drawn layout, as a note says.
+Each note below is a design failure met while the design was brought up, first at the typical corner and then at the five corners, with its cause and the fix that went in, or the attempts made where no fix was found. Figures come from runs of `signoff sim signoff/dorail.toml BENCH --corner tt` unless a note names another corner or run. Up to the note on the zener loop at ff_hot every cell is its schematic; after it `dorail_input` is its netlist extracted from the drawn layout, as each note says.
 
 ## 1 gm overlap bump of 40%
 
