@@ -3,11 +3,16 @@
 # ==============================================================================
 
 import math
+import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from measure import MeasureError, read_columns   # noqa: E402
 
 BOLTZMANN_J_PER_K  = 1.380649e-23
 KELVIN_AT_0C       = 273.15
@@ -53,23 +58,10 @@ def read_table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"parameter file {path.name} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != columns:
-            raise ModelError(f"{path.name} line {number} has {len(words)} columns, expected {columns}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ModelError(f"{path.name} line {number} is not numeric: {line.strip()[:60]!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise ModelError(f"{path.name} line {number} holds NaN or Inf")
-        rows.append(values)
-    if not rows:
-        raise ModelError(f"{path.name} holds no data")
-    return np.array(rows)
+    try:
+        return read_columns(path, columns)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def expect_rows(table, count, name):
