@@ -22,7 +22,7 @@ LENGTH_SLACK       = 1e-6      # periods
 # Measurement
 # ------------------------------------------------------------------------------
 
-def harmonic_distortion(time, vout, f0, periods=4, harmonics=9, settle=1.0):
+def harmonic_ratios(time, vout, f0, periods=4, harmonics=9, settle=1.0):
     time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
     if time.shape != vout.shape or time.ndim != 1:
         raise MeasureError("time and vout must be vectors of one length")
@@ -74,7 +74,12 @@ def harmonic_distortion(time, vout, f0, periods=4, harmonics=9, settle=1.0):
         raise MeasureError(f"fundamental at {f0:.6g} Hz is {fundamental * 1e3:.4g} mV peak, "
                            f"below {MIN_FUNDAMENTAL * 1e3:g} mV, so the tone is absent")
 
-    ratio = amplitude / fundamental
+    # amplitude of harmonic k over the fundamental's at index k, and the fundamental in V peak
+    return amplitude / fundamental, fundamental
+
+
+def harmonic_distortion(time, vout, f0, periods=4, harmonics=9, settle=1.0):
+    ratio, fundamental = harmonic_ratios(time, vout, f0, periods, harmonics, settle)
     with np.errstate(divide="ignore"):
         return {
             "thd_dbc":  float(10 * np.log10(np.sum(ratio[2:harmonics + 1] ** 2))),

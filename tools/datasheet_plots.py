@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from gm import read_gm                 # noqa: E402
 from loop import read_loop             # noqa: E402
 from measure import read_columns       # noqa: E402
+from thd import harmonic_ratios        # noqa: E402
 
 CORNERS   = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SIZE      = (5.6, 3.4)                 # in
@@ -76,12 +77,9 @@ def output_noise_density(runs, out):
 
 def transistor_harmonics_dbc(path):
     time, vout = read_columns(path, 2).T
-    period = 1 / TONE_HZ
-    samples = 256 * PERIODS
-    grid = time[-1] - PERIODS * period + np.arange(samples) * (PERIODS * period / samples)
-    amplitude = np.abs(np.fft.rfft(np.interp(grid, time, vout)))
-    levels = amplitude[PERIODS * np.arange(1, HARMONICS + 1)]
-    return np.arange(2, HARMONICS + 1) * TONE_HZ, 20 * np.log10(levels[1:] / levels[0])
+    ratio, _ = harmonic_ratios(time, vout, TONE_HZ, PERIODS, HARMONICS)
+    order = np.arange(2, HARMONICS + 1)
+    return order * TONE_HZ, 20 * np.log10(ratio[order])
 
 
 def thd_spectrum(runs, out):
