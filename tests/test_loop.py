@@ -10,6 +10,7 @@ import pytest
 
 import loop
 import make_cases
+from pole_loops import exact_crossing
 
 FIGURES = {"ugf_mhz", "pm_deg", "ugf_vcm_v", "pm_vcm_v", "ugf_spread_pct", "gain_20k_db", "gain_vcm_v"}
 VDD     = 1.8
@@ -26,18 +27,8 @@ def spread(*names):
 
 
 def exact(name):
-    """UGF in MHz and PM in deg of a case block, from the roots of |T|^2 = 1 in w^2."""
-    gain, poles = make_cases.LOOP_BLOCKS[name]
-    omegas = [2 * math.pi * pole for pole in poles]
-    polynomial = np.array([1.0])
-    for omega in omegas:
-        polynomial = np.polymul(polynomial, [1 / omega ** 2, 1])
-    polynomial[-1] -= gain ** 2
-    roots = np.roots(polynomial)
-    squares = roots[(abs(roots.imag) < 1e-9 * abs(roots)) & (roots.real > 0)].real
-    assert squares.size == 1
-    unity = math.sqrt(squares[0])
-    margin = 180 - sum(math.degrees(math.atan(unity / omega)) for omega in omegas)
+    """UGF in MHz and PM in deg of a case block."""
+    unity, margin = exact_crossing(*make_cases.LOOP_BLOCKS[name])
     return unity / (2 * math.pi) / 1e6, margin
 
 

@@ -10,23 +10,14 @@ import pytest
 
 import zener_cases
 import zener_loop
+from pole_loops import exact_crossing
 
 FIGURES = {"window_pm_deg", "window_pm_vcm_v", "window_low_v", "window_high_v", "window_has_mid"}
 
 
 def exact_margin(name):
-    """Phase margin in deg of a case block, from the root of |T|^2 = 1 in w^2."""
-    gain, poles = zener_cases.BLOCKS[name]
-    omegas = [2 * math.pi * pole for pole in poles]
-    polynomial = np.array([1.0])
-    for omega in omegas:
-        polynomial = np.polymul(polynomial, [1 / omega ** 2, 1])
-    polynomial[-1] -= gain ** 2
-    roots = np.roots(polynomial)
-    squares = roots[(abs(roots.imag) < 1e-9 * abs(roots)) & (roots.real > 0)].real
-    assert squares.size == 1
-    unity = math.sqrt(squares[0])
-    return 180 - sum(math.degrees(math.atan(unity / omega)) for omega in omegas)
+    """Phase margin in deg of a case block."""
+    return exact_crossing(*zener_cases.BLOCKS[name])[1]
 
 
 def measure(folder, vdd=zener_cases.VDD):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pole_loops import pole_response
+
 HERE = Path(__file__).resolve().parent
 
 # ------------------------------------------------------------------------------
@@ -84,11 +86,7 @@ LOOP_POINTS_PER_DECADE = 20
 
 
 def loop_gain(name, freq):
-    gain, poles = LOOP_BLOCKS[name]
-    response = np.full(freq.shape, gain, dtype=complex)
-    for pole in poles:
-        response /= 1 + 1j * freq / pole
-    return response
+    return pole_response(*LOOP_BLOCKS[name], freq)
 
 
 def loop_rows(blocks):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pole_loops import pole_response
+
 HERE = Path(__file__).resolve().parent
 
 VDD                 = 1.8     # V
@@ -35,11 +37,7 @@ CASES = {
 
 
 def loop_gain(name, freq):
-    gain, poles = BLOCKS[name]
-    response = np.full(freq.shape, gain, dtype=complex)
-    for pole in poles:
-        response /= 1 + 1j * freq / pole
-    return response
+    return pole_response(*BLOCKS[name], freq)
 
 
 def levels(vdd=VDD):
