@@ -45,3 +45,15 @@ With the summing mirrors resized for finding L3, the loop bench read ugf_spread 
 - D: M39 and its class-AB bias copy MB12 both at L = 0.5 um (W = 150 um and 30 um), so the translinear loop keeps its match and M39 runs nearer weak inversion. Read by the loop post on copies of the loop bench's run folders: spread 48.1% at tt (30.4 MHz at 0.1 V against 44.6 MHz at 1.375 V), 73.2% at ff_hot and 65.3% at ss_cold (against 39.2% before). The headroom bench's copy at ff_hot puts M34 in triode (V_SD - V_DSsat of -41 mV at common mode 0.1 V), so finding L2 returns.
 
 The end loss is set by the source device's saturation voltage at 0.1 V from the rail, which a wider M39 would lower only by lowering its V_SG and with it the room of the cascode M34 (finding L2). The row stays unmet on the pending list with the design unchanged.
+
+## 10 Phase margin of 53.3 deg at a crossing
+
+The loop bench at the crossing of ss devices, 1.62 V, -40 C with resistors and capacitors low (run by `make crossings`, extracted input stage) read 53.34 deg at common mode 1.4 V, near the upper knee, against 55 deg; the crossing stays at 38.2 MHz or more there. A nulling resistor 25% longer (L = 5 um) gave 53.31 deg, so the resistor does not set it. No fix went in, and the case stands on the pending list.
+
+## 11 Summing cascode in triode at a crossing
+
+The headroom bench at the crossing of fs devices, 1.8 V, 105 C read 12.7 mV of V_DS - V_DSsat on the cascode M34 at common mode 0.1 V, against 50 mV. With the output near VSS the output device M39 runs at its least current, its V_SG falls hot, and gp rises toward M34's source. A narrower M39 (W = 120 um, its bias copy scaled) raised the margin to 32 mV on a copy of that run folder but widened the crossing's spread at tt to 80%, so it was not kept. The case stands on the pending list.
+
+## 12 Output leakage in power-down at 105 C
+
+The pd_output bench read up to 487 nA from the powered-down output at ff_hot (8.7 nA at ss_hot, 0.58 nA at tt). With pd high, gp is pulled to VDD and the lvt output PMOS M39 still conducts below threshold hot, so a floating output drifts to VDD. A series switch would cost output swing and a standard-Vt output device breaks the specification's device rule, so no fix went in; the datasheet states the leakage.
