@@ -36,15 +36,16 @@ The zener_loop bench at ff_hot read a loop gain at 1 kHz of 7.2 dB at VDD/2, so 
 
 ## 9 Crossing spread of 40 to 121% over common mode
 
-With the summing mirrors resized for finding L3, the loop bench read ugf_spread of 72.1% at tt (22.7 MHz at common mode 1.7 V against 38.8 MHz at 1.4 V), 40.0% at ss_cold, 87.7% at ss_hot, 63.9% at ff_cold and 120.7% at ff_hot (17.6 MHz at 1.88 V against 38.9 MHz at 0.475 V), against the project's own limit of 25%; extracted input stage, other cells schematic. Between 0.3 V and VDD - 0.15 V the crossing at tt stays within 30.7 to 37.9 MHz (23.5%), so the mirror pole of L3 no longer moves it; the spread comes from the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode (M39 at 1.7 V, tt: V_SD 0.100 V, g_ds 495 uS against 19 uS at 1.4 V), gp swings at 0.59 of the output against 0.05 at mid-range, and the Miller capacitor and the 1.3 pF gate of M39 draw that much more of the summing stage's current: the loop gain at 1 MHz falls by 3.5 dB, and the crossing with it. Attempts, each run on a copy of the loop bench's tt run folder with the cells' netlist edited, the crossing read by an ngspice measure at common modes 0.1, 0.3, 0.5, 1.0, 1.4, 1.6, 1.65 and 1.7 V (the same circuit read at these points alone gave 22.6 to 38.7 MHz, spread 71%):
+With the summing mirrors resized for finding L3, the loop bench read ugf_spread of 72.1% at tt (22.7 MHz at common mode 1.7 V against 39.0 MHz at 0.525 V), 40.0% at ss_cold, 87.7% at ss_hot, 63.9% at ff_cold and 120.7% at ff_hot (17.6 MHz at 1.88 V against 38.9 MHz at 0.475 V), against the project's own limit of 25%; extracted input stage, other cells schematic. Between 0.3 V and VDD - 0.15 V the crossing at tt stays within 30.7 to 37.9 MHz (23.5%), so the mirror pole of L3 no longer moves it; the spread comes from the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode (M39 at 1.7 V, tt: V_SD 0.100 V, g_ds 495 uS against 19 uS at 1.4 V), gp swings at 0.59 of the output against 0.05 at mid-range, and the Miller capacitor and the 1.3 pF gate of M39 draw that much more of the summing stage's current: the loop gain at 1 MHz falls by 3.5 dB, and the crossing with it.
 
-- A: M39 at L = 0.5 um and W = 75 um (a quarter of the gate area, same W/L): 29.5 to 42.9 MHz, spread 67%, 25.7 MHz at 1.7 V. The class-AB bias stacks copy M39 at L = 1 um, so this also breaks their match.
-- B: A with both Miller capacitors doubled in area: 13.9 to 23.3 MHz, spread 68%. The end loss does not depend on the crossing's frequency.
-- C: the Miller capacitance moved from gp to gn (CM1 8 um square, CM2 26.5 um square): 31.5 to 56.5 MHz, spread 79%, and the phase margin falls to 48.6 deg at 1.4 V.
+Four attempts were made, each first read by an ngspice measure at eight common modes and then run again in full with the loop bench at tt on the same design (extracted input stage). Each has its own record, ugf_spread A to D under `doc/attempts/`, with the change, the run and the figures:
 
-- D: M39 and its class-AB bias copy MB12 both at L = 0.5 um (W = 150 um and 30 um), so the translinear loop keeps its match and M39 runs nearer weak inversion. Read by the loop post on copies of the loop bench's run folders: spread 48.1% at tt (30.4 MHz at 0.1 V against 44.6 MHz at 1.375 V), 73.2% at ff_hot and 65.3% at ss_cold (against 39.2% before). The headroom bench's copy at ff_hot puts M34 in triode (V_SD - V_DSsat of -41 mV at common mode 0.1 V), so finding L2 returns.
+- A: M39 at L = 0.5 um and W = 75 um (a quarter of the gate area, same W/L): spread 70.0% at tt.
+- B: A with both Miller capacitors doubled in area: spread 71.1% at tt with the crossing halved, so the end loss does not depend on the crossing's frequency.
+- C: the Miller capacitance moved from gp to gn (CM1 8 um square, CM2 26.5 um square): spread 78.3% at tt and a phase margin of 47.8 deg.
+- D: M39 and its class-AB bias copy MB12 both at L = 0.5 um: spread 47.6% at tt, 65.8% at ss_cold and 71.7% at ff_hot, and the summing cascode M34 in triode at ff_hot (-41.7 mV at common mode 0.1 V), so finding L2 returns.
 
-The end loss is set by the source device's saturation voltage at 0.1 V from the rail, which a wider M39 would lower only by lowering its V_SG and with it the room of the cascode M34 (finding L2). The row stays unmet on the pending list with the design unchanged.
+The end loss is set by the source device's saturation voltage at 0.1 V from the rail, which a wider M39 would lower only by lowering its V_SG and with it the room of the cascode M34 (finding L2). The row is out of reach within the specification's load. The locked limits carry it with the four records, and it stays printed as unmet on the pending list with the design unchanged.
 
 ## 10 Phase margin of 53.3 deg at a crossing
 
