@@ -69,9 +69,9 @@ check-netlist:
 # Tests
 # ------------------------------------------------------------------------------
 
-$(VENV)/.installed:
+$(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install numpy scipy pytest
+	$(VENV)/bin/pip install -r requirements.txt
 	touch $@
 
 test: netlist $(VENV)/.installed
@@ -81,7 +81,8 @@ test: netlist $(VENV)/.installed
 # Benches
 # ------------------------------------------------------------------------------
 
-bench-%: netlist layout
+# Posts and command benches run in the venv.
+bench-%: netlist layout $(VENV)/.installed
 	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
 	$(SIGNOFF) sim signoff/dorail.toml $* --corner $(CORNER)
 
@@ -137,10 +138,6 @@ crossings: netlist $(VENV)/.installed
 PYTHON_EXE ?= python3
 
 .PHONY: plots
-$(VENV)/.plots: $(VENV)/.installed
-	$(VENV)/bin/pip install matplotlib
-	touch $@
-
-plots: $(VENV)/.plots layout
+plots: $(VENV)/.installed layout
 	$(VENV)/bin/python tools/datasheet_plots.py
 	$(PYTHON_EXE) tools/layout_png.py build/layout/dorail_input.gds doc/dorail_input_layout.png
