@@ -5,189 +5,173 @@ K {}
 V {}
 S {}
 E {}
-T {dorail_summing} -440 -260 0 0 0.6 0.6 {}
-T {Top mirror} -120 0 0 0 0.6 0.6 {}
-T {W/L 128, V_DSsat 0.19 V at 50 uA ff_hot} -100 220 0 0 0.25 0.25 {}
-T {L 0.75 um, pole above 4 x crossing} 460 220 0 0 0.25 0.25 {}
-T {Bottom mirror} -120 360 0 0 0.6 0.6 {}
-T {wide, leaves M3 M4 0.26 V at ff_hot} -100 580 0 0 0.25 0.25 {}
-T {L 0.5 um, pole above 4 x crossing} 460 580 0 0 0.25 0.25 {}
-T {Floating current source} -120 720 0 0 0.6 0.6 {}
-T {I_F into bottom mirror input} -100 940 0 0 0.25 0.25 {}
-T {I_F out of top mirror input} 460 940 0 0 0.25 0.25 {}
-T {Wire loads} -120 1080 0 0 0.6 0.6 {}
-T {wire estimate} -100 1300 0 0 0.25 0.25 {}
-T {wire estimate} 460 1300 0 0 0.25 0.25 {}
-T {wide, low fold impedance} 1020 580 0 0 0.25 0.25 {}
-N 20 160 20 200 {lab=nfold_p}
-N -20 130 -80 130 {lab=ptop}
-N 20 100 20 60 {lab=vdd}
-N 20 130 220 130 {lab=vdd}
-N 580 160 580 200 {lab=nfold_m}
-N 540 130 480 130 {lab=ptop}
-N 580 100 580 60 {lab=vdd}
-N 580 130 780 130 {lab=vdd}
-N 1140 160 1140 200 {lab=ptop}
-N 1100 130 1040 130 {lab=pbias_casc}
-N 1140 100 1140 60 {lab=nfold_p}
-N 1140 130 1340 130 {lab=vdd}
-N 1700 160 1700 200 {lab=gp}
-N 1660 130 1600 130 {lab=pbias_casc}
-N 1700 100 1700 60 {lab=nfold_m}
-N 1700 130 1900 130 {lab=vdd}
-N 20 460 20 420 {lab=pfold_p}
-N -20 490 -80 490 {lab=nbot}
-N 20 520 20 560 {lab=vss}
-N 20 490 220 490 {lab=vss}
-N 580 460 580 420 {lab=pfold_m}
-N 540 490 480 490 {lab=nbot}
-N 580 520 580 560 {lab=vss}
-N 580 490 780 490 {lab=vss}
-N 1140 460 1140 420 {lab=nbot}
-N 1100 490 1040 490 {lab=nbias_casc}
-N 1140 520 1140 560 {lab=pfold_p}
-N 1140 490 1340 490 {lab=vss}
-N 1700 460 1700 420 {lab=gn}
-N 1660 490 1600 490 {lab=nbias_casc}
-N 1700 520 1700 560 {lab=pfold_m}
-N 1700 490 1900 490 {lab=vss}
-N 20 880 20 920 {lab=nbot}
-N -20 850 -80 850 {lab=pbias_fcs}
-N 20 820 20 780 {lab=vdd}
-N 20 850 220 850 {lab=vdd}
-N 580 820 580 780 {lab=ptop}
-N 540 850 480 850 {lab=nbias_fcs}
-N 580 880 580 920 {lab=vss}
-N 580 850 780 850 {lab=vss}
-N 0 1180 0 1140 {lab=gp}
-N 0 1240 0 1280 {lab=vss}
-N 560 1180 560 1140 {lab=gn}
-N 560 1240 560 1280 {lab=vss}
-C {devices/iopin.sym} -440 40 0 0 {name=p1 lab=vdd sim_pinnumber=1}
-C {devices/iopin.sym} -440 80 0 0 {name=p2 lab=vss sim_pinnumber=2}
-C {devices/iopin.sym} -440 120 0 0 {name=p3 lab=nfold_p sim_pinnumber=3}
-C {devices/iopin.sym} -440 160 0 0 {name=p4 lab=nfold_m sim_pinnumber=4}
-C {devices/iopin.sym} -440 200 0 0 {name=p5 lab=pfold_p sim_pinnumber=5}
-C {devices/iopin.sym} -440 240 0 0 {name=p6 lab=pfold_m sim_pinnumber=6}
-C {devices/iopin.sym} -440 280 0 0 {name=p7 lab=gp sim_pinnumber=7}
-C {devices/iopin.sym} -440 320 0 0 {name=p8 lab=gn sim_pinnumber=8}
-C {devices/iopin.sym} -440 360 0 0 {name=p9 lab=pbias_casc sim_pinnumber=9}
-C {devices/iopin.sym} -440 400 0 0 {name=p10 lab=nbias_casc sim_pinnumber=10}
-C {devices/iopin.sym} -440 440 0 0 {name=p11 lab=pbias_fcs sim_pinnumber=11}
-C {devices/iopin.sym} -440 480 0 0 {name=p12 lab=nbias_fcs sim_pinnumber=12}
-C {sky130_fd_pr/pfet_01v8.sym} 0 130 0 0 {name=M31
+T {dorail_summing} -300 -200 0 0 0.6 0.6 {}
+T {Top mirror} 500 20 0 0 0.6 0.6 {}
+T {W/L 128, V_DSsat 0.19 V at 50 uA ff_hot} 170 135 0 1 0.25 0.25 {}
+T {L 0.75 um, pole above 4 x crossing} 830 135 0 0 0.25 0.25 {}
+T {Floating current source} -280 465 0 0 0.6 0.6 {}
+T {I_F out of top mirror input} 230 435 0 0 0.25 0.25 {}
+T {I_F into bottom mirror input} 230 595 0 0 0.25 0.25 {}
+T {wide, low fold impedance} 230 755 0 0 0.25 0.25 {}
+T {Bottom mirror} 480 895 0 0 0.6 0.6 {}
+T {wide, leaves M3 M4 0.26 V at ff_hot} 170 895 0 1 0.25 0.25 {}
+T {L 0.5 um, pole above 4 x crossing} 830 895 0 0 0.25 0.25 {}
+T {Wire loads} 1060 450 0 0 0.6 0.6 {}
+T {wire estimate} 1130 390 0 0 0.25 0.25 {}
+T {wire estimate} 1130 710 0 0 0.25 0.25 {}
+N -300 0 200 0 {lab=vdd}
+N 200 0 800 0 {lab=vdd}
+N 200 0 200 70 {lab=vdd}
+N 800 0 800 70 {lab=vdd}
+N 80 100 200 100 {lab=vdd}
+N 800 100 920 100 {lab=vdd}
+N 240 100 440 100 {lab=ptop}
+N 440 100 760 100 {lab=ptop}
+N 200 130 200 210 {lab=nfold_p}
+N -300 170 200 170 {lab=nfold_p}
+N 800 130 800 210 {lab=nfold_m}
+N 680 170 800 170 {lab=nfold_m}
+N -300 240 160 240 {lab=pbias_casc}
+N 680 240 760 240 {lab=pbias_casc}
+N 200 240 320 240 {lab=vdd}
+N 800 240 920 240 {lab=vdd}
+N 200 270 200 370 {lab=ptop}
+N 200 320 440 320 {lab=ptop}
+N 440 100 440 320 {lab=ptop}
+N 800 270 800 320 {lab=gp}
+N 800 320 1100 320 {lab=gp}
+N 1100 320 1200 320 {lab=gp}
+N 1100 380 1100 400 {lab=vss}
+N -300 400 160 400 {lab=nbias_fcs}
+N 200 400 320 400 {lab=vss}
+N 200 430 200 450 {lab=vss}
+N 200 510 200 530 {lab=vdd}
+N -300 560 160 560 {lab=pbias_fcs}
+N 200 560 320 560 {lab=vdd}
+N 200 590 200 690 {lab=nbot}
+N 200 640 440 640 {lab=nbot}
+N 440 640 440 860 {lab=nbot}
+N 800 640 800 690 {lab=gn}
+N 800 640 1100 640 {lab=gn}
+N 1100 640 1200 640 {lab=gn}
+N 1100 700 1100 720 {lab=vss}
+N -300 720 160 720 {lab=nbias_casc}
+N 680 720 760 720 {lab=nbias_casc}
+N 200 720 320 720 {lab=vss}
+N 800 720 920 720 {lab=vss}
+N 200 750 200 830 {lab=pfold_p}
+N -300 790 200 790 {lab=pfold_p}
+N 800 750 800 830 {lab=pfold_m}
+N 680 790 800 790 {lab=pfold_m}
+N 240 860 440 860 {lab=nbot}
+N 440 860 760 860 {lab=nbot}
+N 80 860 200 860 {lab=vss}
+N 800 860 920 860 {lab=vss}
+N 200 890 200 960 {lab=vss}
+N 800 890 800 960 {lab=vss}
+N -300 960 200 960 {lab=vss}
+N 200 960 800 960 {lab=vss}
+C {devices/iopin.sym} -300 0 0 1 {name=p1 lab=vdd sim_pinnumber=1}
+C {devices/iopin.sym} -300 960 0 1 {name=p2 lab=vss sim_pinnumber=2}
+C {devices/iopin.sym} -300 170 0 1 {name=p3 lab=nfold_p sim_pinnumber=3}
+C {devices/iopin.sym} -300 100 0 1 {name=p4 lab=nfold_m sim_pinnumber=4}
+C {devices/iopin.sym} -300 790 0 1 {name=p5 lab=pfold_p sim_pinnumber=5}
+C {devices/iopin.sym} -300 860 0 1 {name=p6 lab=pfold_m sim_pinnumber=6}
+C {devices/iopin.sym} 1200 320 0 0 {name=p7 lab=gp sim_pinnumber=7}
+C {devices/iopin.sym} 1200 640 0 0 {name=p8 lab=gn sim_pinnumber=8}
+C {devices/iopin.sym} -300 240 0 1 {name=p9 lab=pbias_casc sim_pinnumber=9}
+C {devices/iopin.sym} -300 720 0 1 {name=p10 lab=nbias_casc sim_pinnumber=10}
+C {devices/iopin.sym} -300 560 0 1 {name=p11 lab=pbias_fcs sim_pinnumber=11}
+C {devices/iopin.sym} -300 400 0 1 {name=p12 lab=nbias_fcs sim_pinnumber=12}
+C {sky130_fd_pr/pfet_01v8.sym} 220 100 0 1 {name=M31
 W=96
 L=0.75
 nf=12
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l1 lab=nfold_p}
-C {devices/lab_pin.sym} -80 130 0 0 {name=l2 lab=ptop}
-C {devices/lab_pin.sym} 20 60 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 560 130 0 0 {name=M32
+C {devices/lab_pin.sym} 80 100 0 0 {name=l1 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=M32
 W=96
 L=0.75
 nf=12
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 580 200 0 1 {name=l5 lab=nfold_m}
-C {devices/lab_pin.sym} 480 130 0 0 {name=l6 lab=ptop}
-C {devices/lab_pin.sym} 580 60 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 780 130 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 130 0 0 {name=M33
+C {devices/lab_pin.sym} 920 100 0 1 {name=l2 lab=vdd}
+C {devices/lab_wire.sym} 600 100 0 0 {name=l3 sig_type=std_logic lab=ptop}
+C {devices/lab_pin.sym} 680 170 0 0 {name=l4 lab=nfold_m}
+C {sky130_fd_pr/pfet_01v8.sym} 180 240 0 0 {name=M33
 W=80
 L=0.5
 nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 200 0 1 {name=l9 lab=ptop}
-C {devices/lab_pin.sym} 1040 130 0 0 {name=l10 lab=pbias_casc}
-C {devices/lab_pin.sym} 1140 60 0 1 {name=l11 lab=nfold_p}
-C {devices/lab_pin.sym} 1340 130 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 130 0 0 {name=M34
+C {devices/lab_pin.sym} 320 240 0 1 {name=l5 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=M34
 W=80
 L=0.5
 nf=8
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 200 0 1 {name=l13 lab=gp}
-C {devices/lab_pin.sym} 1600 130 0 0 {name=l14 lab=pbias_casc}
-C {devices/lab_pin.sym} 1700 60 0 1 {name=l15 lab=nfold_m}
-C {devices/lab_pin.sym} 1900 130 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 490 0 0 {name=M35
-W=96
-L=0.5
-nf=12
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 420 0 1 {name=l17 lab=pfold_p}
-C {devices/lab_pin.sym} -80 490 0 0 {name=l18 lab=nbot}
-C {devices/lab_pin.sym} 20 560 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 220 490 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 560 490 0 0 {name=M36
-W=96
-L=0.5
-nf=12
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 580 420 0 1 {name=l21 lab=pfold_m}
-C {devices/lab_pin.sym} 480 490 0 0 {name=l22 lab=nbot}
-C {devices/lab_pin.sym} 580 560 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 780 490 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 490 0 0 {name=M37
-W=60
-L=0.5
-nf=12
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1140 420 0 1 {name=l25 lab=nbot}
-C {devices/lab_pin.sym} 1040 490 0 0 {name=l26 lab=nbias_casc}
-C {devices/lab_pin.sym} 1140 560 0 1 {name=l27 lab=pfold_p}
-C {devices/lab_pin.sym} 1340 490 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 490 0 0 {name=M38
-W=60
-L=0.5
-nf=12
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1700 420 0 1 {name=l29 lab=gn}
-C {devices/lab_pin.sym} 1600 490 0 0 {name=l30 lab=nbias_casc}
-C {devices/lab_pin.sym} 1700 560 0 1 {name=l31 lab=pfold_m}
-C {devices/lab_pin.sym} 1900 490 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 850 0 0 {name=M41
-W=160
-L=2
-nf=4
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 920 0 1 {name=l33 lab=nbot}
-C {devices/lab_pin.sym} -80 850 0 0 {name=l34 lab=pbias_fcs}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l35 lab=vdd}
-C {devices/lab_pin.sym} 220 850 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 560 850 0 0 {name=M42
+C {devices/lab_pin.sym} 680 240 0 0 {name=l6 lab=pbias_casc}
+C {devices/lab_pin.sym} 920 240 0 1 {name=l7 lab=vdd}
+C {devices/capa.sym} 1100 350 0 0 {name=CW_gp value=10f m=1}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 400 0 0 {name=M42
 W=40
 L=2
 nf=4
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 580 780 0 1 {name=l37 lab=ptop}
-C {devices/lab_pin.sym} 480 850 0 0 {name=l38 lab=nbias_fcs}
-C {devices/lab_pin.sym} 580 920 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 780 850 0 1 {name=l40 lab=vss}
-C {devices/capa.sym} 0 1210 0 0 {name=CW_gp value=10f m=1}
-C {devices/lab_pin.sym} 0 1140 0 1 {name=l41 lab=gp}
-C {devices/lab_pin.sym} 0 1280 0 1 {name=l42 lab=vss}
-C {devices/capa.sym} 560 1210 0 0 {name=CW_gn value=10f m=1}
-C {devices/lab_pin.sym} 560 1140 0 1 {name=l43 lab=gn}
-C {devices/lab_pin.sym} 560 1280 0 1 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 200 450 0 0 {name=l10 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 180 560 0 0 {name=M41
+W=160
+L=2
+nf=4
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 200 510 0 0 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 320 560 0 1 {name=l12 lab=vdd}
+C {devices/lab_wire.sym} 360 640 0 0 {name=l13 sig_type=std_logic lab=nbot}
+C {devices/capa.sym} 1100 670 0 0 {name=CW_gn value=10f m=1}
+C {devices/lab_pin.sym} 1100 720 0 0 {name=l14 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 720 0 0 {name=M37
+W=60
+L=0.5
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 720 0 1 {name=l15 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 780 720 0 0 {name=M38
+W=60
+L=0.5
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 680 720 0 0 {name=l16 lab=nbias_casc}
+C {devices/lab_pin.sym} 920 720 0 1 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 680 790 0 0 {name=l18 lab=pfold_m}
+C {sky130_fd_pr/nfet_01v8.sym} 220 860 0 1 {name=M35
+W=96
+L=0.5
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 80 860 0 0 {name=l19 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 780 860 0 0 {name=M36
+W=96
+L=0.5
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 920 860 0 1 {name=l20 lab=vss}
