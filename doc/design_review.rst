@@ -150,3 +150,78 @@ The first landing met every row at tt. Its review found the seven faults below f
      - high
      - The cin bench writes the input capacitance at every 25 mV of common mode. At tt it reads 58.2 fF at VDD/2, 233 fF at 0.55 V, 336.5 fF at 1.5 V and at most 361.6 fF at 1.7 V. The model takes the input charge Q(v) from the input current at each common-mode step and prints each term's THD alone: at tt the input charge alone gives -59.91 dBc, the offset -78.78 dBc and the loop gain -96.06 dBc, and all terms -60.17 dBc against -60.89 dBc on transistors.
      - the model bench at every corner (row model_thd_agreement at tt, 0.72 dB; row model_thd); pytest cases of the model
+
+4 Review after the specification was built
+==========================================
+
+With every locked row met at the five corners, the landed design was reviewed again from a clean-clone CI run, 30-sample mismatch runs of the thd bench, a balanced-drive loop deck, supply-rejection decks and a new user's first commands (M1 to M7), and the planned cutoff trim was read against the design (P1 to P5). The table below keeps each finding. Findings whose fix is not yet in the design say so, and their figures stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - thd is met at nominal matching only. Over 30 fixed-seed samples it reads -55.6 to -53.7 dBc at ss_cold and -61.2 to -56.3 dBc at tt, led by HD2 from the op-amp's input charge against the network's 112.6 kohm.
+     - high
+     - Not yet made. A lower network impedance or a smaller swing of the input capacitance at the knees is the lever.
+     - none yet; pending row review_m1_thd_mismatch
+   * - M2
+     - With balanced drive at ss_cold the crossing rises from 34.7 MHz at VDD/2 to 47.7 MHz at 1.43 V, with 57.9 deg of phase margin there, and 53.34 deg at the ss, res and cap low crossing, while gm moves 15%.
+     - high
+     - Not yet made. The compensation must let the crossing follow gm over the tone's range.
+     - none yet; pending rows review_m2_ugf_spread_tone and crossing_ss_rc_low_phase_margin
+   * - M3
+     - ugf_spread misses at every corner (40.0% at ss_cold to 120.7% at ff_hot), because the crossing falls in the last 50 mV before a rail, where the lvt output PMOS sources the load in triode.
+     - medium
+     - None within the specification's load. Four attempts, each run again in full with the loop bench, gave 47.6% at best (attempt D at tt), and that one puts the summing cascode M34 in triode at ff_hot (-41.7 mV).
+     - the locked row ugf_spread with out_of_reach naming the records ugf_spread A to D under ``doc/attempts``; loop at every corner; its pending row
+   * - M4
+     - ``make filter``, the README's first command, stopped on a fresh clone, because the thd bench's post needs ``build/venv``, which only ``make test`` built.
+     - high
+     - Every bench target depends on the venv, the layout and the netlists. ``.ci/run`` runs ``make filter`` and then ``make test`` on its clean clone before anything else is built.
+     - ``.ci/run`` on a clean clone with an empty HOME
+   * - M5
+     - The leaf schematics were grids of devices joined by net labels, so no mirror, cascode, fold or loop could be seen.
+     - medium
+     - Each leaf schematic is redrawn as a circuit, supplies at the top and bottom, signal from left to right, mirrors side by side and cascodes stacked, with wires for local nets and labels for ports and nets that leave the sheet. Devices, sizes and connections are unchanged.
+     - every ``build/*.spice``, with continuation lines joined and lines sorted, compared before and after the redraw: no difference
+   * - M6
+     - The Python packages were installed at whatever version the registry gave that day.
+     - low
+     - ``requirements.txt`` pins every imported package and its dependencies to an exact version, and the Makefile builds the venv from it.
+     - ``.ci/run`` on a clean clone
+   * - M7
+     - The filter rejects its supply by 46.1 dB at 1 kHz at tt (44.8 dB at ss_cold), 4.9 mV of offset per volt, because the two halves of the split floating source change their currents by different amounts with the supply.
+     - high
+     - Not yet made. Both halves need an output resistance that makes their difference negligible, or halves matched by construction.
+     - none yet; pending row review_m7_psrr_1k
+   * - P1
+     - An off trim unit's plate left floating is pushed past a rail by the tone's trough, so its switch's drain junction conducts and rectifies; about 6 nA of leakage spends the THD budget.
+     - high
+     - Not yet made, because the trim mode is not built. An off unit's plate goes to a node that follows its other plate.
+     - none yet
+   * - P2
+     - A code found at one temperature drifts about 8% over -40 to 105 C, and a 4-bit step alone is 6% at the low end.
+     - medium
+     - Not yet made, because the trim mode is not built. 5 bits, and the code is found at the temperature of use.
+     - none yet
+   * - P3
+     - A transmission gate of regular devices on C1's output side is open near mid-supply at ss_cold (45.8 kohm at 0.88 V against 526 ohm for an lvt gate).
+     - high
+     - Not yet made, because the trim mode is not built. The trim switches use lvt devices.
+     - none yet
+   * - P4
+     - A crossing-spread row over the tone's range would miss at once (37% at ss_cold), and a lower network impedance does not move it.
+     - high
+     - Not yet made. The compensation is to be mended in the same change as that row (M2).
+     - none yet; pending row review_m2_ugf_spread_tone
+   * - P5
+     - A network cutoff row run behind an ideal follower judges a circuit that does not exist.
+     - medium
+     - Not yet made, because the network is not drawn. Its bench builds the follower from the op-amp's leaf netlists.
+     - none yet
