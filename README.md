@@ -63,7 +63,7 @@ The project keeps rows of its own beside those of the specification. They hold t
 | input_pair_margin | 0.05 V or more | 0.392 V | 0.138 V (ff_hot) | yes |
 | summing_margin | 0.05 V or more | 0.063 V | 0.0565 V (ff_cold) | yes |
 | loop_gain_20k | 50 dB or more | 64.02 dB | 61.12 dB (ss_hot) | yes |
-| ugf_spread | 25% or less | 72.08% | 120.7% (ff_hot) | no, at every corner |
+| ugf_spread | 25% or less | 72.08% | 120.7% (ff_hot) | no, at every corner; out of reach, with four recorded attempts (best 47.6% at tt) |
 | zener_loop_margin_window | 45 deg or more | 68.77 deg | 68.18 deg (ff_cold) | yes |
 | zener_loop_window_mid | 1 | 1 | 1 | yes |
 | startup_final_error | 20 mV or less | 0.53 mV | 1.96 mV (ff_hot) | yes |
@@ -142,14 +142,14 @@ The tail devices run at V_DS of 0.156 V (M5) and 0.181 V (M6), about twice their
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-On a fresh machine, the first command draws the input stage and runs the main job (the filter, THD and step benches at tt, with the extracted input stage), and the second runs the tests.
+On a fresh machine, the first command builds the Python venv from `requirements.txt` (every imported package pinned to an exact version), draws the input stage and runs the main job (the filter, THD and step benches at tt, with the extracted input stage), and the second runs the tests. Each bench target builds what it runs first, so the two commands work on a fresh clone in this order.
 
 ```
 make filter
 make test
 ```
 
-CI runs `.ci/run`, which installs what the image lacks, builds every netlist and the layout, runs `make test` and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and the layout, and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
 
 ## 5 Documents
 
