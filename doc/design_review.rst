@@ -34,7 +34,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Offset at common mode 0.1 V fails with small P devices and a bottom mirror carrying the whole P tail.
      - high
      - P pair W L of 140 um2, N pair 22.5 um2, replicas alike, summing mirrors at L of 3 um or more.
-     - offset, 30 samples at every corner. With the extracted input stage the sigma at 0.1 V is 1.77 to 1.94 mV over the five corners, and the largest, at VDD - 0.1 V, 3.07 mV (ss_hot)
+     - offset, 30 samples at every corner. With the extracted input stage, in the release run of 2026-12-25 after the leaf schematics were redrawn, the sigma at 0.1 V is 2.64 to 2.84 mV over the five corners, and the largest, at VDD - 0.1 V, 3.11 mV (ss_hot)
    * - R4
      - Fixed top sources over one bottom mirror let the class-AB current follow the common mode.
      - medium

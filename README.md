@@ -31,7 +31,7 @@ The leaf schematics are the single source of each leaf cell and are edited in xs
 
 ## 2 Results
 
-The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml --release` made on a clean clone on 2026-12-25, whose `values.csv` holds every row at every corner. In every transistor figure `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing`, `dorail_classab` and `dorail_network` are their schematics with junction areas and estimated wire loads. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
+The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml --release` made on a clean clone on 2026-12-25, whose `values.csv` holds every row at every corner. In every transistor figure `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing`, `dorail_classab` and `dorail_network` are their schematics with junction areas and estimated wire loads. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so the redrawn schematics, whose netlists hold the same devices in another order, moved the offset sigma at tt and 0.1 V from 1.89 mV in the run before the redraw to 2.80 mV: the same bench at tt gave the one or the other with only the netlists exchanged (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
@@ -41,9 +41,9 @@ The figures below come from the sign-off configuration `signoff/dorail.toml`, in
 | unity_gain_frequency | 12 MHz or more | 22.69 MHz | 16.03 MHz (ss_hot) | yes |
 | phase_margin | 55 deg or more | 65.37 deg | 60.55 deg (ss_cold) | yes |
 | zener_loop_phase_margin | 45 deg or more | 69.66 deg | 69.22 deg (ff_cold) | yes |
-| offset_sigma_low_cm | 4 mV or less | 1.89 mV | 1.94 mV (ff_cold) | yes |
-| offset_sigma_mid_cm | 4 mV or less | 2.13 mV | 2.18 mV (ss_cold) | yes |
-| offset_sigma_high_cm | 4 mV or less | 3.04 mV | 3.07 mV (ss_hot) | yes |
+| offset_sigma_low_cm | 4 mV or less | 2.80 mV | 2.84 mV (ff_cold) | yes |
+| offset_sigma_mid_cm | 4 mV or less | 2.54 mV | 2.58 mV (ss_cold) | yes |
+| offset_sigma_high_cm | 4 mV or less | 3.09 mV | 3.11 mV (ss_hot) | yes |
 | quiescent_current | 500 uA or less | 276.2 uA | | yes |
 | thd | -55 dBc or less | -60.89 dBc | -55.54 dBc (ss_cold) | yes |
 | step_overshoot | 10% or less | 5.29% | 5.31% (ff_hot) | yes |
@@ -109,7 +109,7 @@ A Python model of the filter's errors and noise, `model/dorail_model.py`, carrie
 | the same, input charge alone | -59.91 dBc | -55.73 dBc (ss_cold) |
 | the same, offset over common mode alone | -78.78 dBc | -77.32 dBc (ss_cold) |
 | the same, loop gain alone | -96.06 dBc | -90.28 dBc (ss_hot) |
-| the same, output stage alone | -132.8 dBc | -122.3 dBc (ss_hot) |
+| the same, output stage alone | -132.8 dBc | -122.4 dBc (ss_hot) |
 | THD over 128 periods with noise | -60.19 dBc | -55.70 dBc (ss_cold) |
 | THD over 200 mismatch draws, worst | -53.40 dBc | -50.78 dBc (ss_cold) |
 | output noise, 1 kHz to 500 kHz | 80.87 uVrms | 95.22 uVrms (ss_hot) |
@@ -118,7 +118,7 @@ The input charge sets the THD, and the model agrees with the transistors within 
 
 ### Release run
 
-`signoff run --release` was run once on each configuration, on a clean clone on 2026-12-25. `signoff/dorail_input.toml` passed (SIGNOFF PASS). `signoff/dorail.toml` failed on the row ugf_spread alone (SIGNOFF FAIL), which stands on the pending list with its four recorded attempts; every other row was met, and both planted faults were caught. No row carries an out-of-reach record, so no release can be cut yet.
+`signoff run --release` was run once on each configuration, on a clean clone of commit f07c4dd on 2026-12-25, with an empty HOME, after `make netlist check-netlist layout` and the venv were built. `signoff/dorail_input.toml` passed: its last line was SIGNOFF PASS, with pex, lvs, drc, spec and faults passed. `signoff/dorail.toml` ended SIGNOFF OPEN (not signed off): 26 of its 27 spec rows passed and both planted faults were caught; the one open row is ugf_spread, 120.7% at ff_hot against 25%, which the sign-off reads as out of reach from its four attempt records under `doc/attempts`. Its other pending rows, listed in `signoff/pending`, are not rows of that configuration and stay open. Only a last line of SIGNOFF PASS is signed off, so `dorail` as a whole is not signed off yet.
 
 ## 3 Headroom at ss_cold
 

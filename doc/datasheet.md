@@ -49,7 +49,7 @@ The five corners of sign-off are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devi
 
 ## 4 Electrical characteristics
 
-The table below gives every row of the sign-off configuration, the specification's and the project's own, with its least, typical and greatest value over the five corners. The values come from the run `signoff run signoff/dorail.toml --release` of 2026-12-25 on a clean clone, and the table is typed out from that run's `values.csv` by `tools/datasheet_table.py`. The last column says whether a figure comes from the model or from the transistors, where `dorail_input` is its netlist extracted from the layout and the other cells are their schematics. A row stated at one corner has that corner alone, and a stretch or reported row gates nothing. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner.
+The table below gives every row of the sign-off configuration, the specification's and the project's own, with its least, typical and greatest value over the five corners. The values come from the run `signoff run signoff/dorail.toml --release` of 2026-12-25 on a clean clone, and the table is typed out from that run's `values.csv` by `tools/datasheet_table.py`. The last column says whether a figure comes from the model or from the transistors, where `dorail_input` is its netlist extracted from the layout and the other cells are their schematics. A row stated at one corner has that corner alone, and a stretch or reported row gates nothing. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner; the draws follow the order of the netlist, and the redrawn schematics moved the sigma at tt and 0.1 V from 1.89 to 2.80 mV with the same devices (`doc/failures.md`).
 
 | row | condition | limit | min | typ (tt) | max | corners of min, max | unit | from |
 |---|---|---|---|---|---|---|---|---|
@@ -57,9 +57,9 @@ The table below gives every row of the sign-off configuration, the specification
 | gm_variation_stretch | the same figure against the stretch limit | 10 % or less (stretch) | 11.73 | 11.73 | 16.67 | tt, ss_hot | % | extracted input stage |
 | unity_gain_frequency | lowest over common mode 0.1 V to VDD - 0.1 V, 2 pF and 20 kohm load | 12 MHz or more | 16.03 | 22.69 | 33.38 | ss_hot, ss_cold | MHz | extracted input stage |
 | phase_margin | lowest over common mode 0.1 V to VDD - 0.1 V, 2 pF and 20 kohm load | 55 deg or more | 60.55 | 65.37 | 68.66 | ss_cold, ss_hot | deg | extracted input stage |
-| offset_sigma_low_cm | untrimmed input offset at common mode 0.1 V | 4 mV or less | 1.768 | 1.895 | 1.938 | ss_hot, ff_cold | mV | extracted input stage |
-| offset_sigma_mid_cm | untrimmed input offset at common mode VDD/2 | 4 mV or less | 2.008 | 2.135 | 2.18 | ff_hot, ss_cold | mV | extracted input stage |
-| offset_sigma_high_cm | untrimmed input offset at common mode VDD - 0.1 V | 4 mV or less | 2.756 | 3.043 | 3.069 | ff_hot, ss_hot | mV | extracted input stage |
+| offset_sigma_low_cm | untrimmed input offset at common mode 0.1 V | 4 mV or less | 2.638 | 2.804 | 2.842 | ss_hot, ff_cold | mV | extracted input stage |
+| offset_sigma_mid_cm | untrimmed input offset at common mode VDD/2 | 4 mV or less | 2.42 | 2.543 | 2.577 | ff_hot, ss_cold | mV | extracted input stage |
+| offset_sigma_high_cm | untrimmed input offset at common mode VDD - 0.1 V | 4 mV or less | 2.837 | 3.089 | 3.113 | ff_hot, ss_hot | mV | extracted input stage |
 | quiescent_current | all supply current with the bias reference, taken from a transient | 500 uA or less | 276.2 | 276.2 | 276.2 | tt, tt | uA | extracted input stage |
 | rail_gap_stretch | follower output distance from the nearer rail at either end, 10 kohm load | 50 mV or less (stretch) | 5.105 | 6.52 | 8.245 | ff_cold, ss_hot | mV | extracted input stage |
 | zener_loop_phase_margin | regulation loop of the zener at common mode VDD/2, where both pairs conduct | 45 deg or more | 69.22 | 69.66 | 72.67 | ff_cold, ss_cold | deg | extracted input stage |
@@ -70,7 +70,8 @@ The table below gives every row of the sign-off configuration, the specification
 | startup_time | pd falling to the output within 10 mV of its final value, input held at VDD/2 | 20 us or less | 2.163 | 2.953 | 3.629 | ff_hot, ss_hot | us | extracted input stage |
 | output_noise | filter output noise from .noise, 1 kHz to 500 kHz; reported, not bound | reported | 64.3 | 79.65 | 94.29 | ff_cold, ss_hot | uVrms | extracted input stage |
 | model_thd_agreement | absolute difference of model and transistor THD for the thd tone | 3 dB or less | 0.7218 | 0.7218 | 0.7218 | tt, tt | dB | model against extracted input stage |
-| power_down_recovery | pd falling after 5 us high at the thd tone's trough to the output within 10 mV of an undisturbed filter's | 20 us or less | 1.636 | 1.977 | 2.315 | ff_hot, ss_hot | us | extracted input stage |
+| ugf_spread | (max - min) / min of the unity-gain frequency over common mode 0.1 V to VDD - 0.1 V | 25 % or less | 40.02 | 72.08 | 120.7 | ss_cold, ff_hot | % | extracted input stage |
+| power_down_recovery | pd falling after 5 us high at the thd tone's trough to the output within 10 mV of an undisturbed filter's | 20 us or less | 1.636 | 1.976 | 2.315 | ff_hot, ss_hot | us | extracted input stage |
 | power_down_leakage | largest output current into a source holding it at 0.1 V, VDD/2 or VDD - 0.1 V with pd high; reported, not bound | reported | 0.01431 | 0.5835 | 486.7 | ss_cold, ff_hot | nA | extracted input stage |
 | power_down_drift | floating output's faster mean drift, 5 to 15 us or 1 to 10 ms after pd rises from VDD/2; reported, not bound | reported | -0.09732 | -0.07196 | 30.05 | ff_cold, ff_hot | mV/us | extracted input stage |
 | power_down_level | floating output 10 ms after pd rises from VDD/2; reported, not bound | reported | 0.7734 | 1.177 | 1.979 | ss_cold, ff_hot | V | extracted input stage |
@@ -78,7 +79,7 @@ The table below gives every row of the sign-off configuration, the specification
 | model_thd_charge | model THD of the thd tone from the op-amp's input charge alone | reported | -65.65 | -59.91 | -55.73 | ff_hot, ss_cold | dBc | model |
 | model_thd_loop | model THD of the thd tone from the loop gain over common mode alone | reported | -99.92 | -96.06 | -90.28 | ff_cold, ss_hot | dBc | model |
 | model_thd_offset | model THD of the thd tone from the systematic offset over common mode alone | reported | -79.65 | -78.78 | -77.32 | ff_hot, ss_cold | dBc | model |
-| model_thd_output | model THD of the thd tone from the output stage's static transfer alone | reported | -133.1 | -132.8 | -122.3 | ff_cold, ss_hot | dBc | model |
+| model_thd_output | model THD of the thd tone from the output stage's static transfer alone | reported | -133.1 | -132.8 | -122.4 | ff_cold, ss_hot | dBc | model |
 | model_thd_long | model THD of the thd tone over 128 periods with the op-amp and resistor noise | -55 dBc or less (stretch) | -65.63 | -60.19 | -55.7 | ff_hot, ss_cold | dBc | model |
 | model_thd_mismatch_sigma | model, sigma of THD over 200 fixed-seed draws of pair and mirror offsets and the N/P gm split | reported | 0.7319 | 1.384 | 2.556 | ss_cold, ff_hot | dB | model |
 | model_thd_mismatch_worst | model, worst THD of the same 200 draws, against the specification's THD limit | -55 dBc or less (stretch) | -53.63 | -53.4 | -50.78 | ff_hot, ss_cold | dBc | model |
@@ -93,7 +94,6 @@ The table below gives every row of the sign-off configuration, the specification
 | tail_stack | zener voltage plus both tail saturation voltages at common mode VDD/2 | 1.52 V or less | 1.433 |  | 1.433 | ss_cold, ss_cold | V | extracted input stage |
 | pbias_ab | gate bias of the PMOS class-AB control device | 0.2 V or more | 0.2628 |  | 0.2628 | ss_cold, ss_cold | V | extracted input stage |
 | floating_source_margin | least V_DS - V_DSsat of M41 and M42 in the mirrors' input branch | 0.1 V or more | 0.3699 | 0.6513 | 0.9511 | ss_cold, ff_hot | V | extracted input stage |
-| ugf_spread | (max - min) / min of the unity-gain frequency over common mode 0.1 V to VDD - 0.1 V | 25 % or less | 40.02 | 72.08 | 120.7 | ss_cold, ff_hot | % | extracted input stage |
 | loop_gain_20k | least loop gain at 20 kHz over common mode VDD/2 - 0.6 V to VDD/2 + 0.6 V, the tone's range | 50 dB or more | 61.12 | 64.02 | 66.46 | ss_hot, ff_cold | dB | extracted input stage |
 | startup_final_error | follower output against its input at the end of the start-up run | 20 mV or less | 0.3634 | 0.5312 | 1.958 | ff_cold, ff_hot | mV | extracted input stage |
 | startup_supply_return | final supply current against the operating point's after pd falls | 10 % or less | 4.226e-05 | 7.241e-05 | 0.0001249 | ss_cold, ff_hot | % | extracted input stage |
@@ -186,4 +186,4 @@ The limits below are not met by the present design. Each stands on the pending l
 
 Two stretch rows, which gate nothing, are also missed: gm_variation_stretch (16.67% against 10% at ss_hot) and model_thd_mismatch_worst, the worst model THD over 200 mismatch draws (-50.78 dBc against -55 dBc at ss_cold). The specification's THD limit holds at nominal matching.
 
-The release run `signoff run --release` of 2026-12-25 passed `signoff/dorail_input.toml` and failed `signoff/dorail.toml` on ugf_spread alone, with both planted faults of the filter caught. No release is cut while a row is pending.
+The release run `signoff run --release` of 2026-12-25 passed `signoff/dorail_input.toml` (SIGNOFF PASS) and ended `signoff/dorail.toml` SIGNOFF OPEN: every row but ugf_spread was met, ugf_spread stands as out of reach with its four attempt records, and both planted faults of the filter were caught. `dorail` is not signed off while a row is pending.

@@ -58,3 +58,7 @@ The headroom bench at the crossing of fs devices, 1.8 V, 105 C read 12.7 mV of V
 ## 12 Output leakage in power-down at 105 C
 
 The pd_output bench read up to 487 nA from the powered-down output at ff_hot (8.7 nA at ss_hot, 0.58 nA at tt). With pd high, gp is pulled to VDD and the lvt output PMOS M39 still conducts below threshold hot, so a floating output drifts to VDD. A series switch would cost output swing and a standard-Vt output device breaks the specification's device rule, so no fix went in; the datasheet states the leakage.
+
+## 13 Offset sigma moved by the redraw of the schematics
+
+After the leaf schematics were redrawn as circuits, with the same devices, sizes and connections (the sorted netlists unchanged), the release run of 2026-12-25 read offset_sigma_low_cm of 2.80 mV at tt against 1.89 mV before (2.54 against 2.13 mV at VDD/2, 3.09 against 3.04 mV at VDD - 0.1 V); extracted input stage, other cells schematic. The sign-off draws each sample's mismatch with a fixed seed, and the draws go to the devices in the order of the netlist, which follows the sheet. The offset bench at tt on the commit before the redraw gave 1.89 mV with its own netlists and 2.80 mV with the redrawn netlists copied in, so the order alone moves the figure. Thirty samples estimate a sigma to about 13% (one standard error), and this draw moved the offset at 0.1 V by more than three of those. The rows still hold their 4 mV limit, with less margin than the earlier run showed. No fix went into the design: the estimate, not the circuit, changed. The model's offsets, sized to the earlier figures, wait on the pending row model_offset_fit for the margin over mismatch (finding M1).

@@ -57,7 +57,7 @@ The amplitude and frequency sweeps are written in each run folder as `model_thd_
 
 ## 4 Mismatch and noise
 
-Each mismatch draw sets an offset for each pair and for the summing mirrors and splits gm between the pairs by opposite shares. The offsets are sized so that the op-amp's offset sigma, weighted by each pair's share of gm, matches the offset rows at tt (1.89, 2.13 and 3.04 mV at common mode 0.1 V, VDD/2 and VDD - 0.1 V). The split has a sigma of 5%, which is gm/Id of about 15 /V times the zener's offset of about 3 mV. The seed is fixed.
+Each mismatch draw sets an offset for each pair and for the summing mirrors and splits gm between the pairs by opposite shares. The offsets are sized so that the op-amp's offset sigma, weighted by each pair's share of gm, matches the offset rows at tt (1.89, 2.13 and 3.04 mV at common mode 0.1 V, VDD/2 and VDD - 0.1 V) of the run before the leaf schematics were redrawn. With the redrawn netlists the same 30 seeds land on the devices in another order and the rows read 2.80, 2.54 and 3.09 mV; the model is not yet sized to them (pending row model_offset_fit). The split has a sigma of 5%, which is gm/Id of about 15 /V times the zener's offset of about 3 mV. The seed is fixed.
 
 The output noise is the op-amp's input density and the thermal noise of Ra and R2, each through its own transfer from the network linearised at VDD/2 with the input capacitance counted in C2. The bench fails if the network's noise at inp is not within 10% of the thermal noise of its resistors. The long record adds the same sources as Gaussian phasors with a fixed seed.
 
