@@ -535,10 +535,6 @@ def long_record_v(parameters, periods, seed, amplitude_vpp=TONE_VPP, freq_hz=TON
     return vout
 
 
-def long_record_dbc(parameters, periods, seed, amplitude_vpp=TONE_VPP, freq_hz=TONE_FREQ_HZ):
-    return harmonics_dbc(long_record_v(parameters, periods, seed, amplitude_vpp, freq_hz), periods)
-
-
 def spectrum_dbc(vout_v, periods, freq_hz=TONE_FREQ_HZ):
     # every bin of a record of whole periods, relative to the fundamental
     amplitude = np.abs(np.fft.rfft(np.asarray(vout_v, dtype=float))) * 2 / len(vout_v)
