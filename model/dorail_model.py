@@ -37,11 +37,11 @@ RANGE_SLACK_V      = 1e-3
 
 TERMS = ("charge", "loop", "offset", "output")
 
-# Offset sigma of the offset rows at tt (30 samples, extracted input stage) at
-# common mode 0.1 V, VDD/2 and VDD - 0.1 V, from the run before the leaf
-# schematics were redrawn; the redrawn netlists give 2.80, 2.54 and 3.09 mV
-# (pending row model_offset_fit). They size the mismatch draws.
-OFFSET_SIGMA_V     = (1.89e-3, 2.13e-3, 3.04e-3)
+# Offset sigma of the offset rows at common mode 0.1 V, VDD/2 and VDD - 0.1 V,
+# from `signoff sim signoff/dorail.toml offset --corner tt --samples 30` on the
+# redrawn leaf schematics and the extracted input stage (2.804, 2.543 and
+# 3.089 mV). They size the mismatch draws.
+OFFSET_SIGMA_V     = (2.80e-3, 2.54e-3, 3.09e-3)
 
 # The N/P gm split moves each pair's gm by about gm/Id (near 15 /V for the
 # input devices) times the zener's own offset (about 3 mV), so 5% opposite.

@@ -33,31 +33,31 @@ C_M is taken from the loop gain at VDD/2 as gm Im(1/T)/(2 pi f). The output term
 
 ## 3 Figures
 
-The figures below come from the runs `signoff sim signoff/dorail.toml model --corner tt` and `--corner ff_hot` on the present design. All are from the model except the transistor THD, which is from the thd deck with the extracted input stage.
+The figures below come from the runs `signoff sim signoff/dorail.toml model --corner tt`, `--corner ss_cold` and `--corner ff_hot` on the present design, with the network at 28.1 kohm per resistor (the 1 kohm source counted in R1). All are from the model except the transistor THD, which is from the thd deck with the extracted input stage: at tt the model bench runs that deck itself, and at the other corners the figure comes from `signoff sim signoff/dorail.toml thd --corner CORNER`.
 
-| figure | tt | ff_hot |
-|---|---|---|
-| THD of the thd tone, model | -60.17 dBc | -65.70 dBc |
-| THD of the thd tone, transistors | -60.89 dBc | -66.03 dBc (`signoff sim signoff/dorail.toml thd --corner ff_hot`) |
-| model against transistors | 0.72 dB | 0.33 dB |
-| input charge alone | -59.91 dBc | -65.65 dBc |
-| loop gain alone | -96.06 dBc | -99.44 dBc |
-| offset alone | -78.78 dBc | -79.65 dBc |
-| output stage alone | -132.8 dBc | -130.1 dBc |
-| THD over 128 periods with noise | -60.19 dBc | -65.63 dBc |
-| THD over mismatch, mean and sigma of 200 draws | -59.16 dBc, 1.38 dB | -63.15 dBc, 2.56 dB |
-| THD over mismatch, worst of 200 draws | -53.40 dBc | -53.63 dBc |
-| least loop gain at 20 kHz over the tone's range | 64.19 dB | 64.51 dB |
-| cutoff | 498.0 kHz | 619.9 kHz |
-| output noise, 1 kHz to 500 kHz | 80.87 uVrms | 82.98 uVrms |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| THD of the thd tone, model | -66.34 dBc | -61.60 dBc | -71.41 dBc |
+| THD of the thd tone, transistors | -67.40 dBc | -61.17 dBc | -71.86 dBc |
+| model against transistors | 1.06 dB | 0.43 dB | 0.45 dB |
+| input charge alone | -65.92 dBc | -61.75 dBc | -71.66 dBc |
+| loop gain alone | -96.06 dBc | -94.68 dBc | -99.44 dBc |
+| offset alone | -78.78 dBc | -77.33 dBc | -79.64 dBc |
+| output stage alone | -132.8 dBc | -132.3 dBc | -130.1 dBc |
+| THD over 128 periods with noise | -66.36 dBc | -61.64 dBc | -71.27 dBc |
+| THD over mismatch, mean and sigma of 200 draws | -63.24 dBc, 2.85 dB | -59.90 dBc, 1.87 dB | -65.88 dBc, 4.26 dB |
+| THD over mismatch, worst of 200 draws | -52.22 dBc | -50.90 dBc | -52.56 dBc |
+| least loop gain at 20 kHz over the tone's range | 64.19 dB | 63.82 dB | 64.51 dB |
+| cutoff | 502.7 kHz | 411.5 kHz | 625.5 kHz |
+| output noise, 1 kHz to 500 kHz | 77.55 uVrms | 72.30 uVrms | 79.29 uVrms |
 
-The input charge sets the THD. Its capacitance peaks at the two knees where one pair hands over to the other (233 fF at 0.55 V and 336 fF at 1.5 V against 58 fF at VDD/2, tt), and the tone reaches both. Mismatch moves the offset from that of one pair to that of the other across the same knees, so a draw at the tails of the offset spread can exceed the specification's THD limit, which holds at nominal matching.
+At nominal matching the input charge sets the THD. Its capacitance peaks at the two knees where one pair hands over to the other (233 fF at 0.55 V and 336 fF at 1.5 V against 58 fF at VDD/2, tt), the tone reaches both, and the charge flows through R1 and R2, so this term scales with the network's impedance. Over mismatch the offset moves from that of one pair to that of the other across the same knees. That step does not depend on the network, and it sets the worst draws: with the impedance halved the nominal figure at tt fell by 6.2 dB while the worst of 200 draws moved by less than 0.1 dB (-52.16 dBc with the former network, from the parameters of its model run at tt and the offsets above). Four of the 200 draws at ss_cold and three at tt exceed the specification's THD limit, which holds at nominal matching.
 
 The amplitude and frequency sweeps are written in each run folder as `model_thd_amplitude.csv` (0.1 Vpp up to the largest tone that stays 0.15 V inside the rails) and `model_thd_frequency.csv` (1 kHz to 200 kHz at 1.2 Vpp).
 
 ## 4 Mismatch and noise
 
-Each mismatch draw sets an offset for each pair and for the summing mirrors and splits gm between the pairs by opposite shares. The offsets are sized so that the op-amp's offset sigma, weighted by each pair's share of gm, matches the offset rows at tt (1.89, 2.13 and 3.04 mV at common mode 0.1 V, VDD/2 and VDD - 0.1 V) of the run before the leaf schematics were redrawn. With the redrawn netlists the same 30 seeds land on the devices in another order and the rows read 2.80, 2.54 and 3.09 mV; the model is not yet sized to them (pending row model_offset_fit). The split has a sigma of 5%, which is gm/Id of about 15 /V times the zener's offset of about 3 mV. The seed is fixed.
+Each mismatch draw sets an offset for each pair and for the summing mirrors and splits gm between the pairs by opposite shares. The offsets are sized so that the op-amp's offset sigma, weighted by each pair's share of gm, matches the offset rows of the run `signoff sim signoff/dorail.toml offset --corner tt --samples 30` (2.80, 2.54 and 3.09 mV at common mode 0.1 V, VDD/2 and VDD - 0.1 V, extracted input stage). Split into terms, that gives 2.35 mV for the N pair, 1.95 mV for the P pair and 2.01 mV for the mirrors. The split has a sigma of 5%, which is gm/Id of about 15 /V times the zener's offset of about 3 mV. The seed is fixed.
 
 The output noise is the op-amp's input density and the thermal noise of Ra and R2, each through its own transfer from the network linearised at VDD/2 with the input capacitance counted in C2. The bench fails if the network's noise at inp is not within 10% of the thermal noise of its resistors. The long record adds the same sources as Gaussian phasors with a fixed seed.
 
