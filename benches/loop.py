@@ -90,13 +90,25 @@ def gain_at(freq, gain, target):
     return 20 * log_gain / math.log(10)
 
 
-def tone_gain(blocks, vcm, vdd):
+def tone_range(vcm, vdd):
     low, high = vdd / 2 - TONE_SWING, vdd / 2 + TONE_SWING
     if vcm.min() > low + END_SLACK or vcm.max() < high - END_SLACK:
         raise MeasureError(f"common mode {vcm.min():.4g} V to {vcm.max():.4g} V does not cover "
                            f"the tone's range {low:.4g} V to {high:.4g} V")
-    inside = [(level, freq, gain) for (freq, gain), level in zip(blocks, vcm)
-              if low - END_SLACK <= level <= high + END_SLACK]
+    inside = (vcm >= low - END_SLACK) & (vcm <= high + END_SLACK)
+    if inside.sum() < 2:
+        raise MeasureError(f"{inside.sum()} sweeps inside the tone's range {low:.4g} V to {high:.4g} V, "
+                           f"fewer than 2")
+    return inside
+
+
+def spread(values):
+    return 100 * (max(values) - min(values)) / min(values)
+
+
+def tone_gain(blocks, vcm, vdd):
+    inside = [(level, freq, gain) for (freq, gain), level, keep in zip(blocks, vcm, tone_range(vcm, vdd))
+              if keep]
     levels = [gain_at(freq, gain, TONE_FREQ) for _, freq, gain in inside]
     weakest = int(np.argmin(levels))
     return levels[weakest], inside[weakest][0]
@@ -121,15 +133,17 @@ def loop_margins(blocks, vcm, vdd):
         margin.append(crossing[1])
 
     slowest, weakest = int(np.argmin(ugf)), int(np.argmin(margin))
+    tone_ugf = [value for value, keep in zip(ugf, tone_range(vcm, vdd)) if keep]
     gain_db, gain_vcm = tone_gain(blocks, vcm, vdd)
     return {
-        "ugf_mhz":        ugf[slowest] / 1e6,
-        "pm_deg":         margin[weakest],
-        "ugf_vcm_v":      float(vcm[slowest]),
-        "pm_vcm_v":       float(vcm[weakest]),
-        "ugf_spread_pct": 100 * (max(ugf) - min(ugf)) / min(ugf),
-        "gain_20k_db":    gain_db,
-        "gain_vcm_v":     float(gain_vcm),
+        "ugf_mhz":             ugf[slowest] / 1e6,
+        "pm_deg":              margin[weakest],
+        "ugf_vcm_v":           float(vcm[slowest]),
+        "pm_vcm_v":            float(vcm[weakest]),
+        "ugf_spread_pct":      spread(ugf),
+        "ugf_spread_tone_pct": spread(tone_ugf),
+        "gain_20k_db":         gain_db,
+        "gain_vcm_v":          float(gain_vcm),
     }
 
 
@@ -139,8 +153,9 @@ def loop_margins(blocks, vcm, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lowest unity-gain frequency and phase margin over common mode, "
-                                                 "their spread and the least loop gain at 20 kHz over the tone's "
-                                                 "range, from loop.dat and loopcm.dat in $SIGNOFF_DIR.")
+                                                 "the crossing's spread over the whole range and over the tone's "
+                                                 "range, and the least loop gain at 20 kHz over the tone's range, "
+                                                 "from loop.dat and loopcm.dat in $SIGNOFF_DIR.")
     parser.add_argument("--vdd", type=float, help="supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 

@@ -12,7 +12,8 @@ import loop
 import make_cases
 from pole_loops import exact_crossing
 
-FIGURES = {"ugf_mhz", "pm_deg", "ugf_vcm_v", "pm_vcm_v", "ugf_spread_pct", "gain_20k_db", "gain_vcm_v"}
+FIGURES = {"ugf_mhz", "pm_deg", "ugf_vcm_v", "pm_vcm_v", "ugf_spread_pct", "ugf_spread_tone_pct", "gain_20k_db",
+           "gain_vcm_v"}
 VDD     = 1.8
 
 
@@ -52,24 +53,26 @@ def test_known_transfer_function(bench, case):
     figures = bench("loop").figures(case("loop_single"), vdd=VDD)
     ugf, margin = exact("slow")
     assert set(figures) == FIGURES
-    assert figures["ugf_mhz"]        == pytest.approx(ugf, rel=0.01)
-    assert figures["pm_deg"]         == pytest.approx(margin, abs=0.5)
-    assert figures["ugf_vcm_v"]      == pytest.approx(0.3)
-    assert figures["pm_vcm_v"]       == pytest.approx(0.3)
-    assert figures["ugf_spread_pct"] == pytest.approx(0, abs=1e-9)
-    assert figures["gain_20k_db"]    == pytest.approx(gain_20k("slow"), abs=0.05)
+    assert figures["ugf_mhz"]             == pytest.approx(ugf, rel=0.01)
+    assert figures["pm_deg"]              == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_vcm_v"]           == pytest.approx(0.3)
+    assert figures["pm_vcm_v"]            == pytest.approx(0.3)
+    assert figures["ugf_spread_pct"]      == pytest.approx(0, abs=1e-9)
+    assert figures["ugf_spread_tone_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain_20k_db"]         == pytest.approx(gain_20k("slow"), abs=0.05)
 
 
 @pytest.mark.parametrize("name", ["loop_ab", "loop_ba"])
 def test_worst_of_two_in_either_order(bench, case, name):
     figures = bench("loop").figures(case(name), vdd=VDD)
-    assert figures["ugf_mhz"]        == pytest.approx(exact("slow")[0], rel=0.01)
-    assert figures["ugf_vcm_v"]      == pytest.approx(0.3)
-    assert figures["pm_deg"]         == pytest.approx(exact("fast")[1], abs=0.5)
-    assert figures["pm_vcm_v"]       == pytest.approx(1.5)
-    assert figures["ugf_spread_pct"] == pytest.approx(spread("slow", "fast"), rel=0.02)
-    assert figures["gain_20k_db"]    == pytest.approx(gain_20k("slow"), abs=0.05)
-    assert figures["gain_vcm_v"]     == pytest.approx(0.3)
+    assert figures["ugf_mhz"]             == pytest.approx(exact("slow")[0], rel=0.01)
+    assert figures["ugf_vcm_v"]           == pytest.approx(0.3)
+    assert figures["pm_deg"]              == pytest.approx(exact("fast")[1], abs=0.5)
+    assert figures["pm_vcm_v"]            == pytest.approx(1.5)
+    assert figures["ugf_spread_pct"]      == pytest.approx(spread("slow", "fast"), rel=0.02)
+    assert figures["ugf_spread_tone_pct"] == pytest.approx(spread("slow", "fast"), rel=0.02)
+    assert figures["gain_20k_db"]         == pytest.approx(gain_20k("slow"), abs=0.05)
+    assert figures["gain_vcm_v"]          == pytest.approx(0.3)
 
 
 @pytest.mark.parametrize("name", ["loop_tone", "loop_tone_rev"])
@@ -81,11 +84,20 @@ def test_gain_only_over_the_tone_range(bench, case, name):
     assert figures["ugf_mhz"]        == pytest.approx(exact("lean")[0], rel=0.01)
 
 
+@pytest.mark.parametrize("name", ["loop_tone", "loop_tone_rev"])
+def test_tone_spread_only_over_the_tone_range(bench, case, name):
+    # The lean sweeps at 0.1 V and 1.7 V set the whole-range spread and lie outside the tone's range.
+    figures = bench("loop").figures(case(name), vdd=VDD)
+    assert figures["ugf_spread_tone_pct"] == pytest.approx(spread("slow", "fast"), rel=0.02)
+    assert figures["ugf_spread_tone_pct"] < figures["ugf_spread_pct"]
+
+
 def test_tone_range_follows_the_supply(bench, case):
     # At 2.6 V the tone spans 0.7 V to 1.9 V, so the sweep misses both ends.
     assert "does not cover the tone's range" in bench("loop").refuses(case("loop_tone"), vdd=2.6)
     figures = bench("loop").figures(case("loop_tone"), "--vdd", 1.4, vdd=2.6)
-    assert figures["gain_20k_db"] == pytest.approx(gain_20k("lean"), abs=0.05)
+    assert figures["gain_20k_db"]         == pytest.approx(gain_20k("lean"), abs=0.05)
+    assert figures["ugf_spread_tone_pct"] == pytest.approx(spread("lean", "fast"), rel=0.02)
 
 
 def test_phase_past_minus_180(bench, case):
@@ -162,6 +174,12 @@ def test_nan_fails(bench, case, tmp_path):
 def test_no_blocks_fails():
     with pytest.raises(loop.MeasureError, match="no AC sweep"):
         loop.loop_margins([], [], VDD)
+
+
+def test_tone_range_with_one_sweep_fails():
+    freq, gain = sweep("slow")
+    with pytest.raises(loop.MeasureError, match="1 sweeps inside the tone's range"):
+        loop.loop_margins([(freq, gain)] * 3, [0.1, 0.9, 1.7], VDD)
 
 
 def test_sweep_missing_the_tone_fails():
