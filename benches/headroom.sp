@@ -95,18 +95,23 @@ let headroom_v      = v(vdd) - stack_v
 let pbias_ab_v      = v(xamp.pbias_ab)
 let nbias_ab_v      = v(xamp.nbias_ab)
 let vsg_top_v       = v(vdd) - v(xamp.xsum.ptop)
-let vds_m42_v       = v(xamp.xsum.ptop)
+let vds_m42_v       = v(xamp.xsum.fcs_n)
+let vds_m42c_v      = v(xamp.xsum.ptop) - v(xamp.xsum.fcs_n)
 let vgs_bottom_v    = v(xamp.xsum.nbot)
 let vds_m41_v       = v(vdd) - v(xamp.xsum.nbot)
 let vdsat_m41_v     = abs(@m.xamp.xsum.xm41.msky130_fd_pr__pfet_01v8[vdsat])
 let vdsat_m42_v     = abs(@m.xamp.xsum.xm42.msky130_fd_pr__nfet_01v8[vdsat])
+let vdsat_m42c_v    = abs(@m.xamp.xsum.xm42c.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_m42_v    = vds_m42_v - vdsat_m42_v
+let margin_m42c_v   = vds_m42c_v - vdsat_m42c_v
 let margin_m41_v    = vds_m41_v - vdsat_m41_v
-let fcs_margin_v    = (margin_m41_v + margin_m42_v - abs(margin_m41_v - margin_m42_v)) / 2
+let margin_n_half_v = (margin_m42_v + margin_m42c_v - abs(margin_m42_v - margin_m42c_v)) / 2
+let fcs_margin_v    = (margin_m41_v + margin_n_half_v - abs(margin_m41_v - margin_n_half_v)) / 2
 let pbias_fcs_v     = v(xamp.pbias_fcs)
 let nbias_fcs_v     = v(xamp.nbias_fcs)
 print vz_v vdsat_m5_v vdsat_m6_v vds_m5_v vds_m6_v stack_v headroom_v
-print pbias_ab_v nbias_ab_v vsg_top_v vds_m42_v vdsat_m42_v vgs_bottom_v vds_m41_v vdsat_m41_v
+print pbias_ab_v nbias_ab_v vsg_top_v vds_m42_v vdsat_m42_v vds_m42c_v vdsat_m42c_v
+print vgs_bottom_v vds_m41_v vdsat_m41_v
 print fcs_margin_v pbias_fcs_v nbias_fcs_v
 
 * ------------------------------------------------------------------------------

@@ -16,7 +16,9 @@ T {opens the reference path} 210 380 0 0 0.25 0.25 {}
 T {2 tail units at 10 uA} 10 595 0 0 0.25 0.25 {}
 T {unit of M41} 890 130 0 0 0.25 0.25 {}
 T {unit of M42} 1230 590 0 0 0.25 0.25 {}
-T {triode, sets V_SD of M31 M32} 1570 130 0 0 0.25 0.25 {}
+T {copy of M42C, holds M42 V_DS} 1230 450 0 0 0.25 0.25 {}
+T {copies MB5, so M41 M42 share one supply error} 1230 130 0 0 0.25 0.25 {}
+T {triode, sets V_SD of M31 M32, balanced against M34 at fs_hot} 1570 130 0 0 0.25 0.25 {}
 T {M33 density at 5 uA} 1570 290 0 0 0.25 0.25 {}
 T {M37 density at 5 uA} 1910 450 0 0 0.25 0.25 {}
 T {triode, sets V_DS of M35 M36} 1910 590 0 0 0.25 0.25 {}
@@ -57,7 +59,8 @@ N 540 350 600 350 {lab=pbias_tail}
 N 580 30 1180 30 {lab=pbias_tail}
 N 1180 30 1860 30 {lab=pbias_tail}
 N 1860 30 2540 30 {lab=pbias_tail}
-N 1180 30 1180 100 {lab=pbias_tail}
+N 880 160 1180 160 {lab=pbias_fcs}
+N 1180 100 1180 160 {lab=pbias_fcs}
 N 1860 30 1860 100 {lab=pbias_tail}
 N 2540 30 2540 100 {lab=pbias_tail}
 N 540 560 660 560 {lab=vss}
@@ -75,11 +78,14 @@ N 880 590 880 680 {lab=vss}
 N 1220 -20 1220 70 {lab=vdd}
 N 1220 100 1340 100 {lab=vdd}
 N 1220 130 1220 350 {lab=nbias_fcs}
-N 1220 350 1220 500 {lab=nbias_fcs}
-N 1220 500 1220 530 {lab=nbias_fcs}
+N 1220 350 1220 370 {lab=nbias_fcs}
+N 1220 370 1220 390 {lab=nbias_fcs}
+N 1220 450 1220 530 {lab=nfrep}
+N 1220 420 1340 420 {lab=vss}
 N 1220 350 1280 350 {lab=nbias_fcs}
-N 1180 500 1180 560 {lab=nbias_fcs}
-N 1180 500 1220 500 {lab=nbias_fcs}
+N 1140 560 1180 560 {lab=nbias_fcs}
+N 1140 370 1140 560 {lab=nbias_fcs}
+N 1140 370 1220 370 {lab=nbias_fcs}
 N 1220 560 1340 560 {lab=vss}
 N 1220 590 1220 680 {lab=vss}
 N 1560 -20 1560 70 {lab=vdd}
@@ -271,16 +277,26 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 100 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 1280 350 0 1 {name=l15 lab=nbias_fcs}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 420 0 0 {name=MB7C
+W=120
+L=0.5
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 420 0 0 {name=l60 lab=nbias_casc}
+C {devices/lab_pin.sym} 1340 420 0 1 {name=l61 lab=vss}
+C {devices/lab_wire.sym} 1220 490 0 0 {name=l62 sig_type=std_logic lab=nfrep}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=MB7
-W=10
+W=20
 L=2
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 560 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 100 0 0 {name=MB28
-W=2
+W=3.2
 L=0.75
 nf=1
 mult=1

@@ -7,10 +7,11 @@ S {}
 E {}
 T {dorail_summing} -300 -200 0 0 0.6 0.6 {}
 T {Top mirror} 500 20 0 0 0.6 0.6 {}
-T {W/L 128, V_DSsat 0.19 V at 50 uA ff_hot} 170 135 0 1 0.25 0.25 {}
-T {L 0.75 um, pole above 4 x crossing} 830 135 0 0 0.25 0.25 {}
+T {W/L 384, low V_DSsat at 50 uA for the fold margin} 170 135 0 1 0.25 0.25 {}
+T {L 0.5 um, same gate area, pole above 4 x crossing} 830 135 0 0 0.25 0.25 {}
 T {Floating current source} -280 465 0 0 0.6 0.6 {}
-T {I_F out of top mirror input} 230 435 0 0 0.25 0.25 {}
+T {cascode, M42 r_out x gm r_o for supply rejection} 230 355 0 0 0.25 0.25 {}
+T {I_F out of top mirror input, wide for V_DSsat under M42C} 230 425 0 0 0.25 0.25 {}
 T {I_F into bottom mirror input} 230 595 0 0 0.25 0.25 {}
 T {wide, low fold impedance} 230 755 0 0 0.25 0.25 {}
 T {Bottom mirror} 480 895 0 0 0.6 0.6 {}
@@ -35,16 +36,19 @@ N -300 240 160 240 {lab=pbias_casc}
 N 680 240 760 240 {lab=pbias_casc}
 N 200 240 320 240 {lab=vdd}
 N 800 240 920 240 {lab=vdd}
-N 200 270 200 370 {lab=ptop}
+N 200 270 200 320 {lab=ptop}
+N 200 380 200 390 {lab=fcs_n}
+N 100 350 160 350 {lab=nbias_casc}
+N 200 350 320 350 {lab=vss}
 N 200 320 440 320 {lab=ptop}
 N 440 100 440 320 {lab=ptop}
 N 800 270 800 320 {lab=gp}
 N 800 320 1100 320 {lab=gp}
 N 1100 320 1200 320 {lab=gp}
 N 1100 380 1100 400 {lab=vss}
-N -300 400 160 400 {lab=nbias_fcs}
-N 200 400 320 400 {lab=vss}
-N 200 430 200 450 {lab=vss}
+N -300 420 160 420 {lab=nbias_fcs}
+N 200 420 320 420 {lab=vss}
+N 200 450 200 470 {lab=vss}
 N 200 510 200 530 {lab=vdd}
 N -300 560 160 560 {lab=pbias_fcs}
 N 200 560 320 560 {lab=vdd}
@@ -82,19 +86,19 @@ C {devices/iopin.sym} 1200 640 0 0 {name=p8 lab=gn sim_pinnumber=8}
 C {devices/iopin.sym} -300 240 0 1 {name=p9 lab=pbias_casc sim_pinnumber=9}
 C {devices/iopin.sym} -300 720 0 1 {name=p10 lab=nbias_casc sim_pinnumber=10}
 C {devices/iopin.sym} -300 560 0 1 {name=p11 lab=pbias_fcs sim_pinnumber=11}
-C {devices/iopin.sym} -300 400 0 1 {name=p12 lab=nbias_fcs sim_pinnumber=12}
+C {devices/iopin.sym} -300 420 0 1 {name=p12 lab=nbias_fcs sim_pinnumber=12}
 C {sky130_fd_pr/pfet_01v8.sym} 220 100 0 1 {name=M31
-W=96
-L=0.75
-nf=12
+W=192
+L=0.5
+nf=16
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l1 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=M32
-W=96
-L=0.75
-nf=12
+W=192
+L=0.5
+nf=16
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -120,15 +124,25 @@ C {devices/lab_pin.sym} 680 240 0 0 {name=l6 lab=pbias_casc}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l7 lab=vdd}
 C {devices/capa.sym} 1100 350 0 0 {name=CW_gp value=10f m=1}
 C {devices/lab_pin.sym} 1100 400 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 400 0 0 {name=M42
-W=40
-L=2
-nf=4
+C {sky130_fd_pr/nfet_01v8.sym} 180 350 0 0 {name=M42C
+W=480
+L=0.5
+nf=48
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l9 lab=vss}
-C {devices/lab_pin.sym} 200 450 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 100 350 0 0 {name=l21 lab=nbias_casc}
+C {devices/lab_pin.sym} 320 350 0 1 {name=l22 lab=vss}
+C {devices/lab_wire.sym} 200 385 0 0 {name=l23 sig_type=std_logic lab=fcs_n}
+C {sky130_fd_pr/nfet_01v8.sym} 180 420 0 0 {name=M42
+W=80
+L=2
+nf=8
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 320 420 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 200 470 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 180 560 0 0 {name=M41
 W=160
 L=2

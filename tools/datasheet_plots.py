@@ -75,6 +75,18 @@ def output_noise_density(runs, out):
     save(figure, out / "dorail_noise.png")
 
 
+def supply_rejection(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        freq, rejection = read_columns(runs / "psrr" / corner / "psrr.dat", 2).T
+        axes.semilogx(freq, rejection, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("supply rejection (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8, ncol=3)
+    save(figure, out / "dorail_psrr.png")
+
+
 def transistor_harmonics_dbc(path):
     time, vout = read_columns(path, 2).T
     ratio, _ = harmonic_ratios(time, vout, TONE_HZ, PERIODS, HARMONICS)
@@ -121,6 +133,7 @@ def main(argv=None):
     gm_over_common_mode(args.runs, args.out)
     loop_at_common_mode_ends(args.runs, args.out)
     output_noise_density(args.runs, args.out)
+    supply_rejection(args.runs, args.out)
     thd_spectrum(args.runs, args.out)
 
 
