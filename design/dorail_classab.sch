@@ -12,10 +12,11 @@ T {own well on gp, I_F/2} 330 335 0 0 0.25 0.25 {}
 T {I_F/2} 730 335 0 0 0.25 0.25 {}
 T {Miller compensation} 900 450 0 0 0.6 0.6 {}
 T {0.6 pF, larger with CM2 for margin} 1120 215 0 0 0.25 0.25 {}
-T {1.3 pF, raised with CM1} 1100 348 0 0 0.25 0.25 {}
+T {1.35 pF, raised with CM1} 1100 348 0 0 0.25 0.25 {}
 T {nulling, near 1 / gm of M39 M40} 1240 330 0 0 0.25 0.25 {}
-T {1.8 pF, ties gp to gn at the crossing,} 790 415 0 0 0.25 0.25 {}
-T {so either pair drives CM1 + CM2} 790 430 0 0 0.25 0.25 {}
+T {1.0 pF, ties gp to gn at the crossing,} 790 405 0 0 0.25 0.25 {}
+T {so either pair drives CM1 + CM2} 790 420 0 0 0.25 0.25 {}
+T {more spreads the crossing at ss_hot} 790 435 0 0 0.25 0.25 {}
 T {Output devices} 1520 40 0 0 0.6 0.6 {}
 T {5 x MB12, L 1 um for V_SG above 0.3 V at ff_hot} 1530 235 0 0 0.25 0.25 {}
 T {5 x MB15, saturated at 0.1 V} 1530 435 0 0 0.25 0.25 {}
@@ -101,9 +102,9 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l3 lab=nbias_ab}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 910 300 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 230 0 0 {name=CM1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 370 2 0 {name=CM2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 910 300 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 230 0 0 {name=CM1 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 370 2 0 {name=CM2 model=cap_mim_m3_1 W=25.75 L=25.75 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 1120 300 0 0 {name=l5 sig_type=std_logic lab=mill}
 C {sky130_fd_pr/res_high_po.sym} 1200 300 1 0 {name=RZ W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 250 0 1 {name=l6 lab=vss}
