@@ -121,7 +121,7 @@ clean:
 
 # Outside CI. Each block's shortest bench at every crossing of the
 # specification's ranges, into build/crossings/table.md.
-CROSSING_BENCHES = gm loop zener_loop headroom iq filter
+CROSSING_BENCHES = gm loop zener_loop headroom iq filter psrr
 
 .PHONY: crossings
 crossings: netlist $(VENV)/.installed
