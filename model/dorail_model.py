@@ -39,9 +39,9 @@ TERMS = ("charge", "loop", "offset", "output")
 
 # Offset sigma of the offset rows at common mode 0.1 V, VDD/2 and VDD - 0.1 V,
 # from `signoff sim signoff/dorail.toml offset --corner tt --samples 30` on the
-# redrawn leaf schematics and the extracted input stage (2.804, 2.543 and
-# 3.089 mV). They size the mismatch draws.
-OFFSET_SIGMA_V     = (2.80e-3, 2.54e-3, 3.09e-3)
+# design with the cascoded floating source and the widened top mirror, input
+# stage extracted (2.512, 2.686 and 3.604 mV). They size the mismatch draws.
+OFFSET_SIGMA_V     = (2.51e-3, 2.69e-3, 3.60e-3)
 
 # The N/P gm split moves each pair's gm by about gm/Id (near 15 /V for the
 # input devices) times the zener's own offset (about 3 mV), so 5% opposite.
