@@ -123,7 +123,7 @@ The first landing met every row at tt. Its review found the seven faults below f
    * - L2
      - At ff_hot the cascode M34 had 13 mV of V_SD against 190 mV of V_DSsat, because the weakly inverted output device M39 had too little V_SG. The loop gain fell to 50 to 60 dB and thd missed at ff_hot (-54.6 dBc).
      - high
-     - M39 moved to L = 1 um, so its V_SG clears the top mirror and cascode, and the mirror V_SD is set by tracking triode devices. The least margin of M31 to M38 over common mode is 0.0565 V (ff_cold) to 0.070 V (ss_hot); the least loop gain at 20 kHz over the tone's range is 61.1 dB (ss_hot); thd reads -66.0 dBc at ff_hot and -55.5 dBc at ss_cold, its worst corner. At the crossing fs_hot M34 keeps only 12.7 mV, which stands on the pending list.
+     - M39 moved to L = 1 um, so its V_SG clears the top mirror and cascode, and the mirror V_SD is set by tracking triode devices. The least margin of M31 to M38 over common mode is 0.0565 V (ff_cold) to 0.070 V (ss_hot); the least loop gain at 20 kHz over the tone's range is 61.1 dB (ss_hot); thd reads -66.0 dBc at ff_hot and -55.5 dBc at ss_cold, its worst corner. At the crossing fs_hot M34 kept only 12.7 mV until the top mirror was widened for the margin over mismatch (M31 M32 at 192/0.5 um, MB28 at 3.2 um); the release run of that design reads 56.3 mV (ss_cold) to 70.5 mV (ss_hot) and the crossings run 51.6 mV at fs_hot.
      - headroom at every corner (own row summing_margin); loop at every corner (own row loop_gain_20k); thd at every corner; the crossings
    * - L3
      - At tt the crossing moved from 30.6 MHz at common mode 0.3 V to 17.6 MHz at 1.65 V, because the top mirror's pole sat near it.
@@ -154,7 +154,7 @@ The first landing met every row at tt. Its review found the seven faults below f
 4 Review after the specification was built
 ==========================================
 
-With every locked row met at the five corners, the landed design was reviewed again from a clean-clone CI run, 30-sample mismatch runs of the thd bench, a balanced-drive loop deck, supply-rejection decks and a new user's first commands (M1 to M7), and the planned cutoff trim was read against the design (P1 to P5). The table below keeps each finding. Findings whose fix is not yet in the design say so, and their figures stand on the pending list.
+With every locked row met at the five corners, the landed design was reviewed again from a clean-clone CI run, 30-sample mismatch runs of the thd bench, a balanced-drive loop deck, supply-rejection decks and a new user's first commands (M1 to M7), and the planned cutoff trim was read against the design (P1 to P5). The table below keeps each finding. Findings whose fix is not yet in the design say so. Figures of the fixes come from the release run of the margin over mismatch, ``signoff run signoff/dorail.toml --release`` of 2026-12-25 (extracted input stage, other cells schematic, model figures marked as such), and from the crossings run of the same design.
 
 .. list-table::
    :header-rows: 1
@@ -166,15 +166,15 @@ With every locked row met at the five corners, the landed design was reviewed ag
      - fix
      - covered by
    * - M1
-     - thd is met at nominal matching only. Over 30 fixed-seed samples it reads -55.6 to -53.7 dBc at ss_cold and -61.2 to -56.3 dBc at tt, led by HD2 from the op-amp's input charge against the network's 112.6 kohm.
+     - thd is met at nominal matching only. Over 30 fixed-seed samples it reads -55.6 to -53.7 dBc at ss_cold and -61.2 to -56.3 dBc at tt, led by HD2 from the op-amp's input charge against the network's 112.6 kohm. The same command on the design before the change, ``signoff sim signoff/dorail.toml thd --corner ss_cold --samples 30``, read -55.61 to -52.97 dBc.
      - high
-     - Not yet made. A lower network impedance or a smaller swing of the input capacitance at the knees is the lever.
-     - none yet; pending row review_m1_thd_mismatch
+     - The network's impedance is halved (R1 and R2 28.1 kohm with the source, C1 16.8 pF, C2 7.9 pF, about 6150 um2 more MIM), with the reason in the schematic's texts. Input pairs of half the area would cut the charge swing alike at nominal matching, but the model gave a worst of 30 draws of -54.49 dBc for them against -56.56 dBc, because their offsets grow. The release run reads nominal thd of -61.65 dBc (ss_cold) to -72.68 dBc (ff_hot), the 30 samples -61.69 to -56.68 dBc at ss_cold and no worse than -57.78 dBc at the other corners, and output noise 61.8 uVrms at tt against 79.7 uVrms before. The model's worst of 200 draws stays at -51.25 dBc at ss_cold, set by the step between the pairs' offsets across the knees; three attempts are recorded and the row stands on the pending list.
+     - own rows thd_mismatch and thd_margin at every corner; model bench at every corner (model_thd_agreement 0.23 dB at tt, row model_thd_mismatch_worst with records model_thd_mismatch_worst A to C under ``doc/attempts``); fault p_pair_long_thd
    * - M2
      - With balanced drive at ss_cold the crossing rises from 34.7 MHz at VDD/2 to 47.7 MHz at 1.43 V, with 57.9 deg of phase margin there, and 53.34 deg at the ss, res and cap low crossing, while gm moves 15%.
      - high
-     - Not yet made. The compensation must let the crossing follow gm over the tone's range.
-     - none yet; pending rows review_m2_ugf_spread_tone and crossing_ss_rc_low_phase_margin
+     - Operating points at ss_cold showed the cause: above about 1 V only the N pair drives gp, and M43 M44 (69 and 249 uS at 1.41 V) cannot hold gn to gp at the crossing, where CM2 is about 2.9 kohm, so |v(gn)/v(gp)| at 40 MHz fell to 0.31 to 0.40. A capacitor CC from gp to gn ties the gates there, so either pair drives CM1 + CM2. Once the top mirror was widened for the summing margin at fs_hot (L2), CC was set to 1.0 pF with CM1 and CM2 at 17.5 and 25.75 um square, between the spread at ss_hot and the margin at ss_rc_low. The release run reads ugf_spread_tone of 15.1% (ff_hot) to 23.1% (ss_hot) and phase margin of 68.9 deg or more; the crossings run reads 14.4 to 21.1% and 58.2 deg at ss_rc_low.
+     - own row ugf_spread_tone at every corner; loop at every corner (row phase_margin); ``make crossings`` (phase margin at ss_rc_low)
    * - M3
      - ugf_spread misses at every corner (40.0% at ss_cold to 120.7% at ff_hot), because the crossing falls in the last 50 mV before a rail, where the lvt output PMOS sources the load in triode.
      - medium
@@ -198,8 +198,8 @@ With every locked row met at the five corners, the landed design was reviewed ag
    * - M7
      - The filter rejects its supply by 46.1 dB at 1 kHz at tt (44.8 dB at ss_cold), 4.9 mV of offset per volt, because the two halves of the split floating source change their currents by different amounts with the supply.
      - high
-     - Not yet made. Both halves need an output resistance that makes their difference negligible, or halves matched by construction.
-     - none yet; pending row review_m7_psrr_1k
+     - Operating points at 1.8 V and 1.9 V at tt showed that 0.18 uA of M42's rise came through its bias branch MB2, MB3 and MB6, which M41 had no counterpart for, and 0.19 uA from M42's own output conductance. MB6 now copies MB5, so both halves copy MB4's branch, M42 has the cascode M42C on nbias_casc, and MB7 has a matching copy MB7C so that M42's current stays equal to M41's. The release run reads 76.1 dB (ss_cold) to 79.0 dB (tt) at 1 kHz, 55.5 dB or more at 100 kHz and 37.3 dB or more at 1 MHz; floating_source_margin stays at 0.113 V or more.
+     - the psrr bench at every corner (own row psrr_1k; reported rows psrr_100k and psrr_1m); ``make crossings``; headroom (row floating_source_margin)
    * - P1
      - An off trim unit's plate left floating is pushed past a rail by the tone's trough, so its switch's drain junction conducts and rectifies; about 6 nA of leakage spends the THD budget.
      - high
@@ -218,8 +218,8 @@ With every locked row met at the five corners, the landed design was reviewed ag
    * - P4
      - A crossing-spread row over the tone's range would miss at once (37% at ss_cold), and a lower network impedance does not move it.
      - high
-     - Not yet made. The compensation is to be mended in the same change as that row (M2).
-     - none yet; pending row review_m2_ugf_spread_tone
+     - The row ugf_spread_tone landed with the mend of M2, in the same change.
+     - own row ugf_spread_tone at every corner, 23.1% at most (ss_hot)
    * - P5
      - A network cutoff row run behind an ideal follower judges a circuit that does not exist.
      - medium

@@ -28,12 +28,18 @@ def rows_of(config):
 
 
 def values_of(path):
+    # a row over mismatch samples gives one value per sample, "tt sample 3"
     values = {}
     with open(path, newline="") as handle:
         for line in csv.DictReader(handle):
-            corner = line["where"].split(",")[0].strip()
-            values.setdefault(line["row"], {})[corner] = float(line["value"])
+            corner = line["where"].split(",")[0].split(" sample ")[0].strip()
+            values.setdefault(line["row"], {}).setdefault(corner, []).append(float(line["value"]))
     return values
+
+
+def worst(row, samples):
+    # the sample nearest the row's limit stands for its corner
+    return min(samples) if row.get("min") is not None and row.get("max") is None else max(samples)
 
 
 # ------------------------------------------------------------------------------
@@ -71,7 +77,7 @@ def table(rows, values):
     lines = ["| row | condition | limit | min | typ (tt) | max | corners of min, max | unit | from |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        measured = values.get(row["name"])
+        measured = {corner: worst(row, samples) for corner, samples in values.get(row["name"], {}).items()}
         if not measured:
             lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | | | | "
                          f"not measured in this run | {row.get('unit', '')} | {source(row)} |")

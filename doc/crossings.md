@@ -33,6 +33,7 @@ Each block is represented by its shortest bench, as listed below.
 | bias and stacks | headroom | floating_source_margin, input_pair_margin, summing_margin |
 | class-AB output | iq | none, the quiescent current is recorded |
 | network | filter | cutoff |
+| split floating source | psrr | psrr_1k; psrr_100k and psrr_1m are reported |
 
 The iq bench stands for the class-AB output because it takes about 1.5 s per run, against about 110 s for the swing bench.
 
@@ -46,26 +47,32 @@ Note that `--corner` replaces each row's own corners. A row that the specificati
 
 ## 4 Results
 
-The table below holds the figures of one `make crossings` run on 2026-12-25, on the design of the commit that gives `dorail_input` its layout in the sign-off configuration. Every figure comes from the configuration `crossings/dorail_crossings.toml`, with the bench named in its row, at the crossing named in its column. In every run `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only), and the bias, summing and class-AB cells and the network are their schematics. The table that this run wrote, `build/crossings/table.md`, labels the view "schematic", because `run_crossings.py` then read only signoff's list of schematic cells; the script now also names the drawn cells, and the figures are unchanged by that.
+The table below holds the figures of one `make crossings` run on 2026-12-25, on the design of the margin over mismatch (commit c61ade8, whose design is that of the release run). Every figure comes from the configuration `crossings/dorail_crossings.toml`, with the bench named in its row, at the crossing named in its column. In every run `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only), and the bias, summing and class-AB cells and the network are their schematics, as the view line of `build/crossings/table.md` states for each run.
 
 | row | bench | limit | ss_cold_1v98 | ff_hot_1v62 | sf_cold | sf_hot | fs_cold | fs_hot | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gm_variation | gm | 20% or less | 18.02% | 10.11% | 12.50% | 15.45% | 13.13% | 16.96% | 10.12% | 14.59% |
-| unity_gain_frequency | loop | 12 MHz or more | 34.90 MHz | 17.82 MHz | 38.35 MHz | 18.00 MHz | 28.39 MHz | 16.35 MHz | 15.28 MHz | 38.17 MHz |
-| phase_margin | loop | 55 deg or more | 64.83 deg | 62.45 deg | 58.16 deg | 65.22 deg | 64.37 deg | 69.63 deg | 73.02 deg | **53.34 deg** (CM 1.4 V) |
-| ugf_spread | loop | 25% or less | **48.25%** | **101.0%** | **39.68%** | **90.01%** | **66.40%** | **111.9%** | **105.2%** | **28.72%** |
-| loop_gain_20k | loop | 50 dB or more | 64.33 dB | 63.66 dB | 65.34 dB | 62.89 dB | 65.12 dB | 62.80 dB | 61.65 dB | 65.81 dB |
-| zener_loop_phase_margin | zener_loop | 45 deg or more | 73.34 deg | 68.54 deg | 71.25 deg | 68.74 deg | 70.75 deg | 76.59 deg | 72.81 deg | 68.75 deg |
-| zener_loop_margin_window | zener_loop | 45 deg or more | 72.72 deg | 68.02 deg | 70.79 deg | 67.96 deg | 69.74 deg | 76.60 deg | 72.37 deg | 68.41 deg |
+| gm_variation | gm | 20% or less | 18.07% | 10.04% | 12.55% | 15.44% | 13.17% | 17.48% | 10.06% | 14.60% |
+| unity_gain_frequency | loop | 12 MHz or more | 27.43 MHz | 15.55 MHz | 31.35 MHz | 15.41 MHz | 24.11 MHz | 14.06 MHz | 13.20 MHz | 31.46 MHz |
+| phase_margin | loop | 55 deg or more | 75.91 deg | 68.97 deg | 67.27 deg | 71.47 deg | 72.95 deg | 76.14 deg | 79.43 deg | 58.21 deg |
+| ugf_spread | loop | 25% or less | **53.62%** | **100.93%** | **29.72%** | **94.84%** | **73.33%** | **115.27%** | **107.65%** | 23.80% |
+| ugf_spread_tone | loop | 25% or less | 21.14% | 16.16% | 19.33% | 18.71% | 17.83% | 14.44% | 17.68% | 15.52% |
+| loop_gain_20k | loop | 50 dB or more | 62.91 dB | 62.41 dB | 63.91 dB | 61.51 dB | 63.84 dB | 61.55 dB | 60.39 dB | 64.40 dB |
+| zener_loop_phase_margin | zener_loop | 45 deg or more | 73.57 deg | 68.67 deg | 71.37 deg | 68.87 deg | 70.95 deg | 76.78 deg | 72.92 deg | 68.94 deg |
+| zener_loop_margin_window | zener_loop | 45 deg or more | 73.13 deg | 68.39 deg | 71.10 deg | 68.31 deg | 70.19 deg | 76.79 deg | 72.68 deg | 68.76 deg |
 | zener_loop_window_mid | zener_loop | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| floating_source_margin | headroom | 0.1 V or more | 0.724 V | 0.596 V | 0.516 V | 0.714 V | 0.604 V | 0.802 V | 0.596 V | 0.370 V |
-| input_pair_margin | headroom | 0.05 V or more | 0.623 V | 0.139 V | 0.559 V | 0.374 V | 0.386 V | 0.065 V | 0.139 V | 0.589 V |
-| summing_margin | headroom | 0.05 V or more | 0.058 V (M32) | 0.055 V (M34) | 0.056 V (M35) | 0.060 V (M36) | 0.056 V (M32) | **0.013 V** (M34, CM 0.1 V) | 0.055 V (M34) | 0.057 V (M32) |
+| floating_source_margin | headroom | 0.1 V or more | 0.122 V | 0.138 V | 0.110 V | 0.138 V | 0.122 V | 0.150 V | 0.138 V | 0.118 V |
+| input_pair_margin | headroom | 0.05 V or more | 0.629 V | 0.139 V | 0.593 V | 0.374 V | 0.386 V | 0.067 V | 0.139 V | 0.623 V |
+| summing_margin | headroom | 0.05 V or more | 0.057 V (M32) | 0.062 V (M36) | 0.055 V (M36) | 0.061 V (M36) | 0.057 V (M32) | 0.052 V (M34) | 0.062 V (M36) | 0.056 V (M32) |
 | tail_stack, recorded | headroom | (1.52 V or less at ss_cold) | 1.466 V | 0.970 V | 1.460 V | 1.200 V | 1.229 V | 0.975 V | 0.970 V | 1.433 V |
-| quiescent current, recorded | iq | (500 uA or less at tt) | 265.7 uA | 292.7 uA | 252.4 uA | 280.4 uA | 273.1 uA | 310.3 uA | 292.7 uA | 236.6 uA |
-| cutoff | filter | 350 to 720 kHz | 407.5 kHz | 621.2 kHz | 512.6 kHz | 475.9 kHz | 512.4 kHz | 475.5 kHz | 369.8 kHz | 684.0 kHz |
+| quiescent current, recorded | iq | (500 uA or less at tt) | 265.7 uA | 292.9 uA | 252.7 uA | 280.5 uA | 273.1 uA | 310.7 uA | 292.9 uA | 236.9 uA |
+| cutoff | filter | 350 to 720 kHz | 411.5 kHz | 625.1 kHz | 516.5 kHz | 480.1 kHz | 516.5 kHz | 479.8 kHz | 374.0 kHz | 686.7 kHz |
+| psrr_1k | psrr | 60 dB or more | 80.8 dB | 76.6 dB | 76.1 dB | 77.7 dB | 80.6 dB | 76.8 dB | 76.6 dB | 76.1 dB |
+| psrr_100k, reported | psrr | reported | 58.4 dB | 58.6 dB | 58.8 dB | 56.6 dB | 60.1 dB | 56.6 dB | 55.0 dB | 58.7 dB |
+| psrr_1m, reported | psrr | reported | 39.8 dB | 37.6 dB | 38.9 dB | 37.1 dB | 40.4 dB | 38.2 dB | 37.2 dB | 37.9 dB |
 
-Figures in bold miss their limit. The ugf_spread row misses at every crossing, as it does at the five corners (the design failure 'Crossing spread of 40 to 121% over common mode'), and stands on the pending list. Two more misses belong to the crossings alone, and each stands on the pending list with its figure:
+Figures in bold miss their limit. Only the full-range ugf_spread misses, at every crossing but ss_rc_low, as it does at the five corners (the design failure 'Crossing spread of 40 to 121% over common mode'); it stands on the pending list as out of reach. Over the tone's range the spread is 14.4 to 21.1%.
 
-- phase_margin at ss_rc_low, 53.34 deg at common mode 1.4 V. With slow devices at -40 C and the low resistor and capacitor values, the crossing stays at 38.2 MHz or more over common mode, and the least margin falls at 1.4 V, near the upper knee where both pairs still conduct. A nulling resistor 25% longer (L = 5 um) was tried on the schematic and gave 53.31 deg, so the resistor does not set it, and the design was not changed.
-- summing_margin at fs_hot, 12.7 mV on the cascode M34 at common mode 0.1 V. With fast N and slow P devices, hot, the output at 0.1 V leaves M39 at its least current, `gp` rises toward VDD and M34's drain comes within its saturation voltage of its source. The five corners leave M34 at least 55 mV.
+The two misses of the earlier run on the design before the margin over mismatch are met now:
+
+- phase_margin at ss_rc_low read 53.34 deg at common mode 1.4 V. The capacitor that ties gp to gn, with CM1 and CM2 raised, lowered the crossing there from 38.2 MHz to 31.5 MHz, and the margin reads 58.21 deg.
+- summing_margin at fs_hot read 12.7 mV on the cascode M34 at common mode 0.1 V. The wider, shorter top mirror lowered M32's V_DSsat and the wider triode replica MB28 gave M34 more room, and the row reads 51.6 mV there. The thinnest figures of the run are at that crossing (input_pair_margin 67 mV on the P pair at 0.1 V) and at sf_cold (floating_source_margin 0.110 V).

@@ -1,6 +1,6 @@
 # dorail design failures
 
-Each note below is a design failure met while the design was brought up, first at the typical corner and then at the five corners, with its cause and the fix that went in, or the attempts made where no fix was found. Figures come from runs of `signoff sim signoff/dorail.toml BENCH --corner tt` unless a note names another corner or run. Up to the note on the zener loop at ff_hot every cell is its schematic; after it `dorail_input` is its netlist extracted from the drawn layout, as each note says.
+Each note below is a design failure met while the design was brought up, first at the typical corner and then at the five corners, and then while margin over mismatch was added, with its cause and the fix that went in, or the attempts made where no fix was found. Figures come from runs of `signoff sim signoff/dorail.toml BENCH --corner tt` unless a note names another corner or run. Up to the note on the zener loop at ff_hot every cell is its schematic; after it `dorail_input` is its netlist extracted from the drawn layout, as each note says.
 
 ## 1 gm overlap bump of 40%
 
@@ -49,11 +49,11 @@ The end loss is set by the source device's saturation voltage at 0.1 V from the 
 
 ## 10 Phase margin of 53.3 deg at a crossing
 
-The loop bench at the crossing of ss devices, 1.62 V, -40 C with resistors and capacitors low (run by `make crossings`, extracted input stage) read 53.34 deg at common mode 1.4 V, near the upper knee, against 55 deg; the crossing stays at 38.2 MHz or more there. A nulling resistor 25% longer (L = 5 um) gave 53.31 deg, so the resistor does not set it. No fix went in, and the case stands on the pending list.
+The loop bench at the crossing of ss devices, 1.62 V, -40 C with resistors and capacitors low (run by `make crossings`, extracted input stage) read 53.34 deg at common mode 1.4 V, near the upper knee, against 55 deg; the crossing stays at 38.2 MHz or more there. A nulling resistor 25% longer (L = 5 um) gave 53.31 deg, so the resistor does not set it. No fix went in then. The gate tie of note 15 later raised the margin there to 58.2 deg.
 
 ## 11 Summing cascode in triode at a crossing
 
-The headroom bench at the crossing of fs devices, 1.8 V, 105 C read 12.7 mV of V_DS - V_DSsat on the cascode M34 at common mode 0.1 V, against 50 mV. With the output near VSS the output device M39 runs at its least current, its V_SG falls hot, and gp rises toward M34's source. A narrower M39 (W = 120 um, its bias copy scaled) raised the margin to 32 mV on a copy of that run folder but widened the crossing's spread at tt to 80%, so it was not kept. The case stands on the pending list.
+The headroom bench at the crossing of fs devices, 1.8 V, 105 C read 12.7 mV of V_DS - V_DSsat on the cascode M34 at common mode 0.1 V, against 50 mV. With the output near VSS the output device M39 runs at its least current, its V_SG falls hot, and gp rises toward M34's source. A narrower M39 (W = 120 um, its bias copy scaled) raised the margin to 32 mV on a copy of that run folder but widened the crossing's spread at tt to 80%, so it was not kept. The wider top mirror of note 18 later raised the margin there to 51.6 mV.
 
 ## 12 Output leakage in power-down at 105 C
 
@@ -61,4 +61,32 @@ The pd_output bench read up to 487 nA from the powered-down output at ff_hot (8.
 
 ## 13 Offset sigma moved by the redraw of the schematics
 
-After the leaf schematics were redrawn as circuits, with the same devices, sizes and connections (the sorted netlists unchanged), the release run of 2026-12-25 read offset_sigma_low_cm of 2.80 mV at tt against 1.89 mV before (2.54 against 2.13 mV at VDD/2, 3.09 against 3.04 mV at VDD - 0.1 V); extracted input stage, other cells schematic. The sign-off draws each sample's mismatch with a fixed seed, and the draws go to the devices in the order of the netlist, which follows the sheet. The offset bench at tt on the commit before the redraw gave 1.89 mV with its own netlists and 2.80 mV with the redrawn netlists copied in, so the order alone moves the figure. Thirty samples estimate a sigma to about 13% (one standard error), and this draw moved the offset at 0.1 V by more than three of those. The rows still hold their 4 mV limit, with less margin than the earlier run showed. No fix went into the design: the estimate, not the circuit, changed. The model's offsets, sized to the earlier figures, wait on the pending row model_offset_fit for the margin over mismatch (finding M1).
+After the leaf schematics were redrawn as circuits, with the same devices, sizes and connections (the sorted netlists unchanged), the release run of 2026-12-25 read offset_sigma_low_cm of 2.80 mV at tt against 1.89 mV before (2.54 against 2.13 mV at VDD/2, 3.09 against 3.04 mV at VDD - 0.1 V); extracted input stage, other cells schematic. The sign-off draws each sample's mismatch with a fixed seed, and the draws go to the devices in the order of the netlist, which follows the sheet. The offset bench at tt on the commit before the redraw gave 1.89 mV with its own netlists and 2.80 mV with the redrawn netlists copied in, so the order alone moves the figure. Thirty samples estimate a sigma to about 13% (one standard error), and this draw moved the offset at 0.1 V by more than three of those. The rows still hold their 4 mV limit, with less margin than the earlier run showed. No fix went into the design: the estimate, not the circuit, changed. The model's offsets were sized again on the final design of the margin over mismatch (note 19).
+
+## 14 THD over mismatch at ss_cold
+
+The thd tone met its limit at nominal matching only. Over 30 fixed-seed samples, `signoff sim signoff/dorail.toml thd --corner ss_cold --samples 30` read -55.61 to -52.97 dBc (extracted input stage, other cells schematic). The op-amp's input charge, whose capacitance swings from 58 fF at VDD/2 to 336 fF at the upper knee (tt), flowed through the network's 112.6 kohm. R1 and R2 were halved and C1 and C2 doubled in area, which keeps the cutoff and the Q and costs about 6150 um2 of MIM. The same run then read -61.28 to -55.23 dBc, and the release run of the final design, with the compensation and supply-rejection changes, -61.69 to -56.68 dBc. Input pairs of half the area would have cut the charge swing as well, but the model gave a worst of 30 draws of -54.49 dBc for them against -56.56 dBc for the lower impedance, because their offsets grow, so the network was changed.
+
+## 15 Crossing rises at the top of the tone's range at ss_cold
+
+The loop bench read a crossing spread of 40.0% over VDD/2 - 0.6 V to VDD/2 + 0.6 V at ss_cold (33.4 MHz at 0.7 V to 46.7 MHz at 1.4 V) while gm moved 14.6%, and 53.34 deg of phase margin at the crossing ss_rc_low. Above about 1 V only the N pair drives gp. M43 and M44 (gm of 69 and 249 uS at 1.41 V) cannot hold gn to gp at the crossing, where CM2 is about 2.9 kohm, so |v(gn)/v(gp)| at 40 MHz fell from 0.47 at VDD/2 to 0.31 near 1.1 V, and the crossing followed the gate that the current entered. A MIM capacitor CC from gp to gn now ties the gates at the crossing, so either pair drives CM1 + CM2. Making CM1 equal to CM2 instead gave 66% at ss_cold, because the low end then rose. With CC at 1.8 pF and CM1 and CM2 at 17 and 25 um square the spread over the tone's range read 12.8 to 22.2% at the five corners and the crossings (schematic cells, extracted input stage).
+
+## 16 Crossing spread of 26.1% at ss_hot after the top mirror was widened
+
+With the gate tie of note 15 and the wider top mirror of note 18 together, the loop bench at ss_hot read ugf_spread_tone of 26.1% (28.0 MHz at 0.5 V, the lower knee, against 22.1 MHz at 1.4 V, where the output device that sources the load nears triode), and the phase margin at the crossing ss_rc_low fell to 56.1 deg. A smaller tie lowered the spread at ss_hot and raised it at ss_cold: CC at 30, 26 and 22 um square gave 26.1, 25.1 and 23.9% at ss_hot and 14.2, 14.7 and 18.0% at ss_cold. CC went to 1.0 pF (22 um square), CM1 to 17.5 um and CM2 to 25.75 um square. The loop bench then read 23.1% at ss_hot, 19.0% at ss_cold, a lowest crossing of 13.65 MHz at ss_hot and 58.2 deg at ss_rc_low, between the runs of CC at 22 um with the former Miller capacitors (23.9%, 55.5 deg) and with 6% more Miller capacitance (22.3%, 60.8 deg, but 12.66 MHz at ff_rc_high).
+
+## 17 Supply rejection of 46 dB
+
+The psrr bench read 46.1 dB at 1 kHz at tt and 44.8 dB at ss_cold. Operating points at 1.8 V and 1.9 V at tt (schematic) showed M42 rising by 0.40 uA and M41 by 0.21 uA. Of M42's rise, 0.18 uA came through its bias branch MB2, MB3 and MB6, which M41 had no counterpart for, and 0.19 uA from M42's own output conductance at L = 2 um. The difference reached the input pairs. MB6 now copies MB5, so both halves copy MB4's branch, M42 has the cascode M42C on nbias_casc, and MB7 has a matching copy MB7C so that M42's current stays equal to M41's. The psrr bench read 76.0 to 79.0 dB at 1 kHz at the five corners (schematic cells, extracted input stage).
+
+## 18 Summing cascode short of room at fs_hot
+
+At the crossing fs_hot and common mode 0.1 V the fast output PMOS needs only 0.314 V of gate drive, and the triode replica MB28 held M32's V_SD at 0.206 V, which left M34 0.108 V against 0.095 V of V_DSsat (12.7 mV). M31 M32 went to 192/0.5 um for a lower V_DSsat at 50 uA, and MB28 to 3.2 um. The headroom bench read 51.6 mV at fs_hot and 56.3 to 70.5 mV at the five corners. The aim of 75 mV was not reached: wider cascodes reached it at the five corners but took the phase margin at ss_cold to 50.3 deg. The three attempts are kept as summing_margin A to C under `doc/attempts`. The wider mirror also raised offset_sigma_high_cm at tt from 3.09 to 3.60 mV over the same 30 seeds, under its 4 mV limit.
+
+## 19 Model's worst THD over mismatch
+
+The model bench's worst of 200 fixed-seed draws misses -55 dBc at every corner (-50.90 dBc at ss_cold and -52.22 dBc at tt with the network halved). Each draw's offset steps from that of one pair to that of the other as the tone crosses the knees, and the network does not move that step: a third of the impedance gave -51.11 dBc, and pairs of twice the length with a quarter of the impedance gave -49.29 dBc, because the offsets did not fall. The three attempts are kept as model_thd_mismatch_worst A to C under `doc/attempts`, and the row stands on the pending list. The model's offsets were sized again to the offset bench at tt on the final design (2.51, 2.69 and 3.60 mV), which gave -52.63 dBc at tt.
+
+## 20 P-pair fault no longer caught by the model
+
+With the network at half its impedance, the planted fault that draws the P pair twice as long left the model's THD at -59.07 dBc at tt and -56.10 dBc at ss_cold (model bench on a patched copy of that design), under the -55 dBc limit of model_thd, so the fault was no longer caught there; the release run of the final design reads -56.53 dBc at ss_cold. The design was not changed back. The same patch is caught by the new row thd_margin (-56.53 dBc against -58 dBc at ss_cold in the release run, transistors), and its entry at model_thd stays as a listed miss.
