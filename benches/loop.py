@@ -106,12 +106,11 @@ def spread(values):
     return 100 * (max(values) - min(values)) / min(values)
 
 
-def tone_gain(blocks, vcm, vdd):
-    inside = [(level, freq, gain) for (freq, gain), level, keep in zip(blocks, vcm, tone_range(vcm, vdd))
-              if keep]
-    levels = [gain_at(freq, gain, TONE_FREQ) for _, freq, gain in inside]
+def tone_gain(blocks, vcm, inside):
+    sweeps = [(level, freq, gain) for (freq, gain), level, keep in zip(blocks, vcm, inside) if keep]
+    levels = [gain_at(freq, gain, TONE_FREQ) for _, freq, gain in sweeps]
     weakest = int(np.argmin(levels))
-    return levels[weakest], inside[weakest][0]
+    return levels[weakest], sweeps[weakest][0]
 
 
 def loop_margins(blocks, vcm, vdd):
@@ -133,8 +132,9 @@ def loop_margins(blocks, vcm, vdd):
         margin.append(crossing[1])
 
     slowest, weakest = int(np.argmin(ugf)), int(np.argmin(margin))
-    tone_ugf = [value for value, keep in zip(ugf, tone_range(vcm, vdd)) if keep]
-    gain_db, gain_vcm = tone_gain(blocks, vcm, vdd)
+    inside = tone_range(vcm, vdd)
+    tone_ugf = [value for value, keep in zip(ugf, inside) if keep]
+    gain_db, gain_vcm = tone_gain(blocks, vcm, inside)
     return {
         "ugf_mhz":             ugf[slowest] / 1e6,
         "pm_deg":              margin[weakest],
