@@ -84,7 +84,7 @@ The project keeps rows of its own beside those of the specification. They hold t
 
 ugf_spread, over the whole common-mode range, misses only in the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode and the Miller loop loses gain; the attempts are kept in `doc/failures.md`. Over the tone's range, VDD/2 - 0.6 V to VDD/2 + 0.6 V, the crossing follows gm since a capacitor ties the two output gates together (row ugf_spread_tone). The summing stage was aimed at 75 mV of margin and reaches 56.3 mV at ss_cold, which the pending list records.
 
-The margin over mismatch lowered the network's impedance by half, so the op-amp's input charge costs half the distortion. The design before it, with the same 30 seeds, gave -55.61 to -52.97 dBc at ss_cold (`signoff sim signoff/dorail.toml thd --corner ss_cold --samples 30`, extracted input stage), and its supply rejection at 1 kHz was 44.8 to 47.1 dB (psrr bench at the five corners, same view). Its output noise at tt was 79.7 uVrms.
+The margin over mismatch lowered the network's impedance by half, so the op-amp's input charge costs half the distortion. The design before it, with the same 30 seeds, gave -55.61 to -52.97 dBc at ss_cold (`signoff sim signoff/dorail.toml thd --corner ss_cold --samples 30`, extracted input stage), and its supply rejection at 1 kHz was 44.8 to 47.1 dB (psrr bench at the five corners on commit d049b8a, same view). Its output noise at tt was 79.7 uVrms (release run of commit f07c4dd, same view).
 
 The drawn input stage has its own configuration, `signoff/dorail_input.toml`, of kind analog. Its release run of 2026-12-25, on the design before the margin over mismatch, which left `dorail_input` unchanged, gave zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, an area of 19442 um2, and the row below on the extracted netlist, with the planted layout fault caught by lvs.
 

@@ -17,7 +17,7 @@ The block diagram below shows the filter network around the op-amp.
                 ibias, pd --> dorail_bias --> bias of the three stages
 ```
 
-R1 and R2 are res_high_po resistors, 1 um wide and 82.4 um and 85.4 um long, which the model bench's network deck at tt puts at 27.15 kohm and 28.12 kohm (56.3 kohm together with the 1 kohm source). C1 and C2 are cap_mim_m3_1 capacitors, 91.5 um and 62.6 um square, 16.80 pF and 7.88 pF. The impedance is half that of the first landing, so the op-amp's input charge, which changes with common mode, costs half the distortion. The network is not trimmed, so the cutoff follows the spread of the resistors and capacitors.
+R1 and R2 are res_high_po resistors, 1 um wide and 82.4 um and 85.4 um long, which the model bench's network deck at tt in the release run of 2026-12-25 (schematic) puts at 27.15 kohm and 28.12 kohm (56.3 kohm together with the 1 kohm source). C1 and C2 are cap_mim_m3_1 capacitors, 91.5 um and 62.6 um square, 16.80 pF and 7.88 pF. The impedance is half that of the first landing, so the op-amp's input charge, which changes with common mode, costs half the distortion. The network is not trimmed, so the cutoff follows the spread of the resistors and capacitors.
 
 ## 2 Pins
 
@@ -186,7 +186,7 @@ The run `signoff run signoff/dorail_input.toml` gives the results below, on the 
 
 ## 8 Limits still open
 
-The limits below are not met by the present design. Each stands on the pending list of the sign-off configuration with its figure.
+The limits below are not met by the present design. Each stands on the pending list of the sign-off configuration, with its figure from the release run of 2026-12-25 (extracted input stage, other cells schematic, model figures marked as such).
 
 | limit | figure | where | reason |
 |---|---|---|---|
