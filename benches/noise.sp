@@ -6,7 +6,8 @@
 * Circuit: filter into the ADC's 2 pF sampling capacitor
 * ------------------------------------------------------------------------------
 .include $ROOT/design/dorail.spice
-xdut    vdd 0 in out ibias pd                                       dorail
+.include $ROOT/benches/default_code.sp
+xdut    vdd 0 in out ibias pd trim0 trim1 trim2 trim3 trim4         dorail
 xadc    out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 
 * ------------------------------------------------------------------------------

@@ -9,10 +9,11 @@
 * are held at 0.1 V, VDD/2 and VDD - 0.1 V, each with its input at the same
 * level, so that no filter fights its holding source before pd rises.
 .include $ROOT/design/dorail.spice
-xfree   vdd 0 in_free  out      ibias_free pd                       dorail
-xlow    vdd 0 in_low   out_low  ibias_low  pd                       dorail
-xmid    vdd 0 in_mid   out_mid  ibias_mid  pd                       dorail
-xhigh   vdd 0 in_high  out_high ibias_high pd                       dorail
+.include $ROOT/benches/default_code.sp
+xfree   vdd 0 in_free  out      ibias_free pd trim0 trim1 trim2 trim3 trim4 dorail
+xlow    vdd 0 in_low   out_low  ibias_low  pd trim0 trim1 trim2 trim3 trim4 dorail
+xmid    vdd 0 in_mid   out_mid  ibias_mid  pd trim0 trim1 trim2 trim3 trim4 dorail
+xhigh   vdd 0 in_high  out_high ibias_high pd trim0 trim1 trim2 trim3 trim4 dorail
 xadc1   out      0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xadc2   out_low  0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xadc3   out_mid  0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5

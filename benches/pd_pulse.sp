@@ -8,8 +8,9 @@
 * xdut gets the pd pulse. xref stays powered up and gives the undisturbed
 * response to the same tone.
 .include $ROOT/design/dorail.spice
-xdut    vdd    0 in     out     ibias     pd                        dorail
-xref    vddref 0 in_ref out_ref ibias_ref pd_ref                    dorail
+.include $ROOT/benches/default_code.sp
+xdut    vdd    0 in     out     ibias     pd trim0 trim1 trim2 trim3 trim4 dorail
+xref    vddref 0 in_ref out_ref ibias_ref pd_ref trim0 trim1 trim2 trim3 trim4 dorail
 xadc1   out     0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 xadc2   out_ref 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 

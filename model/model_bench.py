@@ -63,16 +63,19 @@ NETWORK_DECK = """\
 .include {header}
 .include {netlist}
 
-* network driven at one port while the others are held
-xnet    in inp out 0                dorail_network
-vin     in      0       dc 0 ac 0
-vinp    inp     0       dc 0 ac 1
-vout    out     0       dc 0 ac 0
+* network driven at one port while the others are held, at VDD/2 where the
+* trim switches work, with the default code
+xnet    vdd 0 in inp out trim0 trim1 trim2 trim3 trim4             dorail_network
+vsupply vdd     0       {{vdd}}
+vin     in      0       dc {{vdd/2}} ac 0
+vinp    inp     0       dc {{vdd/2}} ac 1
+vout    out     0       dc {{vdd/2}} ac 0
+.include {root}/benches/default_code.sp
 
 * a second copy with inp free for its thermal noise
-xquiet  quiet_in quiet_inp quiet_out 0  dorail_network
-vquiet  quiet_in  0     dc 0 ac 1
-vqout   quiet_out 0     dc 0
+xquiet  vdd 0 quiet_in quiet_inp quiet_out trim0 trim1 trim2 trim3 trim4 dorail_network
+vquiet  quiet_in  0     dc {{vdd/2}} ac 1
+vqout   quiet_out 0     dc {{vdd/2}}
 
 * KLU breaks .noise.
 .options sparse
@@ -81,18 +84,18 @@ set num_threads=1
 set appendwrite
 ac lin 1 {low:g} {low:g}
 let current = -i(vinp)
-wrdata network_inp.txt v(xnet.mid) current
+wrdata network_inp.txt v(xnet.x) current
 ac lin 1 {high:g} {high:g}
 let current = -i(vinp)
-wrdata network_inp.txt v(xnet.mid) current
+wrdata network_inp.txt v(xnet.x) current
 alter @vinp[acmag] = 0
 alter @vout[acmag] = 1
 ac lin 1 {low:g} {low:g}
 let current = -i(vout)
-wrdata network_out.txt v(xnet.mid) current
+wrdata network_out.txt v(xnet.x) current
 ac lin 1 {high:g} {high:g}
 let current = -i(vout)
-wrdata network_out.txt v(xnet.mid) current
+wrdata network_out.txt v(xnet.x) current
 noise v(quiet_inp) vquiet {noise_sweep}
 setplot previous
 wrdata network_noise.txt onoise_spectrum
@@ -261,6 +264,7 @@ def write_thd_deck(folder, header, netlist):
     if THD_INCLUDE not in text:
         raise BenchError(f"{THD_DECK.name} no longer holds the line {THD_INCLUDE!r}")
     text = text.replace(THD_INCLUDE, f".include {header}\n.include {netlist}\n.include {ROOT}/design/dorail.spice")
+    text = text.replace("$ROOT", str(ROOT))
     (folder / "model_thd.sp").write_text(text)
     return "model_thd.sp"
 
