@@ -100,30 +100,37 @@ class Network:
     r2_ohm: float
     c1_f:   float
     c2_f:   float
-    cx_f:   float      # R1-R2 node to vss, poly parasitics
+    cx_f:   float      # R1-R2 node to vss, poly parasitics and off C1 trim units' plates
     temp_c: float
+    c3_f:   float = 0.0    # inp to out, the off C2 trim units held on out
 
     @property
     def ra_ohm(self):
         return SOURCE_OHM + self.r1_ohm
 
 
-def network_from_sweeps(driven_inp, driven_out, temp_c):
-    # inp driven with in and out held: low point for R1 R2, high point for C2 and the mid-node total
+def network_from_sweeps(driven_inp, driven_out, driven_both, temp_c):
+    # inp driven with in and out held: low point for R1 R2, high point for C2 + C3
     low, high = driven_inp
     r_total = 1 / low["current"].real
     r1 = low["mid"].real * r_total
     r2 = r_total - r1
     omega = 2 * math.pi * NETWORK_FREQ_HZ[1]
     mid, current = high["mid"], high["current"]
+    c2_c3 = ((current - (1 - mid) / r2) / (1j * omega)).real
+
+    # inp and out driven together, so C3 carries nothing: C2 alone
+    mid, current = driven_both[1]["mid"], driven_both[1]["current"]
     c2 = ((current - (1 - mid) / r2) / (1j * omega)).real
-    c_mid_total = (((1 - mid) / r2 - mid / r1) / (1j * omega * mid)).real
 
-    # out driven with in and inp held: C1
-    mid, current = driven_out[1]["mid"], driven_out[1]["current"]
-    c1 = (current / (1j * omega * (1 - mid))).real
+    # out driven with in and inp held. Node x: j w (C1 (1 - vx) - Cx vx) = vx (1/R1 + 1/R2),
+    # two real equations for C1 and Cx, untouched by what loads out itself.
+    mid = driven_out[1]["mid"]
+    right = mid * (1 / r1 + 1 / r2) / (1j * omega)
+    terms = np.array([[(1 - mid).real, -mid.real], [(1 - mid).imag, -mid.imag]])
+    c1, cx = np.linalg.solve(terms, [right.real, right.imag])
 
-    network = Network(r1, r2, c1, c2, c_mid_total - c1, temp_c)
+    network = Network(r1, r2, c1, c2, cx, temp_c, c2_c3 - c2)
     if min(r1, r2, c1, c2) <= 0:
         raise ModelError(f"network values are not all positive: {network}")
     return network
@@ -133,7 +140,7 @@ def thermal_density_v2_per_hz(network, freq_hz):
     # Johnson noise at inp with in and out held, as the network noise deck sees it
     s = 2j * math.pi * np.asarray(freq_hz, dtype=float)
     z_mid = 1 / (1 / network.r1_ohm + s * (network.c1_f + network.cx_f))
-    z_inp = 1 / (s * network.c2_f + 1 / (network.r2_ohm + z_mid))
+    z_inp = 1 / (s * (network.c2_f + network.c3_f) + 1 / (network.r2_ohm + z_mid))
     return 4 * BOLTZMANN_J_PER_K * (network.temp_c + KELVIN_AT_0C) * z_inp.real
 
 
@@ -281,7 +288,8 @@ def read_parameters(folder, vdd_v, temp_c):
     # network
     driven_inp = read_pairs(folder / "network_inp.txt", len(NETWORK_FREQ_HZ))
     driven_out = read_pairs(folder / "network_out.txt", len(NETWORK_FREQ_HZ))
-    network = network_from_sweeps(driven_inp, driven_out, temp_c)
+    driven_both = read_pairs(folder / "network_both.txt", len(NETWORK_FREQ_HZ))
+    network = network_from_sweeps(driven_inp, driven_out, driven_both, temp_c)
 
     # gm and loop gain: three rows a step, from the tone to GM_FREQ_HZ
     differential = read_table(folder / "differential.txt", 9)
@@ -328,15 +336,15 @@ def read_parameters(folder, vdd_v, temp_c):
 
 def output_phasor(network, s, source, error, charge_current, follower_gain, noise_x=0, noise_p=0):
     # Node x: (vs - vx)/Ra + (vp - vx)/R2 + s C1 (vo - vx) - s Cx vx + noise_x = 0
-    # Node p: (vx - vp)/R2 = s C2 vp + charge_current - noise_p
+    # Node p: (vx - vp)/R2 = s C2 vp + s C3 (vp - vo) + charge_current - noise_p
     # Op-amp: vo = follower_gain (vp - error)
     ra, r2 = network.ra_ohm, network.r2_ohm
-    c1, c2, cx = network.c1_f, network.c2_f, network.cx_f
+    c1, c2, c3, cx = network.c1_f, network.c2_f, network.c3_f, network.cx_f
     y_x = 1 / ra + 1 / r2 + s * (c1 + cx)
-    y_p = 1 / r2 + s * c2
+    y_p = 1 / r2 + s * c2 + s * c3 * (1 - follower_gain)
     couple = 1 / r2 + s * c1 * follower_gain
     right_x = source / ra - s * c1 * follower_gain * error + noise_x
-    right_p = noise_p - charge_current
+    right_p = noise_p - charge_current - s * c3 * follower_gain * error
     vp = (y_x * right_p + right_x / r2) / (y_x * y_p - couple / r2)
     return vp, follower_gain * (vp - error)
 

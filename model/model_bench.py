@@ -96,6 +96,13 @@ wrdata network_out.txt v(xnet.x) current
 ac lin 1 {high:g} {high:g}
 let current = -i(vout)
 wrdata network_out.txt v(xnet.x) current
+alter @vinp[acmag] = 1
+ac lin 1 {low:g} {low:g}
+let current = -i(vinp)
+wrdata network_both.txt v(xnet.x) current
+ac lin 1 {high:g} {high:g}
+let current = -i(vinp)
+wrdata network_both.txt v(xnet.x) current
 noise v(quiet_inp) vquiet {noise_sweep}
 setplot previous
 wrdata network_noise.txt onoise_spectrum
@@ -287,7 +294,7 @@ def run_deck(folder, deck):
 
 
 def clear_outputs(folder):
-    for name in ("network_inp.txt", "network_out.txt", "network_noise.txt", "differential.txt",
+    for name in ("network_inp.txt", "network_out.txt", "network_both.txt", "network_noise.txt", "differential.txt",
                  "common.txt", "follower.txt", "output.txt", "opamp_noise.txt", "thd.dat"):
         (folder / name).unlink(missing_ok=True)
 

@@ -5,6 +5,7 @@
 import math
 import shutil
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -183,6 +184,38 @@ def test_thermal_noise_of_resistors():
 # ------------------------------------------------------------------------------
 # Parameter files
 # ------------------------------------------------------------------------------
+
+def sweep_pairs(driven, c3):
+    return [{"freq": row[0], "mid": row[1] + 1j * row[2], "current": row[4] + 1j * row[5]}
+            for row in (model_cases.network_port(driven, freq, c3) for freq in model_cases.NETWORK_FREQ)]
+
+
+@pytest.mark.parametrize("c3", [0.0, 1.6e-12, 5e-12])
+def test_network_splits_c2_from_the_off_units(c3):
+    network = model.network_from_sweeps(sweep_pairs("inp", c3), sweep_pairs("out", c3), sweep_pairs("both", c3), 27.0)
+    assert network.c1_f == pytest.approx(model_cases.C1, rel=1e-6)
+    assert network.c2_f == pytest.approx(model_cases.C2, rel=1e-6)
+    assert network.c3_f == pytest.approx(c3, abs=1e-18)
+    assert network.cx_f == pytest.approx(model_cases.CX, rel=1e-3)
+
+
+def test_bootstrapped_c3_leaves_the_response():
+    # an ideal follower holds C3's two ends together, so it carries nothing
+    parameters = flat_parameters()
+    s = 2j * math.pi * np.array([1e3, 200e3, 500e3, 2e6])
+    plain = model.output_phasor(parameters.network, s, 1.0, 0.0, 0.0, 1.0)[1]
+    loaded = model.output_phasor(replace(parameters.network, c3_f=3e-12), s, 1.0, 0.0, 0.0, 1.0)[1]
+    assert np.allclose(loaded, plain, rtol=1e-12)
+
+
+def test_c3_loads_a_lagging_follower():
+    parameters = flat_parameters()
+    s = 2j * math.pi * np.array([500e3])
+    gain = 1 / (1 + s * 20e-9)
+    plain = model.output_phasor(parameters.network, s, 1.0, 0.0, 0.0, gain)[1]
+    loaded = model.output_phasor(replace(parameters.network, c3_f=3e-12), s, 1.0, 0.0, 0.0, gain)[1]
+    assert abs(loaded[0] - plain[0]) > 1e-4 * abs(plain[0])
+
 
 def test_known_case_read_back():
     parameters = read_case("model_known")

@@ -54,16 +54,16 @@ def write(path, rows):
     path.write_text("".join(" " + "  ".join(f"{value:.10e}" for value in row) + " \n" for row in rows))
 
 
-def network_port(driven, freq):
-    # nodes mid, inp, out with in held; one of inp and out driven at 1 V
+def network_port(driven, freq, c3=0.0):
+    # nodes mid, inp, out with in held; inp, out or both driven at 1 V, C3 from inp to out
     s = 2j * math.pi * freq
     y_mid = 1 / R1 + 1 / R2 + s * (C1 + CX)
-    drive = {"inp": (1.0, 0.0), "out": (0.0, 1.0)}[driven]
+    drive = {"inp": (1.0, 0.0), "out": (0.0, 1.0), "both": (1.0, 1.0)}[driven]
     mid = (drive[0] / R2 + s * C1 * drive[1]) / y_mid
-    if driven == "inp":
-        current = (1 - mid) / R2 + s * C2
+    if driven == "out":
+        current = s * C1 * (1 - mid) + s * c3
     else:
-        current = s * C1 * (1 - mid)
+        current = (1 - mid) / R2 + s * C2 + s * c3 * (drive[0] - drive[1])
     return [freq, mid.real, mid.imag, freq, current.real, current.imag]
 
 
@@ -83,6 +83,7 @@ def known():
     files = {}
     files["network_inp.txt"] = [network_port("inp", freq) for freq in NETWORK_FREQ]
     files["network_out.txt"] = [network_port("out", freq) for freq in NETWORK_FREQ]
+    files["network_both.txt"] = [network_port("both", freq) for freq in NETWORK_FREQ]
 
     # gm, loop gain and input charge over common mode
     rows, common = [], []
