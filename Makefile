@@ -97,7 +97,7 @@ MAGIC      ?= magic
 MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_TCL  = $(wildcard layout/*.tcl)
 
-layout: build/layout/dorail_input.gds
+layout: build/layout/dorail_input.gds build/layout/dorail_network.gds
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first
 # and its absence is the failure.
@@ -121,7 +121,7 @@ clean:
 
 # Outside CI. Each block's shortest bench at every crossing of the
 # specification's ranges, into build/crossings/table.md.
-CROSSING_BENCHES = gm loop zener_loop headroom iq filter psrr
+CROSSING_BENCHES = gm loop zener_loop headroom iq filter psrr trim
 
 .PHONY: crossings
 crossings: netlist $(VENV)/.installed
@@ -141,3 +141,4 @@ PYTHON_EXE ?= python3
 plots: $(VENV)/.installed layout
 	$(VENV)/bin/python tools/datasheet_plots.py
 	$(PYTHON_EXE) tools/layout_png.py build/layout/dorail_input.gds doc/dorail_input_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/dorail_network.gds doc/dorail_network_layout.png

@@ -280,18 +280,22 @@ def switch_margin(log_text, levels, nets):
 # Running ngspice
 # ------------------------------------------------------------------------------
 
+# The echoed points are read from standard output alone, because ngspice's
+# notes on standard error can land in the middle of a line when both share a file.
 def run_deck(folder, deck):
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as stream:
+    notes = folder / (Path(deck).stem + ".err")
+    with open(log, "w") as output, open(notes, "w") as errors:
         try:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=errors)
         except OSError as error:
             raise BenchError(f"cannot start ngspice: {error.strerror}") from None
     text = log.read_text(errors="replace")
-    faults = [line.strip() for line in text.splitlines() if LOG_FAULT.search(line)]
+    both = text.splitlines() + notes.read_text(errors="replace").splitlines()
+    faults = [line.strip() for line in both if LOG_FAULT.search(line)]
     if done.returncode != 0 or faults:
         detail = faults[0] if faults else f"exit status {done.returncode}"
-        raise BenchError(f"{deck} failed: {detail} (see {log})")
+        raise BenchError(f"{deck} failed: {detail} (see {log} and {notes.name})")
     return text
 
 

@@ -14,7 +14,7 @@ T {C2 and its trim units} 2900 460 0 0 0.6 0.6 {}
 T {regular devices, the pins are static} -2100 140 0 0 0.25 0.25 {}
 T {6.9 kohm units, 1.41 um wide;
 with the 1 kohm source R1 about equals R2} -430 170 0 0 0.25 0.25 {}
-T {68 units of 9 um square,
+T {68 units of 8.6 um square,
 0.72 of C1 at code 13} 20 -340 0 0 0.25 0.25 {}
 T {bit b: 2^(b+1) units, so C1 is
 twice C2 at every code (Q 0.707)} 310 -340 0 0 0.25 0.25 {}
@@ -23,7 +23,7 @@ T {on switches lvt: regular thresholds add to over 1.62 V at ss_cold
 R under 1/70 of the unit's reactance at 500 kHz over the swing
 hold: puts an off plate on x, carries leakage only
 bits 1 to 4 repeat bit 0} 300 40 0 0 0.25 0.25 {}
-T {34 units of 9 um square,
+T {34 units of 8.6 um square,
 0.72 of C2 at code 13} 2920 -160 0 0 0.25 0.25 {}
 T {bit b: 2^b units} 3110 -160 0 0 0.25 0.25 {}
 T {switch to vss: 2^b copies of W 1 um lvt
@@ -455,9 +455,9 @@ C {devices/lab_wire.sym} -150 0 0 0 {name=l11 sig_type=std_logic lab=r1_3}
 C {devices/lab_wire.sym} 2550 0 0 0 {name=l12 sig_type=std_logic lab=r2_1}
 C {devices/lab_wire.sym} 2650 0 0 0 {name=l13 sig_type=std_logic lab=r2_2}
 C {devices/lab_wire.sym} 2750 0 0 0 {name=l14 sig_type=std_logic lab=r2_3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 2 1 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=68 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 100 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=34 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 2 1 {name=C1U0 model=cap_mim_m3_1 W=9 L=9 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 2 1 {name=C1 model=cap_mim_m3_1 W=8.6 L=8.6 MF=68 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 100 0 0 {name=C2 model=cap_mim_m3_1 W=8.6 L=8.6 MF=34 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 2 1 {name=C1U0 model=cap_mim_m3_1 W=8.6 L=8.6 MF=2 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 360 -200 0 0 {name=MS1N0
 W=1
 L=0.42
@@ -495,7 +495,7 @@ C {devices/lab_pin.sym} 490 -200 0 1 {name=l16 lab=trim0b}
 C {devices/lab_pin.sym} 470 -80 0 0 {name=l17 lab=trim0b}
 C {devices/lab_pin.sym} 650 -80 0 1 {name=l18 lab=trim0}
 C {devices/lab_wire.sym} 480 -150 0 0 {name=l19 sig_type=std_logic lab=p1_0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -100 2 1 {name=C1U1 model=cap_mim_m3_1 W=9 L=9 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -100 2 1 {name=C1U1 model=cap_mim_m3_1 W=8.6 L=8.6 MF=4 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 800 -200 0 0 {name=MS1N1
 W=1
 L=0.42
@@ -533,7 +533,7 @@ C {devices/lab_pin.sym} 930 -200 0 1 {name=l21 lab=trim1b}
 C {devices/lab_pin.sym} 910 -80 0 0 {name=l22 lab=trim1b}
 C {devices/lab_pin.sym} 1090 -80 0 1 {name=l23 lab=trim1}
 C {devices/lab_wire.sym} 920 -150 0 0 {name=l24 sig_type=std_logic lab=p1_1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -100 2 1 {name=C1U2 model=cap_mim_m3_1 W=9 L=9 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -100 2 1 {name=C1U2 model=cap_mim_m3_1 W=8.6 L=8.6 MF=8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1240 -200 0 0 {name=MS1N2
 W=1
 L=0.42
@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 1370 -200 0 1 {name=l26 lab=trim2b}
 C {devices/lab_pin.sym} 1350 -80 0 0 {name=l27 lab=trim2b}
 C {devices/lab_pin.sym} 1530 -80 0 1 {name=l28 lab=trim2}
 C {devices/lab_wire.sym} 1360 -150 0 0 {name=l29 sig_type=std_logic lab=p1_2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -100 2 1 {name=C1U3 model=cap_mim_m3_1 W=9 L=9 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 -100 2 1 {name=C1U3 model=cap_mim_m3_1 W=8.6 L=8.6 MF=16 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1680 -200 0 0 {name=MS1N3
 W=1
 L=0.42
@@ -609,7 +609,7 @@ C {devices/lab_pin.sym} 1810 -200 0 1 {name=l31 lab=trim3b}
 C {devices/lab_pin.sym} 1790 -80 0 0 {name=l32 lab=trim3b}
 C {devices/lab_pin.sym} 1970 -80 0 1 {name=l33 lab=trim3}
 C {devices/lab_wire.sym} 1800 -150 0 0 {name=l34 sig_type=std_logic lab=p1_3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -100 2 1 {name=C1U4 model=cap_mim_m3_1 W=9 L=9 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -100 2 1 {name=C1U4 model=cap_mim_m3_1 W=8.6 L=8.6 MF=32 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2120 -200 0 0 {name=MS1N4
 W=1
 L=0.42
@@ -647,7 +647,7 @@ C {devices/lab_pin.sym} 2250 -200 0 1 {name=l36 lab=trim4b}
 C {devices/lab_pin.sym} 2230 -80 0 0 {name=l37 lab=trim4b}
 C {devices/lab_pin.sym} 2410 -80 0 1 {name=l38 lab=trim4}
 C {devices/lab_wire.sym} 2240 -150 0 0 {name=l39 sig_type=std_logic lab=p1_4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 100 0 0 {name=C2U0 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 100 0 0 {name=C2U0 model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3120 220 0 0 {name=MS2N0
 W=1
 L=0.42
@@ -677,7 +677,7 @@ C {devices/lab_pin.sym} 3250 220 0 0 {name=l41 lab=trim0b}
 C {devices/lab_pin.sym} 3420 300 3 0 {name=l42 lab=trim0}
 C {devices/lab_pin.sym} 3340 320 3 0 {name=l43 lab=out}
 C {devices/lab_wire.sym} 3230 160 0 0 {name=l44 sig_type=std_logic lab=p2_0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 100 0 0 {name=C2U1 model=cap_mim_m3_1 W=9 L=9 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 100 0 0 {name=C2U1 model=cap_mim_m3_1 W=8.6 L=8.6 MF=2 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3520 220 0 0 {name=MS2N1
 W=1
 L=0.42
@@ -707,7 +707,7 @@ C {devices/lab_pin.sym} 3650 220 0 0 {name=l46 lab=trim1b}
 C {devices/lab_pin.sym} 3820 300 3 0 {name=l47 lab=trim1}
 C {devices/lab_pin.sym} 3740 320 3 0 {name=l48 lab=out}
 C {devices/lab_wire.sym} 3630 160 0 0 {name=l49 sig_type=std_logic lab=p2_1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 100 0 0 {name=C2U2 model=cap_mim_m3_1 W=9 L=9 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 100 0 0 {name=C2U2 model=cap_mim_m3_1 W=8.6 L=8.6 MF=4 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3920 220 0 0 {name=MS2N2
 W=1
 L=0.42
@@ -737,7 +737,7 @@ C {devices/lab_pin.sym} 4050 220 0 0 {name=l51 lab=trim2b}
 C {devices/lab_pin.sym} 4220 300 3 0 {name=l52 lab=trim2}
 C {devices/lab_pin.sym} 4140 320 3 0 {name=l53 lab=out}
 C {devices/lab_wire.sym} 4030 160 0 0 {name=l54 sig_type=std_logic lab=p2_2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=C2U3 model=cap_mim_m3_1 W=9 L=9 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 100 0 0 {name=C2U3 model=cap_mim_m3_1 W=8.6 L=8.6 MF=8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4320 220 0 0 {name=MS2N3
 W=1
 L=0.42
@@ -767,7 +767,7 @@ C {devices/lab_pin.sym} 4450 220 0 0 {name=l56 lab=trim3b}
 C {devices/lab_pin.sym} 4620 300 3 0 {name=l57 lab=trim3}
 C {devices/lab_pin.sym} 4540 320 3 0 {name=l58 lab=out}
 C {devices/lab_wire.sym} 4430 160 0 0 {name=l59 sig_type=std_logic lab=p2_3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 100 0 0 {name=C2U4 model=cap_mim_m3_1 W=9 L=9 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4700 100 0 0 {name=C2U4 model=cap_mim_m3_1 W=8.6 L=8.6 MF=16 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4720 220 0 0 {name=MS2N4
 W=1
 L=0.42

@@ -90,3 +90,11 @@ The model bench's worst of 200 fixed-seed draws misses -55 dBc at every corner (
 ## 20 P-pair fault no longer caught by the model
 
 With the network at half its impedance, the planted fault that draws the P pair twice as long left the model's THD at -59.07 dBc at tt and -56.10 dBc at ss_cold (model bench on a patched copy of that design), under the -55 dBc limit of model_thd, so the fault was no longer caught there; the release run of the final design reads -56.53 dBc at ss_cold. The design was not changed back. The same patch is caught by the new row thd_margin (-56.53 dBc against -58 dBc at ss_cold in the release run, transistors), and its entry at model_thd stays as a listed miss.
+
+## 21 lvt NMOS switches without a model at 4 um
+
+The first trim netlist drew each bit's NMOS switch as one device of W = 2^b um with 1 um fingers. The filter deck stopped at the switch of bit 2 with "Pclm = -0.108 is not positive" in the lvt NMOS bin of 3 to 5 um width at L 0.25 to 0.5 um. ngspice bins on the total width, and the same error came at L 0.42, 0.45, 0.5 and 0.6 um, while 1, 2, 8 and 16 um ran. Every lvt switch is now 2^b devices of W = 1 um (PMOS 2 um) in parallel, which is also how Magic extracts the fingers, so the schematic and the extracted netlist share one bin.
+
+## 22 Model cutoff of 430 kHz with the trim
+
+With the trim in the network the model bench at tt gave a cutoff of 430 kHz against 494.6 kHz on transistors, and its network read C2 as 10.87 pF and Cx as -3.5 pF. An off C2 unit's plate is held on out, so with out held at AC ground the model's network deck counted the off units (18 units at code 13) in C2, although the follower keeps their two plates together. The model's network now has a capacitance C3 from inp to out, which the follower bootstraps. A first split took C3 from the current into out with in and inp held, which also carries the switches' junction and overlap capacitance on out, so C2 read 7.68 pF against 7.87 pF from the unit count. C2 is now read with inp and out driven together, C3 as the difference with out held, and C1 and Cx from node x with out driven. The model bench at tt then read 494.9 kHz against 494.6 kHz on transistors.
