@@ -19,6 +19,7 @@ from gm import read_gm                 # noqa: E402
 from loop import read_loop             # noqa: E402
 from measure import read_columns       # noqa: E402
 from thd import harmonic_ratios        # noqa: E402
+from trim import cutoff_tables         # noqa: E402
 
 CORNERS   = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SIZE      = (5.6, 3.4)                 # in
@@ -87,6 +88,20 @@ def supply_rejection(runs, out):
     save(figure, out / "dorail_psrr.png")
 
 
+def cutoff_over_code(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = cutoff_tables((runs / "trim" / corner / "trim_search.log").read_text())["corner"]
+        codes = sorted(table)
+        axes.plot(codes, [table[code]["f3db_hz"] / 1e3 for code in codes], ".-", label=corner)
+    axes.axhspan(485, 515, color="grey", alpha=0.2, linewidth=0)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("cutoff (kHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, ncol=3)
+    save(figure, out / "dorail_trim.png")
+
+
 def transistor_harmonics_dbc(path):
     time, vout = read_columns(path, 2).T
     ratio, _ = harmonic_ratios(time, vout, TONE_HZ, PERIODS, HARMONICS)
@@ -134,6 +149,7 @@ def main(argv=None):
     loop_at_common_mode_ends(args.runs, args.out)
     output_noise_density(args.runs, args.out)
     supply_rejection(args.runs, args.out)
+    cutoff_over_code(args.runs, args.out)
     thd_spectrum(args.runs, args.out)
 
 
