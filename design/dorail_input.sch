@@ -18,12 +18,12 @@ well on source} -260 -550 0 0 0.25 0.25 {}
 T {W L 140 um2 for offset,
 well on source} 340 -550 0 0 0.25 0.25 {}
 T {N pair} -260 -60 0 0 0.6 0.6 {}
-T {W L 22 um2 for offset,
-gm/Id near 15, nf=4
-for the centroid row} -260 -170 0 0 0.25 0.25 {}
-T {W L 22 um2 for offset,
-gm/Id near 15, nf=4
-for the centroid row} 340 -170 0 0 0.25 0.25 {}
+T {W L 44 um2 for the offset step
+over the knees, W/L of 15/1.5 kept
+so gm at S/2 and I_r stay, nf=6} -260 -170 0 0 0.25 0.25 {}
+T {W L 44 um2 for the offset step
+over the knees, W/L of 15/1.5 kept
+so gm at S/2 and I_r stay, nf=6} 340 -170 0 0 0.25 0.25 {}
 T {Tail sink array} 260 180 0 0 0.6 0.6 {}
 T {S, 11 units of 5 uA} 260 130 0 0 0.25 0.25 {}
 T {returns I_r} 1630 120 0 0 0.25 0.25 {}
@@ -216,16 +216,16 @@ C {devices/iopin.sym} 2880 -360 0 0 {name=p11 lab=zout sim_pinnumber=11}
 C {devices/iopin.sym} -400 -200 0 1 {name=p12 lab=zgate sim_pinnumber=12}
 C {devices/iopin.sym} -400 -160 0 1 {name=p13 lab=pd sim_pinnumber=13}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1
-W=15
-L=1.5
-nf=4
+W=21
+L=2.1
+nf=6
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -100 0 1 {name=M2
-W=15
-L=1.5
-nf=4
+W=21
+L=2.1
+nf=6
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -306,17 +306,17 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -100 0 0 {name=M22
-W=15
-L=1.5
-nf=4
+W=21
+L=2.1
+nf=6
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1860 -100 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 1 {name=M15
-W=15
-L=1.5
-nf=4
+W=21
+L=2.1
+nf=6
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}

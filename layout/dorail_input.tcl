@@ -13,7 +13,7 @@
 set source_row {M26 M5 M5 M24 M5 M5 M5 M8 M5 M5 M5 M5 M24 M5 M5 M26 - M25}
 set sink_row   {M27 M6 M6 M23 M6 M6 M6 M7 M6 M6 M6 M6 M23 M6 M6 M27 - M21 M20 M28}
 
-set npair_half {M22 M1 M2 M15 M15 M2 M1 M22}
+set npair_half {M22 M1 M2 M15 M22 M1 M2 M15 M15 M2 M1 M22}
 set ppair_half {M3 M4 M16 M4 M3 M16 M3 M4 M16 M4 M3 M16 M3 M4 M16 M4 M3 M16 M3 M4 M16}
 
 proc mirrored {dummy half} {
@@ -32,11 +32,11 @@ set ppair_row [mirrored DP $ppair_half]
 # a unit, so the schematic's W is w * nf * units. Nets are drain, gate, source.
 
 array set device {
-    M1   {nfet_01v8_lvt  3.75 1.5  1  nfold_m     inp         ntail}
-    M2   {nfet_01v8_lvt  3.75 1.5  1  nfold_p     inn         ntail}
-    M22  {nfet_01v8_lvt  3.75 1.5  1  zref        zref        ntail}
-    M15  {nfet_01v8_lvt  3.75 1.5  1  zout        zref        ntail}
-    DN   {nfet_01v8_lvt  3.75 1.5  1  ntail       ntail       ntail}
+    M1   {nfet_01v8_lvt  3.5  2.1  1  nfold_m     inp         ntail}
+    M2   {nfet_01v8_lvt  3.5  2.1  1  nfold_p     inn         ntail}
+    M22  {nfet_01v8_lvt  3.5  2.1  1  zref        zref        ntail}
+    M15  {nfet_01v8_lvt  3.5  2.1  1  zout        zref        ntail}
+    DN   {nfet_01v8_lvt  3.5  2.1  1  ntail       ntail       ntail}
     M3   {pfet_01v8_lvt  10   1    1  pfold_m     inp         ptail}
     M4   {pfet_01v8_lvt  10   1    1  pfold_p     inn         ptail}
     M16  {pfet_01v8_lvt  10   1    1  zout        zref        ptail}

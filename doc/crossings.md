@@ -32,7 +32,8 @@ Each block is represented by its shortest bench, as listed below.
 | zener | zener_loop | zener_loop_phase_margin, zener_loop_margin_window, zener_loop_window_mid |
 | bias and stacks | headroom | floating_source_margin, input_pair_margin, summing_margin |
 | class-AB output | iq | none, the quiescent current is recorded |
-| network | filter | cutoff |
+| network | filter | cutoff, at the default trim code |
+| cutoff trim | trim | cutoff_trimmed, thd_trimmed, trim_peaking, trim_switch_margin; cutoff_held and cutoff_default_code are reported |
 | split floating source | psrr | psrr_1k; psrr_100k and psrr_1m are reported |
 
 The iq bench stands for the class-AB output because it takes about 1.5 s per run, against about 110 s for the swing bench.

@@ -98,3 +98,7 @@ The first trim netlist drew each bit's NMOS switch as one device of W = 2^b um w
 ## 22 Model cutoff of 430 kHz with the trim
 
 With the trim in the network the model bench at tt gave a cutoff of 430 kHz against 494.6 kHz on transistors, and its network read C2 as 10.87 pF and Cx as -3.5 pF. An off C2 unit's plate is held on out, so with out held at AC ground the model's network deck counted the off units (18 units at code 13) in C2, although the follower keeps their two plates together. The model's network now has a capacitance C3 from inp to out, which the follower bootstraps. A first split took C3 from the current into out with in and inp held, which also carries the switches' junction and overlap capacitance on out, so C2 read 7.68 pF against 7.87 pF from the unit count. C2 is now read with inp and out driven together, C3 as the difference with out held, and C1 and Cx from node x with out driven. The model bench at tt then read 494.9 kHz against 494.6 kHz on transistors.
+
+## 23 thd_mismatch missed at ss_cold once the network grew
+
+With the trim array in the network, the thd deck holds many more devices before the op-amp, so each of the 30 fixed seeds drew other mismatch for the op-amp. The release run of the trimmed network (`signoff run signoff/dorail.toml --release` on a clean clone of f28b1c2, extracted input stage and network) read -54.97 dBc in sample 15 at ss_cold (HD3 -58.6 dBc, HD2 -63.5 dBc, the rest in the odd harmonics above), against -55 dBc; the nominal tone gave -61.48 dBc. It is the tail of the offset step across the knees that the review found in 200 samples (-54.35 dBc once at ss_cold), now drawn into the 30. The N pair and its replicas M15 and M22 went from W 15 L 1.5 um (nf 4) to W 21 L 2.1 um (nf 6), twice the gate area at the same W/L, so gm at S/2 and at the replica current stays. With every cell as its schematic the same 30 seeds read -56.62 dBc at worst before and -59.04 dBc after (`signoff sim signoff/dorail.toml thd --corner ss_cold --schematic`), and gm_variation at ss_hot went from 16.49% to 16.02%. With the input stage redrawn and extracted, the worst of 30 at ss_cold reads -59.39 dBc and the nominal tone -62.06 dBc.

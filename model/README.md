@@ -8,21 +8,21 @@ The Sallen-Key network is solved with the op-amp as a follower whose input is lo
 
 ```
 (vs - vx)/Ra + (vp - vx)/R2 + C1 d(vo - vx)/dt - Cx dvx/dt = 0
-(vx - vp)/R2 = C2 dvp/dt + dQ(vp)/dt
+(vx - vp)/R2 = C2 dvp/dt + C3 d(vp - vo)/dt + dQ(vp)/dt
 vp - vo      = C_M/gm(vp) dvo/dt + offset(vp) + output(vo)
 ```
 
-Q is the op-amp's input charge, gm the input stage's transconductance, C_M the Miller capacitance referred through the summing stage, offset the systematic offset over common mode and output the open-loop input that the output stage needs for each output voltage. The equations hold at every sample of a record of whole periods. The linear part is applied in the frequency domain and the four nonlinear terms at the samples, and the two are iterated until the output moves by less than 10 pV. THD is read from a coherent FFT over 9 harmonics, as the thd bench does.
+C1 and C2 are the capacitors at the trim code of the run, with the switched units that are on. An off unit of C2 keeps one plate on inp and the other on out, so it forms C3, which the follower bootstraps and which matters only as far as the output lags the input. Q is the op-amp's input charge, gm the input stage's transconductance, C_M the Miller capacitance referred through the summing stage, offset the systematic offset over common mode and output the open-loop input that the output stage needs for each output voltage. The equations hold at every sample of a record of whole periods. The linear part is applied in the frequency domain and the four nonlinear terms at the samples, and the two are iterated until the output moves by less than 10 pV. THD is read from a coherent FFT over 9 harmonics, as the thd bench does.
 
 The follower's loop gain at the tone is then T = 1/(1/A0 + j 2 pi f C_M/gm(vcm)), which `Opamp.loop_gain_at_tone` returns.
 
 ## 2 Parameters
 
-Every parameter is simulated in the run folder of the bench at the corner of the run, with the input stage extracted from its layout and the other cells from their schematics. The table below lists the decks.
+Every parameter is simulated in the run folder of the bench at the corner of the run, with the input stage and the network extracted from their layouts and the other cells from their schematics. The table below lists the decks.
 
 | deck | circuit | parameters |
 |---|---|---|
-| `model_network.sp` | `dorail_network` driven at inp and at out, 1 Hz and 1 MHz | R1, R2, C1, C2 with the input-end poly parasitic, Cx, and the thermal noise at inp |
+| `model_network.sp` | `dorail_network` at the default trim code with every port at VDD/2, driven at inp, at out and at both together, 1 Hz and 1 MHz | R1 and R2 from inp at 1 Hz; C2 from inp with out driven alike, so that C3 carries nothing; C3 as the rest of the capacitance at inp with out held; C1 and Cx from node x with out driven; and the thermal noise at inp |
 | `model_charge.sp` | the gm bench's circuit, every 25 mV of common mode from 0.1 V to VDD - 0.1 V | gm of each pair from the fold currents at 1 MHz, loop gain at 20 kHz, and the input capacitance at 20 kHz with both inputs driven together, integrated into Q |
 | `model_follower.sp` | follower into the ADC's 2 pF, input ramped up and down over 2 ms each way | systematic error over common mode |
 | `model_output.sp` | op-amp at common mode VDD/2 with a source between out and inn, ramped up and down | open-loop input over output voltage, and from its slope A0 |
