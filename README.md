@@ -1,6 +1,6 @@
 # dorail
 
-dorail is a second-order Sallen-Key low-pass filter with a Butterworth response and a cutoff of 500 kHz, built on SKY130 to drive the SAR ADC of a sub-GHz receiver. It runs from 1.62 V to 1.98 V and from -40 C to 105 C. Its unity-gain op-amp has rail-to-rail complementary input pairs, and an electronic zener made from a regulated CMOS inverter clamps the sum of their gate-source voltages, so the input transconductance stays flat while the common mode follows the signal. A folded summing stage with two cascoded mirrors drives a class-AB output stage with Miller compensation, whose two gates a capacitor ties together at the loop's crossing. A pin `pd` turns the whole circuit off. dorail has no digital logic: `pd` is a static pin driven by the radio's controller, so no logic bench or flow is built.
+dorail is a second-order Sallen-Key low-pass filter with a Butterworth response and a cutoff of 500 kHz, built on SKY130 to drive the SAR ADC of a sub-GHz receiver. It runs from 1.62 V to 1.98 V and from -40 C to 105 C. Its unity-gain op-amp has rail-to-rail complementary input pairs, and an electronic zener made from a regulated CMOS inverter clamps the sum of their gate-source voltages, so the input transconductance stays flat while the common mode follows the signal. A folded summing stage with two cascoded mirrors drives a class-AB output stage with Miller compensation, whose two gates a capacitor ties together at the loop's crossing. A 5-bit code on the pins `trim0` to `trim4` switches binary-weighted units of both network capacitors together, so the radio's controller can set the cutoff to 500 kHz at power-up, and a pin `pd` turns the whole circuit off. dorail has no digital logic: the trim pins and `pd` are static pins driven by the radio's controller, and the only gates are five inverters that make each trim bit's complement, so no logic bench or flow is built.
 
 ## 1 Block diagram
 
@@ -10,6 +10,7 @@ The filter network and the op-amp form the unity-gain Sallen-Key section shown b
  in --[1 kohm source]--[R1]--x--[R2]--inp-->(+) dorail_opamp --+--> out --> ADC, 2 pF
                               |          |   (-)<--------------+
                             [C1]--out  [C2]--vss
+                              C1, C2: fixed part + units of trim0..trim4
 
  dorail_opamp   inp, inn --> dorail_input --> dorail_summing --> dorail_classab --> out
                 ibias, pd --> dorail_bias --> bias gates of the three stages
@@ -19,13 +20,13 @@ The cells are listed in the table below.
 
 | cell | source | contents |
 |---|---|---|
-| `dorail` | `design/dorail.spice` | filter network and op-amp |
+| `dorail` | `design/dorail.spice` | filter network and op-amp, pins vdd vss in out ibias pd trim0 to trim4 |
 | `dorail_opamp` | `design/dorail_opamp.spice` | the four leaf cells of the op-amp, zener loop closed |
 | `dorail_input` | `design/dorail_input.sch`, drawn by `layout/dorail_input.tcl` | N and P lvt pairs, tail source and sink array, regulated-inverter zener |
 | `dorail_summing` | `design/dorail_summing.sch` | two cascoded mirrors and the split floating current source, its NMOS half cascoded |
 | `dorail_classab` | `design/dorail_classab.sch` | class-AB control, output devices, Miller capacitors, gate tie and nulling resistor |
 | `dorail_bias` | `design/dorail_bias.sch` | bias network from the 10 uA reference, lvt class-AB stacks, power-down switches |
-| `dorail_network` | `design/dorail_network.sch` | R1 R2 (res_high_po, 28.1 kohm each with the source) and C1 C2 (cap_mim_m3_1, 16.8 pF and 7.9 pF) |
+| `dorail_network` | `design/dorail_network.sch`, drawn by `layout/dorail_network.tcl` | R1 R2 (four 6.9 kohm res_high_po segments each), C1 C2 (cap_mim_m3_1 units of 8.6 um, 68 and 34 fixed, 2^(b+1) and 2^b switched by bit b), lvt trim switches, five inverters |
 
 The leaf schematics are the single source of each leaf cell and are edited in xschem. Each device that is not plain carries the reason for its size as a text beside it. The Makefile netlists them into `build/`.
 
@@ -151,7 +152,7 @@ The tail devices run at V_DS of 0.156 V (M5) and 0.181 V (M6), about twice their
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-On a fresh machine, the first command builds the Python venv from `requirements.txt` (every imported package pinned to an exact version), draws the input stage and runs the main job (the filter, THD and step benches at tt, with the extracted input stage), and the second runs the tests. Each bench target builds what it runs first, so the two commands work on a fresh clone in this order.
+On a fresh machine, the first command builds the Python venv from `requirements.txt` (every imported package pinned to an exact version), draws the input stage and the network and runs the main job (the filter, THD and step benches at tt, with the extracted input stage), and the second runs the tests. Each bench target builds what it runs first, so the two commands work on a fresh clone in this order.
 
 ```
 make filter

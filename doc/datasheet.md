@@ -4,7 +4,7 @@ Rail-to-rail 500 kHz Butterworth low-pass filter for a SAR ADC input, SKY130
 
 ## 1 Description
 
-dorail is a unity-gain Sallen-Key second-order low-pass filter with a Butterworth response and a cutoff of 500 kHz. It drives the I or Q input of the SAR ADC in the receive path of a low-power sub-GHz radio. Its op-amp has complementary lvt input pairs whose summed transconductance is held flat over the whole common-mode range by a regulated CMOS-inverter zener, so the unity-gain frequency, the filter shape and the distortion do not move as the signal swings from rail to rail. A folded summing stage with two cascoded mirrors and a split floating current source, whose two halves copy one reference branch, drives a class-AB output stage with Miller compensation, and a capacitor ties the two output gates together at the loop's crossing. A power-down pin turns every branch off, and the filter wakes up within a few microseconds.
+dorail is a unity-gain Sallen-Key second-order low-pass filter with a Butterworth response and a cutoff of 500 kHz. It drives the I or Q input of the SAR ADC in the receive path of a low-power sub-GHz radio. Its op-amp has complementary lvt input pairs whose summed transconductance is held flat over the whole common-mode range by a regulated CMOS-inverter zener, so the unity-gain frequency, the filter shape and the distortion do not move as the signal swings from rail to rail. A folded summing stage with two cascoded mirrors and a split floating current source, whose two halves copy one reference branch, drives a class-AB output stage with Miller compensation, and a capacitor ties the two output gates together at the loop's crossing. A 5-bit trim code on static pins sets the cutoff to within 3% of 500 kHz at any corner, once the radio's controller has found the code at power-up. A power-down pin turns every branch off, and the filter wakes up within a few microseconds.
 
 The block diagram below shows the filter network around the op-amp.
 
@@ -12,12 +12,15 @@ The block diagram below shows the filter network around the op-amp.
  in --[R1]--x--[R2]--inp-->(+) dorail_opamp --+--> out --> ADC, 2 pF
             |          |   (-)<---------------+
           [C1]--out  [C2]--vss
+            C1, C2: fixed part + units of trim0..trim4
 
  dorail_opamp   inp, inn --> dorail_input --> dorail_summing --> dorail_classab --> out
                 ibias, pd --> dorail_bias --> bias of the three stages
 ```
 
-R1 and R2 are res_high_po resistors, 1 um wide and 82.4 um and 85.4 um long, which the model bench's network deck at tt in the release run of 2026-12-25 (schematic) puts at 27.15 kohm and 28.12 kohm (56.3 kohm together with the 1 kohm source). C1 and C2 are cap_mim_m3_1 capacitors, 91.5 um and 62.6 um square, 16.80 pF and 7.88 pF. The impedance is half that of the first landing, so the op-amp's input charge, which changes with common mode, costs half the distortion. The network is not trimmed, so the cutoff follows the spread of the resistors and capacitors.
+R1 and R2 are each four segments of res_high_po, 1.41 um wide and 29.3 um long, about 6.9 kohm each at tt, so R1 with the 1 kohm source and R2 are both near 28 kohm. C1 and C2 are built from one unit, a cap_mim_m3_1 of 8.6 um square (153 fF at tt in the kit's model, about 7 fF more with the wiring that Magic extracts). C1 is 68 fixed units and C2 34, and bit b of the trim code switches 2^(b+1) further units into C1 and 2^b into C2, so C1 stays twice C2 and the Q stays at 0.707 at every code. The code spans 0.72 to 1.38 of the capacitance that gives 500 kHz at tt (extracted network), in steps of about 2% of the cutoff.
+
+A switched unit of C1 carries signal on both plates, so it is joined to out by a transmission gate of lvt devices, which conducts over the whole swing at 1.62 V and -40 C where two regular thresholds would not. An off unit's free plate is never left floating: a small lvt gate holds it on x for C1 and on out for C2, where it carries no signal and its junctions stay reverse-biased over the swing. C2's units are switched to vss by lvt NMOS devices. Five inverters of regular devices make each bit's complement from vdd.
 
 ## 2 Pins
 
@@ -31,6 +34,7 @@ The pins of the cell `dorail` are listed below.
 | out | output | filter output, drives the ADC's 2 pF sampling capacitor |
 | ibias | input | bias reference, 10 uA sourced into the pin by a PMOS mirror of the radio's bias generator |
 | pd | input | power-down, active high, static CMOS level from the radio's controller |
+| trim0 to trim4 | input | cutoff trim code, trim0 the least significant bit, static CMOS levels from the radio's controller; code 13 gives 500 kHz at tt |
 
 ## 3 Operating conditions
 
