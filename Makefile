@@ -124,7 +124,7 @@ clean:
 CROSSING_BENCHES = gm loop zener_loop headroom iq filter psrr trim
 
 .PHONY: crossings
-crossings: netlist $(VENV)/.installed
+crossings: netlist layout $(VENV)/.installed
 	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
 	$(VENV)/bin/python crossings/run_crossings.py crossings/dorail_crossings.toml $(CROSSING_BENCHES) \
 	  --out build/crossings --signoff $(SIGNOFF)

@@ -32,135 +32,163 @@ The leaf schematics are the single source of each leaf cell and are edited in xs
 
 ## 2 Results
 
-The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml --release` made on a clean clone of commit 88bc73d on 2026-12-25, whose `values.csv` holds every row at every corner. In every transistor figure `dorail_input` is its netlist extracted by Magic from the drawn layout (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing`, `dorail_classab` and `dorail_network` are their schematics with junction areas and estimated wire loads. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
+The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml --release` made on a clean clone of commit 3f1913b on 2026-12-25, whose `values.csv` holds every row at every corner. In every transistor figure `dorail_input` and `dorail_network` are their netlists extracted by Magic from the drawn layouts (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing` and `dorail_classab` are their schematics with junction areas and estimated wire loads. Every deck that does not trim ties the default code 13. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| cutoff_typical | 475 to 525 kHz | 502.3 kHz | | yes |
-| cutoff | 350 to 720 kHz | 502.3 kHz | 382.2 kHz (ss_hot), 672.9 kHz (ff_cold) | yes |
-| gm_variation | 20% or less | 11.63% | 16.66% (ss_hot) | yes |
-| unity_gain_frequency | 12 MHz or more | 19.32 MHz | 13.65 MHz (ss_hot) | yes |
-| phase_margin | 55 deg or more | 72.44 deg | 68.87 deg (ff_cold) | yes |
-| zener_loop_phase_margin | 45 deg or more | 69.85 deg | 69.42 deg (ff_cold) | yes |
-| offset_sigma_low_cm | 4 mV or less | 2.51 mV | 2.56 mV (ff_cold) | yes |
-| offset_sigma_mid_cm | 4 mV or less | 2.69 mV | 2.77 mV (ss_cold) | yes |
-| offset_sigma_high_cm | 4 mV or less | 3.60 mV | 3.66 mV (ss_cold) | yes |
-| quiescent_current | 500 uA or less | 276.3 uA | | yes |
-| thd | -55 dBc or less | -66.55 dBc | -61.65 dBc (ss_cold) | yes |
-| step_overshoot | 10% or less | 5.48% | 5.55% (ff_hot) | yes |
-| startup_time | 20 us or less | 3.09 us | 3.74 us (ss_hot) | yes |
+| cutoff_typical | 475 to 525 kHz | 500.0 kHz | | yes |
+| cutoff, at the default code | 350 to 720 kHz | 500.0 kHz | 376.0 kHz (ss_hot), 676.4 kHz (ff_cold) | yes |
+| gm_variation | 20% or less | 11.58% | 16.39% (ss_hot) | yes |
+| unity_gain_frequency | 12 MHz or more | 19.51 MHz | 13.79 MHz (ss_hot) | yes |
+| phase_margin | 55 deg or more | 71.12 deg | 67.21 deg (ff_cold) | yes |
+| zener_loop_phase_margin | 45 deg or more | 69.00 deg | 68.53 deg (ff_cold) | yes |
+| offset_sigma_low_cm | 4 mV or less | 2.54 mV | 2.56 mV (ff_cold) | yes |
+| offset_sigma_mid_cm | 4 mV or less | 2.12 mV | 2.16 mV (ss_cold) | yes |
+| offset_sigma_high_cm | 4 mV or less | 2.50 mV | 2.54 mV (ss_cold) | yes |
+| quiescent_current | 500 uA or less | 276.2 uA | | yes |
+| thd | -55 dBc or less | -65.11 dBc | -62.06 dBc (ss_cold) | yes |
+| step_overshoot | 10% or less | 4.40% | 4.45% (ff_hot) | yes |
+| startup_time | 20 us or less | 3.01 us | 3.67 us (ss_hot) | yes |
 | rail_gap_stretch | 50 mV or less | 6.52 mV | 8.25 mV (ss_hot) | yes |
-| gm_variation_stretch | 10% or less | 11.63% | 16.66% (ss_hot) | no, a stretch row that gates nothing |
-| output_noise | reported | 61.8 uVrms | 50.3 to 72.7 uVrms | |
-| model_thd_agreement (tt only) | 3 dB or less | 0.23 dB (model -66.32 dBc, transistors -66.55 dBc) | | yes |
+| gm_variation_stretch | 10% or less | 11.58% | 16.39% (ss_hot) | no, a stretch row that gates nothing |
+| output_noise | reported | 66.0 uVrms | 52.5 to 79.6 uVrms | |
+| model_thd_agreement (tt only) | 3 dB or less | 0.39 dB (model -64.72 dBc, transistors -65.11 dBc) | | yes |
 
-The project keeps rows of its own beside those of the specification. They hold the budgets of the design reviews, the margin over mismatch, the crossing over the tone's range and the supply rejection, keep a start-up that never happens from passing, characterise the power-down pin and hold the model to the THD limit.
+The project keeps rows of its own beside those of the specification. They hold the budgets of the design reviews, the margin over mismatch, the crossing over the tone's range, the supply rejection and the cutoff trim, keep a start-up that never happens from passing, characterise the power-down pin and hold the model to the THD limit.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| thd_mismatch, each of 30 samples | -55 dBc or less | -66.64 to -57.78 dBc | -56.68 dBc (ss_cold) | yes |
-| thd_margin | -58 dBc or less | -66.55 dBc | -61.65 dBc (ss_cold) | yes |
-| ugf_spread_tone | 25% or less | 18.17% | 23.14% (ss_hot) | yes |
-| psrr_1k | 60 dB or more | 79.05 dB | 76.07 dB (ss_cold) | yes |
-| psrr_100k | reported | 58.55 dB | 55.47 dB (ss_cold) | |
-| psrr_1m | reported | 38.70 dB | 37.34 dB (ff_hot) | |
-| tail_stack (ss_cold only) | 1.52 V or less | | 1.433 V | yes |
+| cutoff_trimmed, at the code found at the corner | 485 to 515 kHz | 500.0 kHz (code 13) | 493.4 kHz (ss_cold) | yes |
+| thd_trimmed, at that code after 50 us of quiet input | -55 dBc or less | -65.11 dBc | -62.07 dBc (ss_cold) | yes |
+| trim_peaking | 0.3 dB or less | below 0.001 dB | 0.0024 dB (ss_hot) | yes |
+| trim_switch_margin | 10 or more | 209.3 | 70.3 (ss_cold) | yes |
+| cutoff_held, the code found at 27 C held at the corner | reported | 500.0 kHz | 472.9 kHz (ss_hot) to 512.3 kHz (ff_cold) | |
+| cutoff_default_code | reported | 500.0 kHz | 376.0 kHz (ss_hot) to 676.4 kHz (ff_cold) | |
+| thd_mismatch, each of 30 samples | -55 dBc or less | -65.47 to -60.02 dBc | -59.18 dBc (ss_hot) | yes |
+| thd_margin | -58 dBc or less | -65.11 dBc | -62.06 dBc (ss_cold) | yes |
+| ugf_spread_tone | 25% or less | 17.98% | 22.84% (ss_hot) | yes |
+| psrr_1k | 60 dB or more | 79.10 dB | 76.05 dB (ss_cold) | yes |
+| psrr_100k | reported | 55.09 dB | 52.55 dB (ss_hot) | |
+| psrr_1m | reported | 37.03 dB | 35.56 dB (ss_hot) | |
+| tail_stack (ss_cold only) | 1.52 V or less | | 1.426 V | yes |
 | pbias_ab (ss_cold only) | 0.2 V or more | | 0.263 V | yes |
 | floating_source_margin | 0.1 V or more | 0.127 V | 0.113 V (ff_cold) | yes |
-| input_pair_margin | 0.05 V or more | 0.393 V | 0.140 V (ff_hot) | yes |
+| input_pair_margin | 0.05 V or more | 0.393 V | 0.139 V (ff_hot) | yes |
 | summing_margin | 0.05 V or more | 0.063 V | 0.056 V (ss_cold) | yes |
-| loop_gain_20k | 50 dB or more | 62.73 dB | 59.76 dB (ss_hot) | yes |
-| ugf_spread | 25% or less | 77.93% | 123.1% (ff_hot) | no, at every corner; out of reach, with four recorded attempts (best 47.6% at tt) |
-| zener_loop_margin_window | 45 deg or more | 69.20 deg | 68.65 deg (ff_cold) | yes |
+| loop_gain_20k | 50 dB or more | 62.74 dB | 59.84 dB (ss_hot) | yes |
+| ugf_spread | 25% or less | 74.68% | 119.9% (ff_hot) | no, at every corner; out of reach, with four recorded attempts (best 47.6% at tt) |
+| zener_loop_margin_window | 45 deg or more | 68.36 deg | 67.78 deg (ff_cold) | yes |
 | zener_loop_window_mid | 1 | 1 | 1 | yes |
 | startup_final_error | 20 mV or less | 0.03 mV | 0.16 mV (ff_cold) | yes |
 | startup_supply_return | 10% or less | below 0.001% | below 0.001% | yes |
-| power_down_current | reported | 0.039 uA | 3.77 uA (ff_hot) | |
-| power_down_recovery | 20 us or less | 1.98 us | 2.12 us (ss_cold) | yes |
-| power_down_leakage | reported | 0.58 nA | 487 nA (ff_hot) | |
-| power_down_drift | reported | -0.046 mV/us | 18.4 mV/us (ff_hot) | |
-| power_down_level | reported | 1.08 V | 0.81 V (ss_cold) to 1.98 V (ff_hot) | |
-| model_thd, from the model | -55 dBc or less | -66.32 dBc | -61.65 dBc (ss_cold) | yes |
-| model_thd_mismatch_worst, from the model | -55 dBc or less | -52.63 dBc | -51.25 dBc (ss_cold) | no, at every corner, with three recorded attempts |
+| power_down_current | reported | 0.050 uA | 4.36 uA (ff_hot) | |
+| power_down_recovery | 20 us or less | 1.91 us | 2.01 us (ss_cold) | yes |
+| power_down_leakage | reported | 0.66 nA | 486 nA (ff_hot) | |
+| power_down_drift | reported | -0.035 mV/us | 16.6 mV/us (ff_hot) | |
+| power_down_level | reported | 1.05 V | 0.80 V (ss_cold) to 1.78 V (ff_hot) | |
+| model_thd, from the model | -55 dBc or less | -64.72 dBc | -62.07 dBc (ss_cold) | yes |
+| model_thd_mismatch_worst, from the model | -55 dBc or less | -52.49 dBc | -51.12 dBc (ss_cold) | no, at every corner, with three recorded attempts |
 
 ugf_spread, over the whole common-mode range, misses only in the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode and the Miller loop loses gain; the attempts are kept in `doc/failures.md`. Over the tone's range, VDD/2 - 0.6 V to VDD/2 + 0.6 V, the crossing follows gm since a capacitor ties the two output gates together (row ugf_spread_tone). The summing stage was aimed at 75 mV of margin and reaches 56.3 mV at ss_cold, which the pending list records.
 
-The margin over mismatch lowered the network's impedance by half, so the op-amp's input charge costs half the distortion. The design before it, with the same 30 seeds, gave -55.61 to -52.97 dBc at ss_cold (`signoff sim signoff/dorail.toml thd --corner ss_cold --samples 30`, extracted input stage), and its supply rejection at 1 kHz was 44.8 to 47.1 dB (psrr bench at the five corners on commit d049b8a, same view). Its output noise at tt was 79.7 uVrms (release run of commit f07c4dd, same view).
+### Cutoff trim
 
-The drawn input stage has its own configuration, `signoff/dorail_input.toml`, of kind analog. Its release run of 2026-12-25, on the design before the margin over mismatch, which left `dorail_input` unchanged, gave zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, an area of 19442 um2, and the row below on the extracted netlist, with the planted layout fault caught by lvs.
+The trim bench `trim` steps the 32 codes at the corner of the run, finds the code whose cutoff lies nearest 500 kHz, and runs the thd tone at that code. At the five corners it found codes 13 (tt), 4 (ss_cold), 1 (ss_hot), 31 (ff_cold) and 26 (ff_hot), and the trimmed cutoff lies within 493.4 to 500.0 kHz, against 376.0 to 676.4 kHz at the default code. ff_cold takes the top code and ss_hot the code above the bottom one, so the range of 0.72 to 1.38 of the nominal capacitance is used nearly whole at the corners, and whole at two crossings (`doc/crossings.md`). A code found at 27 C and held drifts to 472.9 kHz at ss_hot and 512.3 kHz at ff_cold, about 5% either way, so the radio finds the code at the temperature of use (datasheet section "Cutoff trim"). The cutoff of every code at the five corners is shown below, drawn by `tools/datasheet_plots.py` from the trim bench's logs of the release run; the grey band is the cutoff_trimmed limit.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | met |
-|---|---|---|---|---|---|---|---|
-| input_gm_variation | 20% or less | 11.73% | 14.57% | 16.67% | 13.83% | 12.10% | yes |
+![cutoff over trim code](doc/dorail_trim.png)
 
-The layout, drawn by `layout/dorail_input.tcl`, is shown below; `tools/layout_png.py` makes the picture from the GDS that `make layout` writes.
+Against the release run of the design before the trim (commit 88bc73d, extracted input stage, network schematic), the output noise at tt rose from 61.8 to 66.0 uVrms and the reported rejection at 100 kHz fell from 58.6 to 55.1 dB at tt; neither row is bound, and this run does not tell which part of the change moved them. The thd tone at ss_cold reads -62.06 dBc against -61.65 dBc, with the N pair grown to W 21 um and L 2.1 um at the same W/L, which holds every one of the 30 mismatch samples under -59 dBc at every corner.
+
+### Drawn cells
+
+The drawn input stage and the drawn network have their own configurations, `signoff/dorail_input.toml` and `signoff/dorail_network.toml`, of kind analog. Their release runs on commit 3f1913b of 2026-12-25 gave zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and the rows below on the extracted netlists, with each planted layout fault caught by lvs. The network bench builds the follower from the op-amp's leaf schematics, which its deck includes itself, so its cutoff differs from the filter bench's, whose input stage is extracted, by about 1 kHz.
+
+| configuration | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | area | met |
+|---|---|---|---|---|---|---|---|---|---|
+| dorail_input | input_gm_variation | 20% or less | 11.58% | 15.49% | 16.39% | 14.77% | 13.40% | 19403 um2 | yes |
+| dorail_network | network_cutoff, default code | 350 to 720 kHz | 501.2 kHz | 403.9 kHz | 376.8 kHz | 678.2 kHz | 631.5 kHz | 43074 um2 | yes |
+
+The layouts, drawn by `layout/dorail_input.tcl` and `layout/dorail_network.tcl`, are shown below; `tools/layout_png.py` makes each picture from the GDS that `make layout` writes.
 
 ![dorail_input layout](doc/dorail_input_layout.png)
 
+![dorail_network layout](doc/dorail_network_layout.png)
+
 ### Input capacitance over common mode
 
-The op-amp's input capacitance changes with common mode and works against the network's 56.3 kohm (112.6 kohm before the margin over mismatch), so it bounds what any change of the op-amp can do for thd. The cin bench reads it at 10 kHz at every 25 mV of common mode; at tt, in the run `signoff sim signoff/dorail.toml cin --corner tt` of 2026-12-25 (extracted input stage, on the design before the margin over mismatch, which did not change the input stage), it is:
+The op-amp's input capacitance changes with common mode and works against the network's impedance, so it bounds what any change of the op-amp can do for thd. The cin bench reads it at 10 kHz at every 25 mV of common mode; at tt, in the run `signoff sim signoff/dorail.toml cin --corner tt` of 2026-12-25 on commit 3f1913b (extracted input stage and network), it is:
 
 | common mode | 0.1 V | 0.3 V | 0.55 V | 0.7 V | 0.9 V (VDD/2) | 1.1 V | 1.3 V | 1.5 V | 1.7 V |
 |---|---|---|---|---|---|---|---|---|---|
-| input capacitance | 92.4 fF | 118.7 fF | 233.0 fF | 83.6 fF | 58.2 fF | 55.8 fF | 152.8 fF | 336.5 fF | 361.6 fF |
+| input capacitance | 146.4 fF | 198.1 fF | 292.9 fF | 116.3 fF | 87.8 fF | 83.9 fF | 198.0 fF | 366.8 fF | 386.0 fF |
+
+Against the input stage before the N pair was grown (58.2 fF at VDD/2, 233.0 fF at 0.55 V and 361.6 fF at 1.7 V, same bench on the design before the margin over mismatch), the larger N pair adds 24 to 60 fF across the range, while the step across the lower knee, from 0.55 V to 0.7 V, grows from 149 to 177 fF; the THD at ss_cold moved from -61.65 to -62.06 dBc.
 
 ### Crossings
 
-Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges (`make crossings`, on commit c61ade8, the release run's design). `doc/crossings.md` keeps every figure. Every row is met at every crossing except the full-range ugf_spread. The phase margin at the crossing of ss devices with resistors and capacitors low reads 58.21 deg (53.34 deg before), and the summing margin at fs devices, 1.8 V and 105 C reads 51.6 mV (12.7 mV before).
+Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges (`make crossings`, on commit 3f1913b, the release run's design). `doc/crossings.md` keeps every figure. Every row is met at every crossing except the full-range ugf_spread, and every trim row is met at every crossing: the trimmed cutoff lies within 494.7 to 505.0 kHz, thd_trimmed at -62.38 dBc or less, the switch margin at 88.7 or more (ss_rc_low). The two crossings of resistors and capacitors at their ends take codes 0 and 31.
 
 ### Model
 
-A Python model of the filter's errors and noise, `model/dorail_model.py`, carries what CI cannot run on transistors: long THD records, THD over mismatch, and the in-band noise. Its bench `model` simulates its own parameters at the corner of the run (gm and input charge over common mode, offset, open-loop gain over output voltage, `.noise`) and, at tt, the transistor THD of the thd tone. The model's figures of the release run are given below; `model/README.md` holds its equations.
+A Python model of the filter's errors and noise, `model/dorail_model.py`, carries what CI cannot run on transistors: long THD records, THD over mismatch, and the in-band noise. Its bench `model` simulates its own parameters at the corner of the run (gm and input charge over common mode, offset, open-loop gain over output voltage, the network at the default code with its capacitance from inp to out, `.noise`) and, at tt, the transistor THD of the thd tone. The model's figures of the release run are given below; `model/README.md` holds its equations.
 
 | figure, from the model | tt | worst corner |
 |---|---|---|
-| THD of the thd tone, all terms | -66.32 dBc | -61.65 dBc (ss_cold) |
-| the same, input charge alone | -65.92 dBc | -61.75 dBc (ss_cold) |
-| the same, offset over common mode alone | -85.71 dBc | -84.36 dBc (ff_cold) |
-| the same, loop gain alone | -94.81 dBc | -89.08 dBc (ss_hot) |
-| the same, output stage alone | -132.4 dBc | -121.2 dBc (ss_hot) |
-| THD over 128 periods with noise | -66.35 dBc | -61.68 dBc (ss_cold) |
-| THD over 200 mismatch draws, worst | -52.63 dBc | -51.25 dBc (ss_cold) |
-| output noise, 1 kHz to 500 kHz | 62.74 uVrms | 73.45 uVrms (ss_hot) |
+| THD of the thd tone, all terms | -64.72 dBc | -62.07 dBc (ss_cold) |
+| the same, input charge alone | -64.31 dBc | -62.08 dBc (ss_cold) |
+| the same, offset over common mode alone | -85.60 dBc | -84.35 dBc (ff_cold) |
+| the same, loop gain alone | -94.00 dBc | -88.68 dBc (ss_hot) |
+| the same, output stage alone | -132.3 dBc | -121.1 dBc (ss_hot) |
+| THD over 128 periods with noise | -64.73 dBc | -62.10 dBc (ss_cold) |
+| THD over 200 mismatch draws, worst | -52.49 dBc | -51.12 dBc (ss_cold) |
+| cutoff at the default code | 499.6 kHz | 375.5 kHz (ss_hot), 676.3 kHz (ff_cold) |
+| output noise, 1 kHz to 500 kHz | 66.98 uVrms | 79.93 uVrms (ss_hot) |
 
-The input charge sets the THD at nominal matching, and the model agrees with the transistors within 0.23 dB at tt. Over mismatch the offset steps from one pair's to the other's as the tone crosses the knees, and the worst of 200 draws misses the THD limit at every corner, while the 30 transistor samples meet it. The row stands on the pending list with three recorded attempts.
+The input charge sets the THD at nominal matching, and the model agrees with the transistors within 0.39 dB at tt. Over mismatch the offset steps from one pair's to the other's as the tone crosses the knees, and the worst of 200 draws misses the THD limit at every corner, while the 30 transistor samples meet it. The row stands on the pending list with three recorded attempts.
 
 ### Release run
 
-`signoff run signoff/dorail.toml --release` was run once, on a clean clone of commit 88bc73d on 2026-12-25, with an empty HOME, after `make netlist check-netlist layout` and the venv were built. Its last line was SIGNOFF FAIL (not signed off). 30 of its 32 spec rows passed, and two of its three planted faults were caught. The release bars let a row stay open only when the locked limits carry it as out of reach, as they do ugf_spread (123.1% at ff_hot, read as out of reach from its four attempt records under `doc/attempts`). Two open items have no such record: the row model_thd_mismatch_worst (-51.25 dBc at ss_cold against -55 dBc) and the fault entry p_pair_long_model, the P pair drawn twice as long, which the model's THD row no longer catches since the network's impedance was halved (the same patch is caught by thd_margin). Both are on `signoff/pending` with their reasons. The input stage's configuration passed its release run (SIGNOFF PASS) on the design before the margin over mismatch, which did not change `dorail_input`. Only a last line of SIGNOFF PASS is signed off, so `dorail` as a whole is not signed off yet.
+`signoff run CONFIG --release` was run once on each configuration, on a clean clone of commit 3f1913b on 2026-12-25, after `make build/venv/.installed netlist check-netlist layout`. The last lines were:
+
+| configuration | last line | open items |
+|---|---|---|
+| `signoff/dorail_input.toml` | SIGNOFF PASS | none |
+| `signoff/dorail_network.toml` | SIGNOFF PASS | none |
+| `signoff/dorail.toml` | SIGNOFF FAIL (not signed off) | model_thd_mismatch_worst, fault p_pair_long_model |
+
+In the run of `signoff/dorail.toml`, 34 of its 36 spec rows passed, and three of its four planted faults were caught, the trim fault among them (cutoff_trimmed 560.2 kHz at tt). The release bars let a row stay open only when the locked limits carry it as out of reach, as they do ugf_spread (119.9% at ff_hot, read as out of reach from its four attempt records under `doc/attempts`). Two open items have no such record: the row model_thd_mismatch_worst (-51.12 dBc at ss_cold against -55 dBc) and the fault entry p_pair_long_model, the P pair drawn twice as long, which the model's THD row no longer catches since the network's impedance was halved (-56.69 dBc at ss_cold with it; the same patch is caught by thd_margin at -56.70 dBc). Both are on `signoff/pending` with their reasons. Only a last line of SIGNOFF PASS is signed off, so the drawn input stage and the drawn network are signed off, and `dorail` as a whole is not yet.
 
 ## 3 Headroom at ss_cold
 
-The input stage must fit the zener and both tail devices between the rails at 1.62 V and -40 C, and the lvt class-AB stack must leave pbias_ab above ground. The terms below come from the headroom bench at ss_cold in the release run of 2026-12-25, with the extracted input stage, at common mode VDD/2.
+The input stage must fit the zener and both tail devices between the rails at 1.62 V and -40 C, and the lvt class-AB stack must leave pbias_ab above ground. The terms below come from the headroom bench at ss_cold in the release run of 2026-12-25 on commit 3f1913b, with the extracted input stage, at common mode VDD/2.
 
 | term | value |
 |---|---|
-| V_Z, tail to tail | 1.2830 V |
+| V_Z, tail to tail | 1.2758 V |
 | V_DSsat of the tail source M5 | 0.0768 V |
 | V_DSsat of the tail sink M6 | 0.0735 V |
-| V_Z + V_DSsat M5 + V_DSsat M6 | 1.4333 V |
-| headroom to 1.62 V | 0.1867 V |
+| V_Z + V_DSsat M5 + V_DSsat M6 | 1.4261 V |
+| headroom to 1.62 V | 0.1939 V |
 | pbias_ab | 0.2628 V |
 | nbias_ab | 1.3197 V |
 | pbias_fcs | 0.4186 V |
 | nbias_fcs | 0.6561 V |
 
-The tail devices run at V_DS of 0.156 V (M5) and 0.181 V (M6), about twice their V_DSsat.
+The tail devices run at V_DS of 0.157 V (M5) and 0.188 V (M6), about twice their V_DSsat.
 
 ## 4 Setting up
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-On a fresh machine, the first command builds the Python venv from `requirements.txt` (every imported package pinned to an exact version), draws the input stage and the network and runs the main job (the filter, THD and step benches at tt, with the extracted input stage), and the second runs the tests. Each bench target builds what it runs first, so the two commands work on a fresh clone in this order.
+On a fresh machine, the first command builds the Python venv from `requirements.txt` (every imported package pinned to an exact version), draws the input stage and the network and runs the main job (the filter, THD and step benches at tt, with the extracted input stage and network), and the second runs the tests. Each bench target builds what it runs first, so the two commands work on a fresh clone in this order.
 
 ```
 make filter
 make test
 ```
 
-CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and the layout, and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and both layouts, and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
 
 ## 5 Documents
 
-The datasheet is `doc/datasheet.md`, with its curves drawn by `make plots` from the folders of a sign-off run. The review tables of the plan and of the first landing are in `doc/design_review.rst`, the design failures met so far, each with its cause and fix, are in `doc/failures.md`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
+The datasheet is `doc/datasheet.md`, with its curves drawn by `make plots` from the folders of a sign-off run. The review tables of the plan, of the first landing and of the later reviews are in `doc/design_review.rst`, the design failures met so far, each with its cause and fix, are in `doc/failures.md`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
