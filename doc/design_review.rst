@@ -154,7 +154,7 @@ The first landing met every row at tt. Its review found the seven faults below f
 4 Review after the specification was built
 ==========================================
 
-With every locked row met at the five corners, the landed design was reviewed again from a clean-clone CI run, 30-sample mismatch runs of the thd bench, a balanced-drive loop deck, supply-rejection decks and a new user's first commands (M1 to M7), and the planned cutoff trim was read against the design (P1 to P5). The table below keeps each finding. Findings whose fix is not yet in the design say so. Figures of the fixes come from the release run of the margin over mismatch, ``signoff run signoff/dorail.toml --release`` of 2026-12-25 (extracted input stage, other cells schematic, model figures marked as such), and from the crossings run of the same design.
+With every locked row met at the five corners, the landed design was reviewed again from a clean-clone CI run, 30-sample mismatch runs of the thd bench, a balanced-drive loop deck, supply-rejection decks and a new user's first commands (M1 to M7), and the planned cutoff trim was read against the design (P1 to P5). The table below keeps each finding. Findings whose fix is not yet in the design say so. Figures of the fixes M1 to M7 and P4 come from the release run of the margin over mismatch, ``signoff run signoff/dorail.toml --release`` of 2026-12-25 (extracted input stage, other cells schematic, model figures marked as such), and from the crossings run of the same design. Figures of P1, P2, P3 and P5, whose fixes came with the cutoff trim and the drawn network, come from the release runs of ``signoff/dorail.toml`` and ``signoff/dorail_network.toml`` on commit 3f1913b of 2026-12-25 (extracted input stage and network, other cells schematic) and from the crossings run of the same design.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ With every locked row met at the five corners, the landed design was reviewed ag
    * - M2
      - With balanced drive at ss_cold the crossing rises from 34.7 MHz at VDD/2 to 47.7 MHz at 1.43 V, with 57.9 deg of phase margin there, and 53.34 deg at the ss, res and cap low crossing, while gm moves 15%.
      - high
-     - Operating points at ss_cold showed the cause: above about 1 V only the N pair drives gp, and M43 M44 (69 and 249 uS at 1.41 V) cannot hold gn to gp at the crossing, where CM2 is about 2.9 kohm, so |v(gn)/v(gp)| at 40 MHz fell to 0.31 to 0.40. A capacitor CC from gp to gn ties the gates there, so either pair drives CM1 + CM2. Once the top mirror was widened for the summing margin at fs_hot (L2), CC was set to 1.0 pF with CM1 and CM2 at 17.5 and 25.75 um square, between the spread at ss_hot and the margin at ss_rc_low. The release run reads ugf_spread_tone of 15.1% (ff_hot) to 23.1% (ss_hot) and phase margin of 68.9 deg or more; the crossings run reads 14.4 to 21.1% and 58.2 deg at ss_rc_low.
+     - Operating points at ss_cold showed the cause: above about 1 V only the N pair drives gp, and M43 M44 (69 and 249 uS at 1.41 V) cannot hold gn to gp at the crossing, where CM2 is about 2.9 kohm, so the magnitude of v(gn)/v(gp) at 40 MHz fell to 0.31 to 0.40. A capacitor CC from gp to gn ties the gates there, so either pair drives CM1 + CM2. Once the top mirror was widened for the summing margin at fs_hot (L2), CC was set to 1.0 pF with CM1 and CM2 at 17.5 and 25.75 um square, between the spread at ss_hot and the margin at ss_rc_low. The release run reads ugf_spread_tone of 15.1% (ff_hot) to 23.1% (ss_hot) and phase margin of 68.9 deg or more; the crossings run reads 14.4 to 21.1% and 58.2 deg at ss_rc_low.
      - own row ugf_spread_tone at every corner; loop at every corner (row phase_margin); ``make crossings`` (phase margin at ss_rc_low)
    * - M3
      - ugf_spread misses at every corner (40.0% at ss_cold to 120.7% at ff_hot), because the crossing falls in the last 50 mV before a rail, where the lvt output PMOS sources the load in triode.
@@ -203,25 +203,25 @@ With every locked row met at the five corners, the landed design was reviewed ag
    * - P1
      - An off trim unit's plate left floating is pushed past a rail by the tone's trough, so its switch's drain junction conducts and rectifies; about 6 nA of leakage spends the THD budget.
      - high
-     - Not yet made, because the trim mode is not built. An off unit's plate goes to a node that follows its other plate.
-     - none yet
+     - An off unit's switched plate is held by a small lvt gate on the node of its other plate: x for C1's units, out for C2's, which follows inp. The unit then carries no signal, its switch's junctions stay reverse-biased over the swing, and the op-amp or the network supplies their leakage. The release run on commit 3f1913b reads thd_trimmed of -62.07 dBc (ss_cold) to -70.51 dBc (ff_hot) at the codes found, after 50 us of quiet input, against thd of -62.06 to -70.52 dBc at the default code, so the off units add no distortion that the run resolves.
+     - own row thd_trimmed at every corner (trim bench) and at every crossing (``make crossings``); LVS of ``signoff/dorail_network.toml``, which holds each hold gate's connection
    * - P2
      - A code found at one temperature drifts about 8% over -40 to 105 C, and a 4-bit step alone is 6% at the low end.
      - medium
-     - Not yet made, because the trim mode is not built. 5 bits, and the code is found at the temperature of use.
-     - none yet
+     - Five bits, 2.6% of the cutoff per code near 500 kHz, over 0.72 to 1.38 of the nominal capacitance. The datasheet's section "Cutoff trim" gives the controller the search: at power-up and again after 20 C of temperature change, at the temperature of use, with a 50 kHz and a 500 kHz test tone through the ADC, top bit first, and the nearer of the last two codes. The release run on commit 3f1913b reads the trimmed cutoff at 493.4 to 500.0 kHz, and a code found at 27 C held at the corner at 472.9 kHz (ss_hot) to 512.3 kHz (ff_cold); the crossings run reads 494.7 to 505.0 kHz trimmed and 476.7 to 513.6 kHz held.
+     - own row cutoff_trimmed and reported row cutoff_held at every corner and crossing (trim bench); trim fault trim_c2_bit4_on_bit3, caught by cutoff_trimmed (560.2 kHz at tt)
    * - P3
      - A transmission gate of regular devices on C1's output side is open near mid-supply at ss_cold (45.8 kohm at 0.88 V against 526 ohm for an lvt gate).
      - high
-     - Not yet made, because the trim mode is not built. The trim switches use lvt devices.
-     - none yet
+     - C1's switches are transmission gates of nfet_01v8_lvt at W 1 um L 0.42 um and pfet_01v8_lvt at W 2 um L 0.35 um, 2^b of each for bit b, driven by inverters of regular devices, with the reason beside each device in the schematic; C2's switches are 2^b lvt NMOS of the same size to vss. The release run on commit 3f1913b reads the least ratio of a unit's reactance at 500 kHz to its on-switch's resistance over the swing at 70.3 (ss_cold, at 0.9 V) and at least 88.7 at the crossings (ss_rc_low), against 10.
+     - own row trim_switch_margin at every corner and crossing (trim bench); trim_peaking at every corner (at most 0.0024 dB)
    * - P4
      - A crossing-spread row over the tone's range would miss at once (37% at ss_cold), and a lower network impedance does not move it.
      - high
      - The row ugf_spread_tone landed with the mend of M2, in the same change.
-     - own row ugf_spread_tone at every corner, 23.1% at most (ss_hot)
+     - own row ugf_spread_tone at every corner, 23.1% at most (ss_hot) in the release run of the margin over mismatch, 22.8% on commit 3f1913b
    * - P5
      - A network cutoff row run behind an ideal follower judges a circuit that does not exist.
      - medium
-     - Not yet made, because the network is not drawn. Its bench builds the follower from the op-amp's leaf netlists.
-     - none yet
+     - The network is drawn (``layout/dorail_network.tcl``) and has its own configuration, whose bench ``network`` runs the extracted network at the default code around an op-amp that the deck builds from the op-amp's leaf netlists, from the 1 kohm source into the ADC's 2 pF. Its release run on commit 3f1913b reads 376.8 kHz (ss_hot) to 678.2 kHz (ff_cold), 501.2 kHz at tt, and SIGNOFF PASS.
+     - locked row network_cutoff at every corner (``signoff/dorail_network.toml``); every filter row of ``signoff/dorail.toml``, which runs the extracted network

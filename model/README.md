@@ -33,33 +33,33 @@ C_M is taken from the loop gain at VDD/2 as gm Im(1/T)/(2 pi f). The output term
 
 ## 3 Figures
 
-The figures below come from the model bench in the release run `signoff run signoff/dorail.toml --release` of 2026-12-25, on the design of the margin over mismatch, with the network at 28.1 kohm per resistor (the 1 kohm source counted in R1). All are from the model except the transistor THD, which is from the thd deck with the extracted input stage and the other cells schematic: at tt the model bench runs that deck itself, and at the other corners the figure comes from the thd bench of the same run.
+The figures below come from the model bench in the release run `signoff run signoff/dorail.toml --release` of 2026-12-25 on commit 3f1913b, on the trimmed design at its default code 13, with R1 and R2 of four 6.9 kohm segments each and the N pair at W 21 um and L 2.1 um. All are from the model except the transistor THD, which is from the thd deck with the extracted input stage and network and the other cells schematic: at tt the model bench runs that deck itself, and at the other corners the figure comes from the thd bench of the same run.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| THD of the thd tone, model | -66.32 dBc | -61.65 dBc | -71.96 dBc |
-| THD of the thd tone, transistors | -66.55 dBc | -61.65 dBc | -72.68 dBc |
-| model against transistors | 0.23 dB | 0.00 dB | 0.72 dB |
-| input charge alone | -65.92 dBc | -61.75 dBc | -71.68 dBc |
-| loop gain alone | -94.81 dBc | -93.35 dBc | -98.18 dBc |
-| offset alone | -85.71 dBc | -87.02 dBc | -85.47 dBc |
-| output stage alone | -132.4 dBc | -131.5 dBc | -130.4 dBc |
-| THD over 128 periods with noise | -66.35 dBc | -61.68 dBc | -71.83 dBc |
-| THD over mismatch, mean and sigma of 200 draws | -63.14 dBc, 3.05 dB | -59.80 dBc, 1.96 dB | -65.79 dBc, 4.63 dB |
-| THD over mismatch, worst of 200 draws | -52.63 dBc | -51.25 dBc | -52.63 dBc |
-| least loop gain at 20 kHz over the tone's range | 62.88 dB | 62.49 dB | 63.21 dB |
-| cutoff | 502.6 kHz | 411.4 kHz | 625.3 kHz |
-| output noise, 1 kHz to 500 kHz | 62.74 uVrms | 59.10 uVrms | 63.91 uVrms |
+| THD of the thd tone, model | -64.72 dBc | -62.07 dBc | -70.06 dBc |
+| THD of the thd tone, transistors | -65.11 dBc | -62.06 dBc | -70.52 dBc |
+| model against transistors | 0.39 dB | 0.00 dB | 0.46 dB |
+| input charge alone | -64.31 dBc | -62.08 dBc | -69.79 dBc |
+| loop gain alone | -94.00 dBc | -93.67 dBc | -97.54 dBc |
+| offset alone | -85.60 dBc | -86.89 dBc | -85.63 dBc |
+| output stage alone | -132.3 dBc | -131.4 dBc | -130.4 dBc |
+| THD over 128 periods with noise | -64.73 dBc | -62.10 dBc | -69.97 dBc |
+| THD over mismatch, mean and sigma of 200 draws | -62.15 dBc, 2.77 dB | -60.01 dBc, 2.13 dB | -65.10 dBc, 4.03 dB |
+| THD over mismatch, worst of 200 draws | -52.49 dBc | -51.12 dBc | -52.79 dBc |
+| least loop gain at 20 kHz over the tone's range | 62.82 dB | 62.58 dB | 63.17 dB |
+| cutoff at the default code | 499.6 kHz | 401.7 kHz | 629.2 kHz |
+| output noise, 1 kHz to 500 kHz | 66.98 uVrms | 63.56 uVrms | 66.99 uVrms |
 
-The worst draws at tt and ff_hot are the same draw and agree only by chance to 0.0001 dB: at tt HD3 leads it (-55.0 dBc), at ff_hot HD2 (-54.0 dBc).
+The draws over mismatch still take the offset sigmas of the design before the N pair was grown (section 4), so the three mismatch lines describe that op-amp's offsets on the present network and input charge.
 
-At nominal matching the input charge sets the THD. Its capacitance peaks at the two knees where one pair hands over to the other (233 fF at 0.55 V and 336 fF at 1.5 V against 58 fF at VDD/2, tt), the tone reaches both, and the charge flows through R1 and R2, so this term scales with the network's impedance. Over mismatch the offset moves from that of one pair to that of the other across the same knees. That step does not depend on the network, and it sets the worst draws: with the impedance halved the nominal figure at tt fell by 6.2 dB while the worst of 200 draws moved by less than 0.1 dB (-52.16 dBc with the former network, from the parameters of its model run at tt, against -52.22 dBc, both with the offsets of the run before the floating source was cascoded). The row model_thd_mismatch_worst holds the worst draw to the specification's THD limit, which the specification states at nominal matching, and misses at every corner; it stands on the pending list with three recorded attempts.
+At nominal matching the input charge sets the THD. Its capacitance peaks at the two knees where one pair hands over to the other (293 fF at 0.55 V and 367 fF at 1.5 V against 88 fF at VDD/2, tt, cin bench on commit 3f1913b), the tone reaches both, and the charge flows through R1 and R2, so this term scales with the network's impedance. Over mismatch the offset moves from that of one pair to that of the other across the same knees. That step does not depend on the network, and it sets the worst draws: with the impedance halved the nominal figure at tt fell by 6.2 dB while the worst of 200 draws moved by less than 0.1 dB (-52.16 dBc with the former network, from the parameters of its model run at tt, against -52.22 dBc, both with the offsets of the run before the floating source was cascoded). The row model_thd_mismatch_worst holds the worst draw to the specification's THD limit, which the specification states at nominal matching, and misses at every corner; it stands on the pending list with three recorded attempts.
 
 The amplitude and frequency sweeps are written in each run folder as `model_thd_amplitude.csv` (0.1 Vpp up to the largest tone that stays 0.15 V inside the rails) and `model_thd_frequency.csv` (1 kHz to 200 kHz at 1.2 Vpp).
 
 ## 4 Mismatch and noise
 
-Each mismatch draw sets an offset for each pair and for the summing mirrors and splits gm between the pairs by opposite shares. The offsets are sized so that the op-amp's offset sigma, weighted by each pair's share of gm, matches the offset rows of the run `signoff sim signoff/dorail.toml offset --corner tt --samples 30` on the final design (2.51, 2.69 and 3.60 mV at common mode 0.1 V, VDD/2 and VDD - 0.1 V, extracted input stage). Split into terms with the gm shares of the release run's model at tt, that gives 2.93 mV for the N pair, 1.38 mV for the P pair and 2.10 mV for the mirrors. The split has a sigma of 5%, which is gm/Id of about 15 /V times the zener's offset of about 3 mV. The seed is fixed.
+Each mismatch draw sets an offset for each pair and for the summing mirrors and splits gm between the pairs by opposite shares. The offsets are sized so that the op-amp's offset sigma, weighted by each pair's share of gm, matches the offset rows of the run `signoff sim signoff/dorail.toml offset --corner tt --samples 30` on the design of the margin over mismatch (2.51, 2.69 and 3.60 mV at common mode 0.1 V, VDD/2 and VDD - 0.1 V, extracted input stage). These sigmas are typed into the model. The N pair has since grown to W 21 um and L 2.1 um, and the release run on commit 3f1913b reads 2.54, 2.12 and 2.50 mV at tt; the model has not been given them, because a typed split of three sigmas is ill-conditioned and is to give way to offset steps that the model bench takes from the kit's mismatch at the corner of its run, which are not built yet (pending row model_offset_sigmas). Split into terms with the gm shares of the release run's model at tt, that gives 2.93 mV for the N pair, 1.38 mV for the P pair and 2.10 mV for the mirrors. The split has a sigma of 5%, which is gm/Id of about 15 /V times the zener's offset of about 3 mV. The seed is fixed.
 
 The output noise is the op-amp's input density and the thermal noise of Ra and R2, each through its own transfer from the network linearised at VDD/2 with the input capacitance counted in C2. The bench fails if the network's noise at inp is not within 10% of the thermal noise of its resistors. The long record adds the same sources as Gaussian phasors with a fixed seed.
 
