@@ -101,7 +101,7 @@ layout: build/layout/dorail_input.gds build/layout/dorail_network.gds
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first
 # and its absence is the failure.
-build/layout/%.gds: layout/%.tcl | build
+build/layout/%.gds: layout/%.tcl layout/draw.tcl | build
 	@command -v $(MAGIC) >/dev/null || { echo "make: $(MAGIC) not found on PATH" >&2; exit 1; }
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout.log 2>&1

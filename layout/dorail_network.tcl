@@ -112,31 +112,13 @@ set top_x        -0.73                                ;# top plate centre
 set top_half_h    [expr {$cap_side / 2.0 - 0.195}]
 set stub_x        [expr {$plate_half_w - 1.03}]       ;# bottom plate stub, clear of the top plate strap
 
-# Gate contact of a kit cell drawn with botc 0, from the top of its diffusion,
-# and the shift of its diffusion below the cell origin
-array set pad_low  {n 0.16  p 0.205}
-array set pad_high {n 0.39  p 0.435}
-array set shift    {n 0.155 p 0.18}
-
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
 
-proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# straight strap, horizontal or vertical, from its centre line
-proc hstrap {layer x1 x2 y width} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
-proc vstrap {layer x y1 y2 width} { rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2 }
-
-proc via {layer x y {wide 0.4} {high 0.4}} {
-    rect $layer [expr {$x - $wide / 2.0}] [expr {$y - $high / 2.0}] \
-                [expr {$x + $wide / 2.0}] [expr {$y + $high / 2.0}]
-}
+# grid, rect, hstrap, vstrap, via, kind, tap_types, iota, add_track, unit_cell,
+# guard_ring and the gate-contact offsets
+source layout/draw.tcl
 
 # metal 2 to metal 4, on metal 3 of its minimum area
 proc stack {x y} {
@@ -145,32 +127,12 @@ proc stack {x y} {
     via via3 $x $y
 }
 
-proc kind {type} { return [string index $type 0] }
-
-proc tap_types {type} {
-    if {[kind $type] eq "n"} { return {psd psc} }
-    return {nsd nsc}
-}
-
-proc iota {count} {
-    set values {}
-    for {set i 0} {$i < $count} {incr i} { lappend values $i }
-    return $values
-}
-
 proc first_use {nets} {
     set order {}
     foreach net $nets {
         if {$net ni $order} { lappend order $net }
     }
     return $order
-}
-
-# switch tracks of each net
-set tracks [dict create]
-proc add_track {net y} {
-    global tracks
-    dict lappend tracks $net $y
 }
 
 # span of each bus line
@@ -186,17 +148,6 @@ proc bus {nets x} {
         set bus_x($net) $x
         set x [expr {$x + $bus_pitch}]
     }
-}
-
-set cells [dict create]
-proc unit_cell {name} {
-    global device cells
-    if {[dict exists $cells $name]} { return [dict get $cells $name] }
-    lassign $device($name) type w l nf
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-                  w $w l $l nf $nf guard 0 topc 1 botc 0]
-    dict set cells $name $cell
-    return $cell
 }
 
 proc place {cell x y args} {
@@ -299,27 +250,6 @@ proc place_bits {row x_left y_floor} {
         set y [expr {$y_high + $row_gap}]
     }
     return [list $right [expr {$y - $row_gap}]]
-}
-
-# ------------------------------------------------------------------------------
-# Guard ring
-# ------------------------------------------------------------------------------
-# The kit's ring procedure, centred on the box, with metal 1 on its left side
-# and, if asked, on its right side.
-
-proc guard_ring {kind x1 y1 x2 y2 {right 0}} {
-    if {$kind eq "n"} {
-        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
-    } else {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    }
-    set parameters [dict merge $sky130::ruleset $types \
-        {full_metal 1 glc 1 grc 1 gtc 1 gbc 1 rlcov 100 tbcov 100 \
-         viagl 100 viagt 0 viagb 0} [list viagr [expr {$right ? 100 : 0}]]]
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    box values [grid $xc]um [grid $yc]um [grid $xc]um [grid $yc]um
-    sky130::guard_ring [grid [expr {$x2 - $x1}]] [grid [expr {$y2 - $y1}]] $parameters
 }
 
 # ------------------------------------------------------------------------------
