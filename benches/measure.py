@@ -4,6 +4,8 @@
 
 import math
 import os
+import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -60,3 +62,49 @@ def report(figures):
         if not math.isfinite(value):
             raise MeasureError(f"{name} came out as {value}")
     return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+
+
+# ------------------------------------------------------------------------------
+# Command benches
+# ------------------------------------------------------------------------------
+# A command bench (model, trim) writes and runs its own decks through the
+# header and netlist that signoff hands it.
+
+LOG_FAULT = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
+
+
+def command_environment(also=()):
+    # the run folder, header, netlist, supply and temperature, with the names
+    # in also required to be set as well
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", *also, "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise MeasureError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise MeasureError(f"{name} names no file: {os.environ[name]}")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temp
+
+
+# Standard output goes to DECK.log and is returned, standard error to DECK.err,
+# because ngspice's notes on standard error can land in the middle of an echoed
+# line when both share a file. A non-zero exit or a fault line in either fails.
+def run_deck(folder, deck):
+    log = folder / (Path(deck).stem + ".log")
+    notes = folder / (Path(deck).stem + ".err")
+    with open(log, "w") as output, open(notes, "w") as errors:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=errors)
+        except OSError as error:
+            raise MeasureError(f"cannot start ngspice: {error.strerror}") from None
+    text = log.read_text(errors="replace")
+    both = text.splitlines() + notes.read_text(errors="replace").splitlines()
+    faults = [line.strip() for line in both if LOG_FAULT.search(line)]
+    if done.returncode != 0 or faults:
+        detail = faults[0] if faults else f"exit status {done.returncode}"
+        raise MeasureError(f"{deck} failed: {detail} (see {log} and {notes.name})")
+    return text

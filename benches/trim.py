@@ -4,13 +4,11 @@
 # ==============================================================================
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, read_columns, report
+from measure import MeasureError, command_environment, read_columns, report, run_deck
 from thd import harmonic_distortion
 
 ROOT         = Path(__file__).resolve().parents[1]
@@ -28,8 +26,6 @@ TONE_HZ       = 20e3
 TONE_PERIODS  = 6        # after the lead-in; the last four are analysed
 THD_PERIODS   = 4
 HARMONICS     = 9
-
-LOG_FAULT = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -277,50 +273,12 @@ def switch_margin(log_text, levels, nets):
 
 
 # ------------------------------------------------------------------------------
-# Running ngspice
-# ------------------------------------------------------------------------------
-
-# The echoed points are read from standard output alone, because ngspice's
-# notes on standard error can land in the middle of a line when both share a file.
-def run_deck(folder, deck):
-    log = folder / (Path(deck).stem + ".log")
-    notes = folder / (Path(deck).stem + ".err")
-    with open(log, "w") as output, open(notes, "w") as errors:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=errors)
-        except OSError as error:
-            raise BenchError(f"cannot start ngspice: {error.strerror}") from None
-    text = log.read_text(errors="replace")
-    both = text.splitlines() + notes.read_text(errors="replace").splitlines()
-    faults = [line.strip() for line in both if LOG_FAULT.search(line)]
-    if done.returncode != 0 or faults:
-        detail = faults[0] if faults else f"exit status {done.returncode}"
-        raise BenchError(f"{deck} failed: {detail} (see {log} and {notes.name})")
-    return text
-
-
-# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    try:
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file: {os.environ[name]}")
-    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temp
-
-
 def main():
     try:
-        folder, header, netlist, vdd, temp = environment()
+        folder, header, netlist, vdd, temp = command_environment()
         for name in ("trim_search.sp", "trim_switch.sp", "trim_thd.sp", "thd.dat"):
             (folder / name).unlink(missing_ok=True)
         default = read_default_code()

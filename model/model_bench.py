@@ -5,8 +5,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +15,7 @@ import dorail_model as model
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, read_columns        # noqa: E402
+from measure import MeasureError, command_environment, read_columns, run_deck   # noqa: E402
 from thd import harmonic_distortion                  # noqa: E402
 
 THD_DECK          = ROOT / "benches" / "thd.sp"
@@ -37,7 +35,6 @@ NOISE_SWEEP       = "dec 10 10 10meg"
 RAMP_S            = 2e-3
 RAMP_HOLD_S       = 0.1e-3
 RAMP_STEP_S       = 5e-6
-LOG_FAULT         = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -276,23 +273,6 @@ def write_thd_deck(folder, header, netlist):
     return "model_thd.sp"
 
 
-# ------------------------------------------------------------------------------
-# Running ngspice
-# ------------------------------------------------------------------------------
-
-def run_deck(folder, deck):
-    log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"cannot start ngspice: {error.strerror}") from None
-    faults = [line.strip() for line in log.read_text(errors="replace").splitlines() if LOG_FAULT.search(line)]
-    if done.returncode != 0 or faults:
-        detail = faults[0] if faults else f"exit status {done.returncode}"
-        raise BenchError(f"{deck} failed: {detail} (see {log})")
-
-
 def clear_outputs(folder):
     for name in ("network_inp.txt", "network_out.txt", "network_both.txt", "network_noise.txt", "differential.txt",
                  "common.txt", "follower.txt", "output.txt", "opamp_noise.txt", "thd.dat"):
@@ -398,25 +378,10 @@ def transistor_thd_dbc(folder):
 # Command line
 # ------------------------------------------------------------------------------
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    try:
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names no file: {os.environ[name]}")
-    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-            os.environ["SIGNOFF_CORNER"], vdd, temp)
-
-
 def main():
     try:
-        folder, header, netlist, corner, vdd, temp = environment()
+        folder, header, netlist, vdd, temp = command_environment(also=("SIGNOFF_CORNER",))
+        corner = os.environ["SIGNOFF_CORNER"]
         clear_outputs(folder)
         decks = write_decks(folder, header, netlist, vdd)
         if corner == "tt":
@@ -430,7 +395,7 @@ def main():
         if corner == "tt":
             figures["thd_transistor_dbc"] = transistor_thd_dbc(folder)
             figures["thd_error_db"] = abs(figures["thd_dbc"] - figures["thd_transistor_dbc"])
-    except (BenchError, model.ModelError) as error:
+    except (BenchError, MeasureError, model.ModelError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
