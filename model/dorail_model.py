@@ -37,15 +37,14 @@ RANGE_SLACK_V      = 1e-3
 
 TERMS = ("charge", "loop", "offset", "output")
 
-# Offset sigma of the offset rows at common mode 0.1 V, VDD/2 and VDD - 0.1 V,
-# from `signoff sim signoff/dorail.toml offset --corner tt --samples 30` on the
-# design with the cascoded floating source and the widened top mirror, input
-# stage extracted (2.512, 2.686 and 3.604 mV). They size the mismatch draws.
-OFFSET_SIGMA_V     = (2.51e-3, 2.69e-3, 3.60e-3)
-
-# The N/P gm split moves each pair's gm by about gm/Id (near 15 /V for the
-# input devices) times the zener's own offset (about 3 mV), so 5% opposite.
-SPLIT_SIGMA        = 0.05
+# The matched devices whose mismatch moves the offset over common mode. Each
+# share is that device's gm over the input stage's gm times its gate-referred
+# step, which the model bench takes from mismatch copies at the corner of its
+# run. The pairs' gm comes from the fold currents, the mirrors' from the
+# operating point of the output-side device over common mode.
+MATCHED = ("pair_n", "pair_p", "mirror_bottom", "mirror_top")
+MIRRORS = ("mirror_bottom", "mirror_top")
+MISMATCH_COPIES = 300   # diode-connected copies of each, a sigma to about 4%
 
 
 class ModelError(Exception):
@@ -150,10 +149,11 @@ def thermal_density_v2_per_hz(network, freq_hz):
 
 @dataclass
 class Draw:
-    pair_n_v:  float = 0.0
-    pair_p_v:  float = 0.0
-    mirror_v:  float = 0.0
-    split:     float = 0.0
+    pair_n_v:        float = 0.0
+    pair_p_v:        float = 0.0
+    mirror_bottom_v: float = 0.0
+    mirror_top_v:    float = 0.0
+    split:           float = 0.0
 
 
 NOMINAL = Draw()
@@ -161,7 +161,7 @@ NOMINAL = Draw()
 
 class Opamp:
     def __init__(self, vcm_v, gm_n_s, gm_p_s, cin_f, miller_f, follower_v, follower_error_v,
-                 output_v, output_input_v, vdd_v):
+                 output_v, output_input_v, vdd_v, mirrors=None):
         self.vdd_v, self.miller_f = vdd_v, miller_f
         vcm_v, gm_n_s, gm_p_s, cin_f = ascending(*(np.asarray(values, dtype=float)
                                                    for values in (vcm_v, gm_n_s, gm_p_s, cin_f)))
@@ -181,6 +181,13 @@ class Opamp:
         if slope <= 0:
             raise ModelError(f"the open-loop input falls as the output rises ({slope:.4g} V/V), so the gain sign is wrong")
         self.dc_gain = 1 / slope
+
+        # gm of each mirror's output-side device over common mode, name: (vcm, gm)
+        self.gm_mirror = {}
+        for name, (mirror_v, mirror_s) in (mirrors or {}).items():
+            mirror_v, mirror_s = ascending(np.asarray(mirror_v, float), np.asarray(mirror_s, float))
+            self.gm_mirror[name] = PchipInterpolator(mirror_v, mirror_s, extrapolate=False)
+            self.vcm_range_v = (max(self.vcm_range_v[0], mirror_v[0]), min(self.vcm_range_v[1], mirror_v[-1]))
 
     # ------------------------------------------------------------------
     # Curves over common mode
@@ -207,9 +214,15 @@ class Opamp:
 
     def offset_v(self, vcm_v, draw=NOMINAL):
         systematic = self.follower_error(vcm_v) - self.output_stage_error_v(vcm_v)
-        pairs = (self.gm_n_s(vcm_v, draw) * draw.pair_n_v + self.gm_p_s(vcm_v, draw) * draw.pair_p_v) \
-            / self.gm_s(vcm_v, draw)
-        return systematic + pairs + draw.mirror_v
+        # each matched device's current error, gm times its step, over the input gm
+        current = self.gm_n_s(vcm_v, draw) * draw.pair_n_v + self.gm_p_s(vcm_v, draw) * draw.pair_p_v
+        for name in MIRRORS:
+            step = getattr(draw, f"{name}_v")
+            if step:
+                if name not in self.gm_mirror:
+                    raise ModelError(f"a draw steps {name}, whose gm over common mode was not read")
+                current = current + self.gm_mirror[name](vcm_v) * step
+        return systematic + current / self.gm_s(vcm_v, draw)
 
     def loop_time_constant_s(self, vcm_v, draw=NOMINAL):
         return self.miller_f / self.gm_s(vcm_v, draw)
@@ -239,6 +252,7 @@ class Parameters:
     noise_freq_hz:           np.ndarray
     opamp_v2_per_hz:         np.ndarray
     network_noise_v2_per_hz: np.ndarray
+    steps:                   object = None    # MismatchSteps, from the copies of the matched devices
 
 
 def monotonic_run(direction, sign, start, name):
@@ -318,8 +332,15 @@ def read_parameters(folder, vdd_v, temp_c):
     output_v, output_input_v = ramp_mean_v(output[:, 5], output[:, 1], output[:, 3],
                                            OUTPUT_MARGIN_V, vdd_v - OUTPUT_MARGIN_V, "output.txt")
 
+    # matched devices: the mirrors' gm over common mode, and each one's step from its copies
+    devices = read_devices(folder, vdd_v)
+    mirrors = {name: (devices[name][0], devices[name][2]) for name in MIRRORS}
+    points = {name: copy_point(devices, name, vdd_v) for name in MATCHED}
+    steps = mismatch_steps(folder, points, MISMATCH_COPIES)
+
     miller = miller_capacitance_f(vcm, gm_n + gm_p, loop_gain, vdd_v / 2)
-    opamp = Opamp(vcm, gm_n, gm_p, cin, miller, follower_v, follower_error_v, output_v, output_input_v, vdd_v)
+    opamp = Opamp(vcm, gm_n, gm_p, cin, miller, follower_v, follower_error_v, output_v, output_input_v, vdd_v,
+                  mirrors)
 
     # noise densities
     opamp_noise = read_table(folder / "opamp_noise.txt", 4)
@@ -327,7 +348,7 @@ def read_parameters(folder, vdd_v, temp_c):
     expect_span(np.log10(opamp_noise[:, 0]), 1, 7, "opamp_noise.txt (log10 Hz)")
     if len(network_noise) != len(opamp_noise) or not np.allclose(network_noise[:, 0], opamp_noise[:, 0]):
         raise ModelError("network_noise.txt and opamp_noise.txt are not on one frequency grid")
-    return Parameters(network, opamp, opamp_noise[:, 0], opamp_noise[:, 1] ** 2, network_noise[:, 1] ** 2)
+    return Parameters(network, opamp, opamp_noise[:, 0], opamp_noise[:, 1] ** 2, network_noise[:, 1] ** 2, steps)
 
 
 # ------------------------------------------------------------------------------
@@ -461,28 +482,84 @@ def thd_dbc(parameters, amplitude_vpp=TONE_VPP, freq_hz=TONE_FREQ_HZ, terms=TERM
 # Mismatch
 # ------------------------------------------------------------------------------
 
-def pair_shares(opamp, vcm_v):
-    total = opamp.gm_s(vcm_v)
-    return opamp.gm_n_s(vcm_v) / total, opamp.gm_p_s(vcm_v) / total
+# The copies of each matched device are biased as that device is at one common
+# mode: the pairs at the end of the tone's range that each carries alone, the
+# mirrors at VDD/2, in units of half the tone's swing from VDD/2.
+COPY_POINT = {"pair_n": 1.0, "pair_p": -1.0, "mirror_bottom": 0.0, "mirror_top": 0.0}
 
 
-def offset_sigmas_v(shares, sigmas_v):
-    # sigma^2 = sn^2 sigma_n^2 + sp^2 sigma_p^2 + sigma_m^2 at each of the three common modes
-    matrix = np.array([[share_n ** 2, share_p ** 2, 1.0] for share_n, share_p in shares])
-    variances = np.linalg.solve(matrix, np.asarray(sigmas_v, dtype=float) ** 2)
-    if np.any(variances < 0):
-        raise ModelError(f"the offset sigmas {sigmas_v} cannot be split into pair and mirror terms "
-                         f"with these gm shares ({variances} V^2)")
-    return tuple(float(value) for value in np.sqrt(variances))
+@dataclass
+class DevicePoint:
+    vcm_v:     float
+    current_a: float    # drain current, magnitude
+    gm_s:      float
+    vbs_v:     float
 
 
-def mismatch_draws(opamp, count, seed, sigmas_v=OFFSET_SIGMA_V, split_sigma=SPLIT_SIGMA):
-    vdd = opamp.vdd_v
-    points = (RAIL_MARGIN_V, vdd / 2, vdd - RAIL_MARGIN_V)
-    sigma_n, sigma_p, sigma_m = offset_sigmas_v([pair_shares(opamp, point) for point in points], sigmas_v)
+@dataclass
+class MismatchSteps:
+    pair_n_v:        float    # sigma of each matched pair's gate-referred difference
+    pair_p_v:        float
+    mirror_bottom_v: float
+    mirror_top_v:    float
+    split:           float    # sigma of the N/P gm split
+
+
+def read_devices(folder, vdd_v):
+    # devices.txt: v(inp), then id, gm and vbs of each matched device, each vector after its time column
+    path = Path(folder) / "devices.txt"
+    table = read_table(path, 2 * (1 + 3 * len(MATCHED)))
+    drive = table[:, 1]
+    curves = {}
+    for index, name in enumerate(MATCHED):
+        columns = (table[:, 2 * (1 + 3 * index + k) + 1] for k in range(3))
+        means = [ramp_mean_v(drive, drive, column, RAIL_MARGIN_V, vdd_v - RAIL_MARGIN_V, f"{path.name} {name}")
+                 for column in columns]
+        vcm = means[0][0]
+        curves[name] = (vcm, np.abs(means[0][1]), means[1][1], means[2][1])
+    return curves
+
+
+def copy_point(curves, name, vdd_v):
+    vcm, current, gm, vbs = curves[name]
+    at = vdd_v / 2 + COPY_POINT[name] * TONE_VPP / 2
+    point = DevicePoint(at, *(float(np.interp(at, vcm, values)) for values in (current, gm, vbs)))
+    if point.current_a <= 0 or point.gm_s <= 0:
+        raise ModelError(f"{name} carries no current at {at:.3g} V, so it has no step there: {point}")
+    return point
+
+
+def read_copies(folder, name, count):
+    # copies_NAME.txt: the gate voltage of each diode-connected copy, after a scale column
+    path = Path(folder) / f"copies_{name}.txt"
+    if not path.is_file():
+        raise ModelError(f"{path.name} is missing")
+    try:
+        values = np.concatenate([np.array(line.split(), dtype=float)[1::2]
+                                 for line in path.read_text().splitlines() if line.strip()])
+    except ValueError:
+        raise ModelError(f"{path.name} holds a line that is not numeric") from None
+    if values.size != count or not np.all(np.isfinite(values)):
+        raise ModelError(f"{path.name} holds {values.size} gate voltages, expected {count}")
+    return values
+
+
+def mismatch_steps(folder, points, count):
+    # The difference of two copies has sqrt(2) times one copy's sigma. The
+    # zener's replicas M15 and M16 are single copies of an N and a P input
+    # device, so their mismatch against the pairs moves the zener voltage, and
+    # the current that each pair takes, by gm/Id of the input device.
+    sigmas = {name: float(np.std(read_copies(folder, name, count), ddof=1) * math.sqrt(2)) for name in MATCHED}
+    n = points["pair_n"]
+    split = n.gm_s / n.current_a * math.sqrt((sigmas["pair_n"] ** 2 + sigmas["pair_p"] ** 2) / 2)
+    return MismatchSteps(*(sigmas[name] for name in MATCHED), split)
+
+
+def mismatch_draws(steps, count, seed):
     rng = np.random.default_rng(seed)
-    normal = rng.standard_normal((count, 4))
-    return [Draw(row[0] * sigma_n, row[1] * sigma_p, row[2] * sigma_m, row[3] * split_sigma) for row in normal]
+    normal = rng.standard_normal((count, 5))
+    sigmas = (steps.pair_n_v, steps.pair_p_v, steps.mirror_bottom_v, steps.mirror_top_v, steps.split)
+    return [Draw(*(float(value) for value in row * sigmas)) for row in normal]
 
 
 # ------------------------------------------------------------------------------

@@ -235,6 +235,137 @@ wrdata opamp_noise.txt inoise_spectrum onoise_spectrum
 """
 
 
+# The matched devices' operating point over common mode, with the follower's
+# ramp. The devices are named in the schematic netlists; Magic extracts
+# capacitance only, so the extracted cells hold the same operating point.
+DEVICES_DECK = """\
+* model_devices.sp  drain current, gm and vbs of the matched devices over common mode
+.include {header}
+{schematics}
+.include {root}/design/dorail_opamp.spice
+
+xamp    vdd 0 inp out out ibias pd                                  dorail_opamp
+xadc    out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+{reference}
+vin     inp     0       pwl({ramp})
+
+.control
+set num_threads=1
+save v(inp) {probes}
+tran {step:g} {stop:g} 0 {step:g}
+wrdata devices.txt v(inp) {probes}
+.endc
+.end
+"""
+
+# Diode-connected copies of each matched device with the kit's mismatch on, each
+# fed its device's current with its source-to-body voltage.
+COPIES_DECK = """\
+* model_copies.sp  {count} mismatch copies of each matched device at its operating point
+.include header_mismatch.spice
+
+{copies}
+.control
+set num_threads=1
+op
+{writes}
+.endc
+.end
+"""
+
+# matched device: cell, the output-side instance whose gm carries the share, and its partner
+MATCHED_DEVICES = {
+    "pair_n":        ("dorail_input",   "XM1",  "XM2"),
+    "pair_p":        ("dorail_input",   "XM3",  "XM4"),
+    "mirror_bottom": ("dorail_summing", "XM36", "XM35"),
+    "mirror_top":    ("dorail_summing", "XM32", "XM31"),
+}
+OPAMP_CELLS  = ("dorail_bias", "dorail_input", "dorail_summing", "dorail_classab")
+WRITE_CHUNK  = 50      # vectors a wrdata line
+MISMATCH_OFF = ".param MC_MM_SWITCH=0"
+
+
+def schematic_netlist(cell):
+    path = ROOT / "build" / f"{cell}.spice"
+    if not path.is_file():
+        raise BenchError(f"the schematic netlist {path.relative_to(ROOT)} is missing (make netlist)")
+    return path
+
+
+def device_line(cell, instance):
+    # an instance of the cell's schematic netlist: its nodes, model and parameters
+    lines, inside = [], False
+    for line in schematic_netlist(cell).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words and words[0].upper() == instance.upper():
+            if len(words) < 6:
+                raise BenchError(f"{instance} in {cell} is not a four-terminal device: {line}")
+            return words[1:5], words[5], line.split(words[5], 1)[1].strip()
+    raise BenchError(f"the schematic of {cell} holds no {instance}")
+
+
+def matched_devices():
+    # each device with its partner's size checked, since the share assumes a matched pair
+    devices = {}
+    for name in model.MATCHED:
+        cell, instance, partner = MATCHED_DEVICES[name]
+        nodes, kind, size = device_line(cell, instance)
+        _, partner_kind, partner_size = device_line(cell, partner)
+        if (kind, size) != (partner_kind, partner_size):
+            raise BenchError(f"{instance} and {partner} of {cell} differ: {kind} {size} against {partner_kind} {partner_size}")
+        if "nfet" not in kind and "pfet" not in kind:
+            raise BenchError(f"{instance} of {cell} is a {kind}, not a MOS device")
+        devices[name] = (cell, instance, kind, size)
+    return devices
+
+
+def device_probes(devices):
+    # the kit's devices are subcircuits around one BSIM4 instance named m<model>
+    probes = []
+    for cell, instance, kind, _ in devices.values():
+        path = {"dorail_input": "xinput", "dorail_summing": "xsum"}[cell]
+        probes += [f"@m.xamp.{path}.{instance.lower()}.m{kind}[{value}]" for value in ("id", "gm", "vbs")]
+    return " ".join(probes)
+
+
+def write_copies_deck(folder, header, devices, points, vdd):
+    text = Path(header).read_text()
+    if MISMATCH_OFF not in text:
+        raise BenchError(f"the header holds no line {MISMATCH_OFF!r} to turn the kit's mismatch on")
+    (folder / "header_mismatch.spice").write_text(text.replace(MISMATCH_OFF, ".param MC_MM_SWITCH=1"))
+
+    copies, writes = [], []
+    for name, (_, instance, kind, size) in devices.items():
+        point = points[name]
+        bulk = 0.0 if "nfet" in kind else vdd
+        copies += [f"* {name}: {instance} at {point.current_a * 1e6:.3f} uA, vbs {point.vbs_v:.4f} V "
+                   f"(common mode {point.vcm_v:.3f} V)",
+                   f"vb_{name}  b_{name}  0  {bulk:.6f}",
+                   f"vs_{name}  s_{name}  0  {bulk - point.vbs_v:.6f}"]
+        for index in range(model.MISMATCH_COPIES):
+            node = f"d_{name}_{index}"
+            feed = f"0 {node}" if "nfet" in kind else f"{node} 0"
+            copies += [f"x_{name}_{index} {node} {node} s_{name} b_{name} {kind} {size}",
+                       f"i_{name}_{index} {feed} {point.current_a:.6e}"]
+        nodes = [f"v(d_{name}_{index})" for index in range(model.MISMATCH_COPIES)]
+        for start in range(0, len(nodes), WRITE_CHUNK):
+            writes += [f"wrdata copies_{name}.txt {' '.join(nodes[start:start + WRITE_CHUNK])}", "set appendwrite"]
+            writes += [] if start + WRITE_CHUNK < len(nodes) else ["unset appendwrite"]
+    (folder / "model_copies.sp").write_text(COPIES_DECK.format(count=model.MISMATCH_COPIES,
+                                                                copies="\n".join(copies), writes="\n".join(writes)))
+    return "model_copies.sp"
+
+
 def ramp(low, high):
     # settle, rise, hold, fall
     times = np.cumsum([0, RAMP_HOLD_S, RAMP_S, RAMP_HOLD_S, RAMP_S])
@@ -242,7 +373,7 @@ def ramp(low, high):
     return " ".join(f"{time:.6g} {level:.6f}" for time, level in zip(times, levels)), times[-1]
 
 
-def write_decks(folder, header, netlist, vdd):
+def write_decks(folder, header, netlist, vdd, devices):
     common = {"header": header, "netlist": netlist, "root": ROOT, "reference": REFERENCE,
               "noise_sweep": NOISE_SWEEP, "step": RAMP_STEP_S}
     low, high = model.NETWORK_FREQ_HZ
@@ -257,6 +388,9 @@ def write_decks(folder, header, netlist, vdd):
         "model_follower.sp": FOLLOWER_DECK.format(ramp=follower, stop=stop, **common),
         "model_output.sp":   OUTPUT_DECK.format(ramp=output, stop=stop, **common),
         "model_noise.sp":    NOISE_DECK.format(**common),
+        "model_devices.sp":  DEVICES_DECK.format(ramp=follower, stop=stop, probes=device_probes(devices),
+                                                 schematics="\n".join(f".include {schematic_netlist(cell)}"
+                                                                      for cell in OPAMP_CELLS), **common),
     }
     for name, text in decks.items():
         (folder / name).write_text(text)
@@ -275,7 +409,8 @@ def write_thd_deck(folder, header, netlist):
 
 def clear_outputs(folder):
     for name in ("network_inp.txt", "network_out.txt", "network_both.txt", "network_noise.txt", "differential.txt",
-                 "common.txt", "follower.txt", "output.txt", "opamp_noise.txt", "thd.dat"):
+                 "common.txt", "follower.txt", "output.txt", "opamp_noise.txt", "thd.dat", "devices.txt",
+                 *(f"copies_{name}.txt" for name in model.MATCHED)):
         (folder / name).unlink(missing_ok=True)
 
 
@@ -328,7 +463,11 @@ def model_figures(parameters, folder, vdd):
     write_table(folder / "model_spectrum.csv", ("freq_hz", "level_dbc"), zip(freq[shown], level[shown]))
 
     # mismatch
-    draws = model.mismatch_draws(opamp, MISMATCH_DRAWS, MISMATCH_SEED)
+    steps = parameters.steps
+    for name in model.MATCHED:
+        figures[f"step_{name}_mv"] = getattr(steps, f"{name}_v") * 1e3
+    figures["split_pct"] = steps.split * 100
+    draws = model.mismatch_draws(steps, MISMATCH_DRAWS, MISMATCH_SEED)
     levels = np.array([model.thd_dbc(parameters, draw=draw, periods=1)["thd_dbc"] for draw in draws])
     figures["thd_mismatch_mean_dbc"] = float(levels.mean())
     figures["thd_mismatch_sigma_db"] = float(levels.std(ddof=1))
@@ -383,11 +522,15 @@ def main():
         folder, header, netlist, vdd, temp = command_environment(also=("SIGNOFF_CORNER",))
         corner = os.environ["SIGNOFF_CORNER"]
         clear_outputs(folder)
-        decks = write_decks(folder, header, netlist, vdd)
+        devices = matched_devices()
+        decks = write_decks(folder, header, netlist, vdd, devices)
         if corner == "tt":
             decks.append(write_thd_deck(folder, header, netlist))
         for deck in decks:
             run_deck(folder, deck)
+        curves = model.read_devices(folder, vdd)
+        points = {name: model.copy_point(curves, name, vdd) for name in model.MATCHED}
+        run_deck(folder, write_copies_deck(folder, header, devices, points, vdd))
 
         parameters = model.read_parameters(folder, vdd, temp)
         check_network_noise(parameters)

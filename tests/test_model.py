@@ -141,17 +141,71 @@ def test_curves_in_either_order(order):
     assert weakest < 0.41 or weakest > 1.39
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_offset_sigmas_split(order):
-    shares = [(0.0, 1.0), (0.6, 0.4), (1.0, 0.0)][::order]
-    sigma_n, sigma_p, sigma_m = 2.6e-3, 1.1e-3, 1.5e-3
-    totals = [math.sqrt((n * sigma_n) ** 2 + (p * sigma_p) ** 2 + sigma_m ** 2) for n, p in shares]
-    assert model.offset_sigmas_v(shares, totals) == pytest.approx((sigma_n, sigma_p, sigma_m), rel=1e-9)
+def test_mirror_step_follows_its_gm():
+    # a mirror's step is a current error gm * step, referred through the input gm
+    vcm = model.common_mode_grid_v(VDD)
+    static = np.linspace(0.05, VDD - 0.05, 137)
+    gm_top = 400e-6 + 500e-6 * (vcm - vcm[0]) / (vcm[-1] - vcm[0])
+    opamp = model.Opamp(vcm, np.full(vcm.size, 200e-6), np.full(vcm.size, 200e-6), np.zeros(vcm.size), 2e-12,
+                        static, np.zeros(static.size), static, static / 1e5, VDD, mirrors={"mirror_top": (vcm, gm_top)})
+    draw = model.Draw(mirror_top_v=1e-3)
+    for point in (0.3, 0.9, 1.5):
+        expected = np.interp(point, vcm, gm_top) * 1e-3 / 400e-6
+        assert opamp.offset_v(point, draw) - opamp.offset_v(point) == pytest.approx(expected, rel=1e-6)
 
 
-def test_offset_sigmas_refused_when_impossible():
-    with pytest.raises(model.ModelError, match="cannot be split"):
-        model.offset_sigmas_v([(0.0, 1.0), (0.5, 0.5), (1.0, 0.0)], [1e-3, 5e-3, 1e-3])
+def test_mirror_step_without_its_curve_fails():
+    opamp = flat_parameters().opamp
+    with pytest.raises(model.ModelError, match="mirror_bottom, whose gm over common mode was not read"):
+        opamp.offset_v(0.9, model.Draw(mirror_bottom_v=1e-3))
+
+
+def test_known_case_steps():
+    steps = read_case("model_known").steps
+    for name in model.MATCHED:
+        assert getattr(steps, f"{name}_v") == pytest.approx(model_cases.STEPS[name], rel=1e-9)
+    spread = math.sqrt((model_cases.STEPS["pair_n"] ** 2 + model_cases.STEPS["pair_p"] ** 2) / 2)
+    assert steps.split == pytest.approx(model_cases.GM_OVER_ID * spread, rel=1e-6)
+
+
+def test_known_case_copy_points():
+    curves = model.read_devices(model_cases.HERE / "model_known", VDD)
+    points = {name: model.copy_point(curves, name, VDD) for name in model.MATCHED}
+    assert points["pair_n"].vcm_v == pytest.approx(VDD / 2 + 0.6)
+    assert points["pair_n"].current_a == pytest.approx(model_cases.PAIR_CURRENT, rel=1e-6)
+    assert points["pair_n"].vbs_v == pytest.approx(model_cases.N_VBS, rel=1e-9)
+    assert points["pair_p"].current_a == pytest.approx(model_cases.PAIR_CURRENT, rel=1e-6)
+    top = -model_cases.device_curves(np.array([VDD / 2]))["mirror_top"][0][0]
+    assert points["mirror_top"].current_a == pytest.approx(top, rel=1e-3)
+    assert points["mirror_top"].gm_s == pytest.approx(model_cases.GM_OVER_ID * points["mirror_top"].current_a,
+                                                      rel=1e-3)
+
+
+def test_pair_without_current_has_no_step(tmp_path):
+    shutil.copytree(model_cases.HERE / "model_known", tmp_path / "run")
+    curves = model.read_devices(tmp_path / "run", VDD)
+    vcm, current, gm, vbs = curves["pair_n"]
+    curves["pair_n"] = (vcm, current * 0, gm, vbs)
+    with pytest.raises(model.ModelError, match="pair_n carries no current"):
+        model.copy_point(curves, "pair_n", VDD)
+
+
+def test_missing_copy_fails(tmp_path):
+    shutil.copytree(model_cases.HERE / "model_known", tmp_path / "run")
+    path = tmp_path / "run" / "copies_mirror_top.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [" ".join(lines[-1].split()[:-2])]) + "\n")
+    with pytest.raises(model.ModelError, match="copies_mirror_top.txt holds 299 gate voltages, expected 300"):
+        model.read_parameters(tmp_path / "run", VDD, 27.0)
+
+
+def test_draws_take_their_steps():
+    steps = model.MismatchSteps(1e-3, 2e-3, 0.5e-3, 0.7e-3, 0.02)
+    draws = model.mismatch_draws(steps, 4000, seed=5)
+    assert draws[:3] == model.mismatch_draws(steps, 3, seed=5)
+    for name, sigma in (("pair_n_v", 1e-3), ("pair_p_v", 2e-3), ("mirror_bottom_v", 0.5e-3),
+                        ("mirror_top_v", 0.7e-3), ("split", 0.02)):
+        assert np.std([getattr(draw, name) for draw in draws]) == pytest.approx(sigma, rel=0.05)
 
 
 # ------------------------------------------------------------------------------

@@ -30,6 +30,17 @@ OFFSET        = 0.5e-3    # V at VDD/2
 OFFSET_SLOPE  = 1e-4      # V/V over common mode
 LAG           = 4e-6      # V, ramp lag that the mean must cancel
 
+# matched devices of the known case: gate-referred pair steps, the drain
+# current at the end of the tone's range where each pair carries alone, the N
+# pair's gm/Id there, and the mirror currents from 20 uA to 47.5 uA
+STEPS         = {"pair_n": 1.2e-3, "pair_p": 1.5e-3, "mirror_bottom": 0.7e-3, "mirror_top": 0.9e-3}
+COPIES        = 300
+COPY_CHUNK    = 50
+PAIR_CURRENT  = 27.5e-6   # A
+MIRROR_BIAS   = 20e-6     # A
+GM_OVER_ID    = 21.0      # 1/V, every device
+N_VBS         = -0.6      # V
+
 
 def common_modes():
     return 0.1 + 0.025 * np.arange(65)
@@ -79,6 +90,27 @@ def ramp_rows(low, high, points=100):
     return np.concatenate([[low] * 3, rise, [high] * 3, rise[::-1]]), np.r_[[0] * 3, [1] * points, [0] * 3, [-1] * points]
 
 
+def device_curves(vcm):
+    # id, gm, vbs of each matched device; the P devices' currents come out negative, as ngspice gives them
+    pair_n = PAIR_CURRENT * np.clip((vcm - 0.4) / 0.6, 0, 1)
+    pair_p = PAIR_CURRENT * np.clip((1.4 - vcm) / 0.6, 0, 1)
+    bottom, top = MIRROR_BIAS + pair_p, MIRROR_BIAS + pair_n
+    zero = np.zeros_like(vcm)
+    return {"pair_n":        (pair_n, GM_OVER_ID * pair_n, zero + N_VBS),
+            "pair_p":        (-pair_p, GM_OVER_ID * pair_p, zero),
+            "mirror_bottom": (bottom, GM_OVER_ID * bottom, zero),
+            "mirror_top":    (-top, GM_OVER_ID * top, zero)}
+
+
+def copies(step, level):
+    # gate voltages whose sample sigma is exactly one copy's, step / sqrt(2)
+    normal = np.random.default_rng(7).standard_normal(COPIES)
+    normal = (normal - normal.mean()) / normal.std(ddof=1)
+    values = level + step / math.sqrt(2) * normal
+    return [sum(([0.0, value] for value in values[start:start + COPY_CHUNK]), [])
+            for start in range(0, COPIES, COPY_CHUNK)]
+
+
 def known():
     files = {}
     files["network_inp.txt"] = [network_port("inp", freq) for freq in NETWORK_FREQ]
@@ -103,6 +135,17 @@ def known():
     output, direction = ramp_rows(VDD - 0.05, 0.05)
     needed = OFFSET + (output - VDD / 2) / DC_GAIN - LAG * direction
     files["output.txt"] = np.column_stack([time, output, time, needed, time, VDD / 2 - output])
+
+    # matched devices over the follower's ramp, and their copies
+    sweep, _ = ramp_rows(0.1, VDD - 0.1)
+    time = np.arange(sweep.size) * 5e-6
+    columns = [time, sweep]
+    for values in device_curves(sweep).values():
+        for value in values:
+            columns += [time, value]
+    files["devices.txt"] = np.column_stack(columns)
+    for index, (name, step) in enumerate(STEPS.items()):
+        files[f"copies_{name}.txt"] = copies(step, 0.5 + 0.1 * index)
 
     # noise densities
     opamp = 50e-9 * np.sqrt(1 + 1e4 / NOISE_FREQ)

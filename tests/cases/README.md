@@ -24,7 +24,7 @@ The table below lists the cases and what each one holds.
 | thd_settling | thd.dat | thd_known with a large 2nd harmonic in the first period only |
 | thd_short | thd.dat | thd_known cut to 4.5 periods |
 | zener_known, zener_ab, zener_ba, zener_cut, zener_outside | zener_loop.txt, zener_loop_cm.txt | zener loop sweeps over common mode, written by `zener_cases.py` from the loop gains in its table `BLOCKS`: one known window, two windows in both orders, a truncated file, and a window that leaves out VDD/2 |
-| model_known | network_inp.txt, network_out.txt, network_both.txt, differential.txt, common.txt, follower.txt, output.txt, opamp_noise.txt, network_noise.txt | the model's parameter files for a known network (R1 55 kohm, R2 56 kohm, C1 8.4 pF, C2 3.9 pF), gm curves that hand over between 0.4 V and 1.4 V, a 2 pF Miller capacitance, a dc gain of 1e4, a linear offset over common mode and ramp lags of either sign |
+| model_known | network_inp.txt, network_out.txt, network_both.txt, differential.txt, common.txt, follower.txt, output.txt, opamp_noise.txt, network_noise.txt, devices.txt, copies_pair_n.txt, copies_pair_p.txt, copies_mirror_bottom.txt, copies_mirror_top.txt | the model's parameter files for a known network (R1 55 kohm, R2 56 kohm, C1 8.4 pF, C2 3.9 pF), gm curves that hand over between 0.4 V and 1.4 V, a 2 pF Miller capacitance, a dc gain of 1e4, a linear offset over common mode and ramp lags of either sign; matched devices at gm/Id 21 /V whose currents hand over alike, with mirrors from 20 uA to 47.5 uA, and 300 copies each whose pair steps are exactly 1.2, 1.5, 0.7 and 0.9 mV |
 | model_short | as model_known | model_known with the last common-mode step of differential.txt left out |
 | model_cut | as model_known | model_known with output.txt cut to its first half |
 | trim_known | trim_search.log | cutoffs of the 32 codes at the corner (500 kHz at 46.5 units, nearest code 13) and at 27 C (48.4 units, nearest code 14) among other log lines |
