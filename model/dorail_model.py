@@ -407,25 +407,35 @@ def filter_output_v(parameters, amplitude_vpp, freq_hz=TONE_FREQ_HZ, periods=4, 
     error = np.zeros(count)
     charge_current = np.zeros_like(source)
     vout = None
+    relax, last_step = 1.0, math.inf
     for _ in range(MAX_ITERATIONS):
         vp_phasor, vo_phasor = output_phasor(network, s, source, np.fft.rfft(error) - noise_opamp,
                                              charge_current, follower_gain, noise_x, noise_r2)
         vp, vo = np.fft.irfft(vp_phasor, count), np.fft.irfft(vo_phasor, count)
-        if vout is not None and np.max(np.abs(vo - vout)) < TOLERANCE_V:
-            return time_s, vo
+        if vout is not None:
+            step = np.max(np.abs(vo - vout))
+            if step < TOLERANCE_V * relax:
+                return time_s, vo
+
+            # A step that grows means the plain iteration overshoots, as a steep
+            # input charge at 100 kHz and above can make it do, so it is damped.
+            if step > last_step:
+                relax /= 2
+            last_step = step
         vout = vo
 
         vcm = in_range(vp, opamp.vcm_range_v, "op-amp input")
-        error = np.zeros(count)
+        target = np.zeros(count)
         if "charge" in terms:
-            charge_current = s * np.fft.rfft(opamp.input_charge_c(vcm))
+            charge_current = charge_current + relax * (s * np.fft.rfft(opamp.input_charge_c(vcm)) - charge_current)
         if "loop" in terms:
             slope = np.fft.irfft(s * vo_phasor, count)
-            error += (opamp.loop_time_constant_s(vcm, draw) - tau_mid) * slope
+            target += (opamp.loop_time_constant_s(vcm, draw) - tau_mid) * slope
         if "offset" in terms:
-            error += opamp.offset_v(vcm, draw)
+            target += opamp.offset_v(vcm, draw)
         if "output" in terms:
-            error += opamp.output_stage_error_v(in_range(vo, opamp.output_range_v, "output"))
+            target += opamp.output_stage_error_v(in_range(vo, opamp.output_range_v, "output"))
+        error = error + relax * (target - error)
     raise ModelError(f"the filter solution did not settle in {MAX_ITERATIONS} iterations")
 
 

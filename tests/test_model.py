@@ -24,11 +24,12 @@ def read_case(name):
     return model.read_parameters(model_cases.HERE / name, model_cases.VDD, model_cases.TEMP)
 
 
-def flat_parameters(gm_n=200e-6, gm_p=200e-6, miller=2e-12, output_input=None, cx=0.0):
+def flat_parameters(gm_n=200e-6, gm_p=200e-6, miller=2e-12, output_input=None, cx=0.0, knee_f=0.0):
     vcm = model.common_mode_grid_v(VDD)
     static = np.linspace(0.05, VDD - 0.05, 137)
     needed = static / 1e5 if output_input is None else output_input(static)
-    opamp = model.Opamp(vcm, np.full(vcm.size, gm_n), np.full(vcm.size, gm_p), np.zeros(vcm.size), miller,
+    cin = knee_f * np.exp(-((vcm - 0.55) / 0.05) ** 2)
+    opamp = model.Opamp(vcm, np.full(vcm.size, gm_n), np.full(vcm.size, gm_p), cin, miller,
                         static, np.zeros(static.size), static, needed, VDD)
     network = model.Network(55e3, 56e3, 8.4e-12, 3.9e-12, cx, 27.0)
     return model.Parameters(network, opamp, np.array([10.0, 1e7]), np.full(2, 1e-18), np.full(2, 1e-18))
@@ -69,6 +70,13 @@ def test_output_cubic_through_filter():
     assert levels["h3_dbc"] == pytest.approx(expected["h3_dbc"], abs=0.005)
     assert levels["h3_dbc"] == pytest.approx(20 * math.log10(cubic * 0.6 ** 2 / 4), abs=0.2)
     assert levels["h2_dbc"] < -120
+
+
+def test_steep_charge_settles():
+    # 4 pF at the knee makes the plain iteration overshoot; the charge term still doubles with the knee
+    levels = [model.thd_dbc(flat_parameters(knee_f=knee), periods=1, terms=("charge",))["thd_dbc"]
+              for knee in (2e-12, 4e-12)]
+    assert levels[1] - levels[0] == pytest.approx(20 * math.log10(2), abs=0.5)
 
 
 def test_terms_add_up():
