@@ -225,3 +225,63 @@ With every locked row met at the five corners, the landed design was reviewed ag
      - medium
      - The network is drawn (``layout/dorail_network.tcl``) and has its own configuration, whose bench ``network`` runs the extracted network at the default code around an op-amp that the deck builds from the op-amp's leaf netlists, from the 1 kohm source into the ADC's 2 pF. Its release run on commit 3f1913b reads 376.8 kHz (ss_hot) to 678.2 kHz (ff_cold), 501.2 kHz at tt, and SIGNOFF PASS.
      - locked row network_cutoff at every corner (``signoff/dorail_network.toml``); every filter row of ``signoff/dorail.toml``, which runs the extracted network
+
+5 Review after the margin over mismatch
+=======================================
+
+The review of the landed margin over mismatch found R1 to R4 from a clean-clone CI run, a 200-sample thd run at ss_cold and the kit's mismatch, and its reading of the plan's next step gave Q1 to Q5. The table below keeps each finding. Figures of the fixes come from the release run ``signoff run signoff/dorail.toml --release`` of 2026-12-25 on a clean clone of commit 9a42244 (extracted input stage and network, other cells schematic, model figures marked as such), unless the text names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The model's worst THD of 200 draws at ss_cold was 3 dB worse than the transistors' worst of 200 samples (-51.25 against -54.35 dBc), because it split three 30-sample offset sigmas of one tt run into pair and mirror terms and used them at every corner.
+     - high
+     - The model takes each matched pair's step from 300 mismatch copies of the kit at the corner of its run, with sizes from the schematic netlists (``model/README.md`` section 4). At ss_cold the model reads a mean of -61.03 dBc, a sigma of 1.27 dB and a worst of -55.77 dBc over 200 draws, against -61.00 dBc, 1.16 dB and -56.90 dBc for the 200 transistor samples of the same run. The row model_thd_mismatch_worst is met at every corner (-55.77 dBc at ss_cold to -58.73 dBc at ff_hot).
+     - model_thd_mismatch_worst and model_thd_mismatch_sigma at every corner; the reported rows model_step_pair_n, model_step_pair_p, model_step_mirror_bottom, model_step_mirror_top and model_split; the comparison table of ``model/README.md`` section 4
+   * - R2
+     - The transistors' own tail missed at ss_cold: one of 200 samples at -54.35 dBc with the extracted input stage. With the N pair at W 21 L 2.1 um the 200 samples read -55.74 dBc at worst (``signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200`` on commit a19894b), short of the aim of 1.5 dB below the limit.
+     - medium
+     - Both summing mirrors at twice their gate area with their W/L kept (M31 M32 W 272 L 0.7 um, M35 M36 W 136 L 0.7 um), with the reason in the schematic's texts. The 200 samples read -62.13 to -56.90 dBc. Phase margin stays at 60.5 deg or more (ff_cold), ugf_spread_tone at 23.6% or less (ss_hot), summing_margin at 56.7 mV or more (ff_cold). The summing stage is not drawn yet, so no layout changed.
+     - own row thd_mismatch_tail, 200 samples at ss_cold; thd_mismatch at every corner (-59.04 dBc at worst, ss_hot)
+   * - R3
+     - The release run failed, as no circuit fault moved a figure of the model: the long P pair leaves model_thd at -56.69 dBc at ss_cold, under its limit.
+     - high
+     - The fault n_pair_finger_width types the N pair's and its replicas' finger width, 3.5 um, as the total width at nf 6, in the schematic and the layout script alike. The model's worst of 200 draws goes from -55.77 dBc to -46.11 dBc at ss_cold (-49.51 dBc at tt), 9.7 dB past the clean figure. The entry p_pair_long_model stays as a listed miss.
+     - fault n_pair_finger_width, caught by model_thd_mismatch_worst at four corners; pending row of p_pair_long_model
+   * - R4
+     - Sample k of one bench and sample k of another draw different mismatch when their decks hold other devices or another order.
+     - low
+     - Samples are compared only within one deck: the model is set beside the 200 samples of the thd bench as a distribution, not sample by sample, and the tail's trials each ran the same thd deck.
+     - the toolchain notes; ``model/README.md`` section 4
+   * - Q1
+     - The P pair at W 280 L 0.5 um falls in the 0.5 to 1 um bin, whose mismatch slope is no better and whose oxide-thickness term is larger, and its W/L raises the P pair's gm at S/2.
+     - high
+     - The P pair and M16 stay at W 140 L 1 um. The model's copies give the P pair's step at 1.17 to 1.21 mV over the five corners.
+     - model_step_pair_p at every corner; gm_variation
+   * - Q2
+     - A model share found by subtracting the pairs' kit figure from a 30-sample sigma is ill-conditioned, a mirror's share added as a constant makes no harmonic, and a threshold-only formula misses the other mismatch terms.
+     - high
+     - Each share comes from copies of the device at its own operating point, with every mismatch term of the kit, and each mirror's share enters as its gm over common mode times its step, referred through the input gm. Nothing is subtracted. At ss_cold the bottom mirror's share falls from 1.19 mV at VDD/2 - 0.6 V to 0.55 mV at VDD/2 + 0.6 V and the top mirror's rises from 0.57 to 1.41 mV.
+     - model bench at every corner; ``tests/test_model.py`` (mirror term, copies, copy points)
+   * - Q3
+     - A wider N pair at the same length raises its end gm more than its replica gm and breaks gm variation.
+     - high
+     - The N pair was grown at constant W/L (W 21 L 2.1 um) in the trim issue, and this change leaves it. gm_variation reads 11.58% (tt) to 16.38% (ss_hot), input_pair_margin 0.140 V or more.
+     - gm_variation and input_pair_margin at every corner; input_gm_variation of ``signoff/dorail_input.toml``
+   * - Q4
+     - The summing mirrors hold as large a share of the step as the pairs, so growing the N pair alone gains little.
+     - high
+     - The model's copies gave the shares at ss_cold (gate-referred N 1.20 mV, P 1.21 mV, bottom mirror 0.70 mV, top mirror 0.88 mV before the change), and the change cut the mirrors' steps to 0.48 and 0.63 mV within the loop's budget. A first trial with the bottom mirror at W 96 L 1 um gave -57.07 dBc but a summing margin of 43.8 mV at ff_cold (``doc/failures.md``).
+     - thd_mismatch_tail; summing_margin, phase_margin and ugf_spread_tone at every corner
+   * - Q5
+     - A half-length N pair moves the model's worst only by about 0.9 dB, which a clean design with margin would not show.
+     - medium
+     - The fault was chosen by its computed effect: the model with the N pair's step scaled by sqrt(6) gave a worst of -50.82 dBc at ss_cold, and the patched design's own model run -46.11 dBc, both printed here against the clean -55.77 dBc.
+     - fault n_pair_finger_width

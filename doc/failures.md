@@ -102,3 +102,15 @@ With the trim in the network the model bench at tt gave a cutoff of 430 kHz agai
 ## 23 thd_mismatch missed at ss_cold once the network grew
 
 With the trim array in the network, the thd deck holds many more devices before the op-amp, so each of the 30 fixed seeds drew other mismatch for the op-amp. The release run of the trimmed network (`signoff run signoff/dorail.toml --release` on a clean clone of f28b1c2, extracted input stage and network) read -54.97 dBc in sample 15 at ss_cold (HD3 -58.6 dBc, HD2 -63.5 dBc, the rest in the odd harmonics above), against -55 dBc; the nominal tone gave -61.48 dBc. It is the tail of the offset step across the knees that the review found in 200 samples (-54.35 dBc once at ss_cold), now drawn into the 30. The N pair and its replicas M15 and M22 went from W 15 L 1.5 um (nf 4) to W 21 L 2.1 um (nf 6), twice the gate area at the same W/L, so gm at S/2 and at the replica current stays. With every cell as its schematic the same 30 seeds read -56.62 dBc at worst before and -59.04 dBc after (`signoff sim signoff/dorail.toml thd --corner ss_cold --schematic`), and gm_variation at ss_hot went from 16.49% to 16.02%. With the input stage redrawn and extracted, the worst of 30 at ss_cold reads -59.39 dBc and the nominal tone -62.06 dBc.
+
+## 24 The thd tail within 0.8 dB of its limit at ss_cold
+
+With the N pair at W 21 L 2.1 um, 200 samples of the thd tone at ss_cold (`signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200` on commit a19894b, extracted input stage and network) read -55.74 dBc at worst (sample 121), mean -60.84 dBc and sigma 1.30 dB, against an aim of 1.5 dB below the -55 dBc limit. The model with each step taken from the kit's copies gave the shares at ss_cold: the N pair 1.20 mV and the P pair 1.21 mV gate-referred, the bottom mirror 0.70 mV and the top mirror 0.88 mV, each mirror's share growing with its current as the fold current adds to it. Set to zero one at a time, the N pair and the top mirror each took the model's THD sigma from 1.51 to 1.13 dB and the bottom mirror to 1.37 dB. Both mirrors went to twice their gate area at the same W/L (M31 M32 W 272 L 0.7 um, M35 M36 W 136 L 0.7 um), so V_DSsat stays and each mirror pole falls about by half. The same 200 samples then read -56.90 dBc at worst, mean -61.00 dBc, sigma 1.16 dB.
+
+## 25 Bottom mirror at L 1 um short of fold margin
+
+The first trial took M35 M36 to W 96 L 1 um, twice the area at half the W/L, with the top mirror at W 272 L 0.7 um. The 200 samples at ss_cold read -57.07 dBc at worst, but the headroom bench read summing_margin 43.8 mV at ff_cold at common mode 0.22 V, set by M36, whose V_DSsat rose with the lower W/L while its drain stays where the cascode bias holds it. The bottom mirror kept its W/L of 194 at L 0.7 um (W 136 um), which read 56.7 mV at ff_cold.
+
+## 26 Model solution that did not settle
+
+With the N pair at a sixth of its width (the fault n_pair_finger_width), the model bench at ss_cold stopped with "the filter solution did not settle in 100 iterations" at the 100 kHz and 200 kHz tones of its frequency sweep, so none of its rows was measured. The input charge there is steep enough that the plain fixed-point iteration overshoots. The iteration now halves its update whenever the output's step grows; the figures where it settled before are unchanged, and the faulty design's sweep settles (-41.8 dBc at 100 kHz at ss_cold).

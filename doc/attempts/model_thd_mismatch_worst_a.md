@@ -25,3 +25,7 @@ The table below sets the attempt against the former network. The former network'
 | transistor THD, 30 samples, ss_cold | -55.61 to -52.97 dBc | -61.28 to -55.23 dBc |
 
 The nominal figure falls by 6 dB at both corners and the transistor rows thd_mismatch and thd_margin are met, but the worst model draw hardly moves. It is set by the step from one pair's offset to the other's as the tone crosses the knees, which the network does not touch. The row is missed by 4.1 dB at ss_cold.
+
+## 4 Status
+
+The figures above come from the model's former mismatch draws, which split three typed offset sigmas of a 30-sample run into pair and mirror terms and added the mirror term as a constant. That split overstated the step (design review, section "Review after the margin over mismatch", finding R1). The model now takes each matched pair's step from the kit's mismatch copies at the corner of its run, and with the summing mirrors at twice their gate area the row is met at every corner: -55.77 dBc at ss_cold to -58.73 dBc at ff_hot in the release run of 2026-12-25 on commit 9a42244. This record is kept as a record of the attempt and no longer stands behind a pending row.

@@ -26,3 +26,7 @@ The table below sets the attempt against attempt A.
 | output noise, model, ss_cold | 72.30 uVrms | 71.35 uVrms |
 
 A third less impedance buys 3.4 dB at nominal matching and 0.2 dB on the worst model draw, so the worst draw no longer depends on the input charge. The row is missed by 3.9 dB at ss_cold, and the design keeps attempt A, whose MIM is half as large.
+
+## 4 Status
+
+The figures above come from the model's former mismatch draws, which split three typed offset sigmas of a 30-sample run into pair and mirror terms and added the mirror term as a constant. That split overstated the step (design review, section "Review after the margin over mismatch", finding R1). The model now takes each matched pair's step from the kit's mismatch copies at the corner of its run, and with the summing mirrors at twice their gate area the row is met at every corner: -55.77 dBc at ss_cold to -58.73 dBc at ff_hot in the release run of 2026-12-25 on commit 9a42244. This record is kept as a record of the attempt and no longer stands behind a pending row.

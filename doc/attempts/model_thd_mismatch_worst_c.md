@@ -28,3 +28,7 @@ The offsets rose instead of falling. A likely cause is that the longer devices r
 ## 4 Outcome
 
 The best figure of the three attempts is -51.11 dBc at ss_cold (attempt B). The design keeps attempt A, 0.2 dB worse at -50.90 dBc for half the added MIM. From the model, pair offsets near half of today's at every corner are needed before the worst of 200 draws holds -55 dBc: with the input charge held at its present swing, halving the N pair's offset and dividing the P pair's by 1.4 still leaves -54.42 dBc at ss_cold. Neither the network nor the size of the pairs reaches the row.
+
+## 4 Status
+
+The figures above come from the model's former mismatch draws, which split three typed offset sigmas of a 30-sample run into pair and mirror terms and added the mirror term as a constant. That split overstated the step (design review, section "Review after the margin over mismatch", finding R1). The model now takes each matched pair's step from the kit's mismatch copies at the corner of its run, and with the summing mirrors at twice their gate area the row is met at every corner: -55.77 dBc at ss_cold to -58.73 dBc at ff_hot in the release run of 2026-12-25 on commit 9a42244. This record is kept as a record of the attempt and no longer stands behind a pending row.
