@@ -267,6 +267,7 @@ COPIES_DECK = """\
 {copies}
 .control
 set num_threads=1
+set appendwrite
 op
 {writes}
 .endc
@@ -293,7 +294,7 @@ def schematic_netlist(cell):
 
 
 def device_line(cell, instance):
-    # an instance of the cell's schematic netlist: its nodes, model and parameters
+    # an instance of the cell's schematic netlist: its model and parameters
     lines, inside = [], False
     for line in schematic_netlist(cell).read_text().splitlines():
         words = line.split()
@@ -310,7 +311,7 @@ def device_line(cell, instance):
         if words and words[0].upper() == instance.upper():
             if len(words) < 6:
                 raise BenchError(f"{instance} in {cell} is not a four-terminal device: {line}")
-            return words[1:5], words[5], line.split(words[5], 1)[1].strip()
+            return words[5], line.split(words[5], 1)[1].strip()
     raise BenchError(f"the schematic of {cell} holds no {instance}")
 
 
@@ -319,8 +320,8 @@ def matched_devices():
     devices = {}
     for name in model.MATCHED:
         cell, instance, partner = MATCHED_DEVICES[name]
-        nodes, kind, size = device_line(cell, instance)
-        _, partner_kind, partner_size = device_line(cell, partner)
+        kind, size = device_line(cell, instance)
+        partner_kind, partner_size = device_line(cell, partner)
         if (kind, size) != (partner_kind, partner_size):
             raise BenchError(f"{instance} and {partner} of {cell} differ: {kind} {size} against {partner_kind} {partner_size}")
         if "nfet" not in kind and "pfet" not in kind:
@@ -359,8 +360,7 @@ def write_copies_deck(folder, header, devices, points, vdd):
                        f"i_{name}_{index} {feed} {point.current_a:.6e}"]
         nodes = [f"v(d_{name}_{index})" for index in range(model.MISMATCH_COPIES)]
         for start in range(0, len(nodes), WRITE_CHUNK):
-            writes += [f"wrdata copies_{name}.txt {' '.join(nodes[start:start + WRITE_CHUNK])}", "set appendwrite"]
-            writes += [] if start + WRITE_CHUNK < len(nodes) else ["unset appendwrite"]
+            writes.append(f"wrdata copies_{name}.txt {' '.join(nodes[start:start + WRITE_CHUNK])}")
     (folder / "model_copies.sp").write_text(COPIES_DECK.format(count=model.MISMATCH_COPIES,
                                                                 copies="\n".join(copies), writes="\n".join(writes)))
     return "model_copies.sp"
