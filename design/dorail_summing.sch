@@ -7,8 +7,8 @@ S {}
 E {}
 T {dorail_summing} -300 -200 0 0 0.6 0.6 {}
 T {Top mirror} 500 20 0 0 0.6 0.6 {}
-T {W/L 389, low V_DSsat at 50 uA for the fold margin} 170 135 0 1 0.25 0.25 {}
-T {L 0.7 um, 190 um2 each for the offset step} 830 135 0 0 0.25 0.25 {}
+T {W/L 384, low V_DSsat at 50 uA for the fold margin} 170 135 0 1 0.25 0.25 {}
+T {L 0.5 um, more area costs phase margin at ss_rc_low} 830 135 0 0 0.25 0.25 {}
 T {Floating current source} -280 465 0 0 0.6 0.6 {}
 T {cascode, M42 r_out x gm r_o for supply rejection} 230 355 0 0 0.25 0.25 {}
 T {I_F out of top mirror input, wide for V_DSsat under M42C} 230 425 0 0 0.25 0.25 {}
@@ -16,7 +16,7 @@ T {I_F into bottom mirror input} 230 595 0 0 0.25 0.25 {}
 T {wide, low fold impedance} 230 755 0 0 0.25 0.25 {}
 T {Bottom mirror} 480 895 0 0 0.6 0.6 {}
 T {wide, leaves M3 M4 0.14 V at ff_hot} 170 895 0 1 0.25 0.25 {}
-T {L 0.7 um, 95 um2 each for the offset step} 830 895 0 0 0.25 0.25 {}
+T {L 0.7 um, twice the area for the offset step} 830 895 0 0 0.25 0.25 {}
 T {Wire loads} 1060 450 0 0 0.6 0.6 {}
 T {wire estimate} 1130 390 0 0 0.25 0.25 {}
 T {wire estimate} 1130 710 0 0 0.25 0.25 {}
@@ -88,16 +88,16 @@ C {devices/iopin.sym} -300 720 0 1 {name=p10 lab=nbias_casc sim_pinnumber=10}
 C {devices/iopin.sym} -300 560 0 1 {name=p11 lab=pbias_fcs sim_pinnumber=11}
 C {devices/iopin.sym} -300 420 0 1 {name=p12 lab=nbias_fcs sim_pinnumber=12}
 C {sky130_fd_pr/pfet_01v8.sym} 220 100 0 1 {name=M31
-W=272
-L=0.7
+W=192
+L=0.5
 nf=16
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l1 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=M32
-W=272
-L=0.7
+W=192
+L=0.5
 nf=16
 mult=1
 model=pfet_01v8

@@ -114,3 +114,7 @@ The first trial took M35 M36 to W 96 L 1 um, twice the area at half the W/L, wit
 ## 26 Model solution that did not settle
 
 With the N pair at a sixth of its width (the fault n_pair_finger_width), the model bench at ss_cold stopped with "the filter solution did not settle in 100 iterations" at the 100 kHz and 200 kHz tones of its frequency sweep, so none of its rows was measured. The input charge there is steep enough that the plain fixed-point iteration overshoots. The iteration now halves its update whenever the output's step grows; the figures where it settled before are unchanged, and the faulty design's sweep settles (-41.8 dBc at 100 kHz at ss_cold).
+
+## 27 Phase margin of 50 deg at the crossing ss_rc_low
+
+With both summing mirrors at twice their area (note 24), `make crossings` on commit 9a42244 read a phase margin of 50.1 deg at ss_rc_low (ss devices, 1.62 V, -40 C, resistors and capacitors low), against 56.3 deg before and the specification's 55 deg; the five corners kept 60.5 deg or more. At that crossing the Miller capacitors are smallest and gm largest, so the crossing is highest (30.9 MHz), and the top mirror's pole, halved by its larger devices, sits about twice above it. The bottom mirror's pole is far higher, and at twice its area it costs no phase there (56.3 deg). A longer nulling resistor gave the phase back but spread the crossing over the tone's range past 25% at ss_hot, a top mirror at 1.17 times its area already left 54.96 deg, and a narrower M42C on the top mirror's input node gave back only 0.2 deg (records thd_mismatch_tail A to C under `doc/attempts`). The top mirror went back to W 192 L 0.5 um, and the bottom mirror stays at W 136 L 0.7 um. The 200 samples at ss_cold then read -56.02 dBc at worst (sample 121), mean -60.88 dBc, sigma 1.24 dB, which meets thd_mismatch_tail by 1.0 dB but not the aim of 1.5 dB.
