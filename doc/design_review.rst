@@ -229,7 +229,7 @@ With every locked row met at the five corners, the landed design was reviewed ag
 5 Review after the margin over mismatch
 =======================================
 
-The review of the landed margin over mismatch found R1 to R4 from a clean-clone CI run, a 200-sample thd run at ss_cold and the kit's mismatch, and its reading of the plan's next step gave Q1 to Q5. The table below keeps each finding. Figures of the fixes come from the release run ``signoff run signoff/dorail.toml --release`` of 2026-12-25 on a clean clone of commit 9a42244 (extracted input stage and network, other cells schematic, model figures marked as such), unless the text names another run.
+The review of the landed margin over mismatch found R1 to R4 from a clean-clone CI run, a 200-sample thd run at ss_cold and the kit's mismatch, and its reading of the plan's next step gave Q1 to Q5. The table below keeps each finding. Figures of the fixes come from the release run ``signoff run signoff/dorail.toml --release`` of 2026-12-25 on a clean clone of commit db5bbf9 (extracted input stage and network, other cells schematic, model figures marked as such) and from ``make crossings`` on the same clone, unless the text names another run.
 
 .. list-table::
    :header-rows: 1
@@ -243,17 +243,17 @@ The review of the landed margin over mismatch found R1 to R4 from a clean-clone 
    * - R1
      - The model's worst THD of 200 draws at ss_cold was 3 dB worse than the transistors' worst of 200 samples (-51.25 against -54.35 dBc), because it split three 30-sample offset sigmas of one tt run into pair and mirror terms and used them at every corner.
      - high
-     - The model takes each matched pair's step from 300 mismatch copies of the kit at the corner of its run, with sizes from the schematic netlists (``model/README.md`` section 4). At ss_cold the model reads a mean of -61.03 dBc, a sigma of 1.27 dB and a worst of -55.77 dBc over 200 draws, against -61.00 dBc, 1.16 dB and -56.90 dBc for the 200 transistor samples of the same run. The row model_thd_mismatch_worst is met at every corner (-55.77 dBc at ss_cold to -58.73 dBc at ff_hot).
+     - The model takes each matched pair's step from 300 mismatch copies of the kit at the corner of its run, with sizes from the schematic netlists (``model/README.md`` section 4). At ss_cold the model reads a mean of -60.88 dBc, a sigma of 1.44 dB and a worst of -55.27 dBc over 200 draws, against -60.88 dBc, 1.24 dB and -56.02 dBc for the 200 transistor samples of the same run; on two other sizings the means agree within 0.03 dB and the worst within 0.7 to 1.1 dB. The row model_thd_mismatch_worst is met at every corner (-55.27 dBc at ss_cold to -58.44 dBc at ff_hot).
      - model_thd_mismatch_worst and model_thd_mismatch_sigma at every corner; the reported rows model_step_pair_n, model_step_pair_p, model_step_mirror_bottom, model_step_mirror_top and model_split; the comparison table of ``model/README.md`` section 4
    * - R2
      - The transistors' own tail missed at ss_cold: one of 200 samples at -54.35 dBc with the extracted input stage. With the N pair at W 21 L 2.1 um the 200 samples read -55.74 dBc at worst (``signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200`` on commit a19894b), short of the aim of 1.5 dB below the limit.
      - medium
-     - Both summing mirrors at twice their gate area with their W/L kept (M31 M32 W 272 L 0.7 um, M35 M36 W 136 L 0.7 um), with the reason in the schematic's texts. The 200 samples read -62.13 to -56.90 dBc. Phase margin stays at 60.5 deg or more (ff_cold), ugf_spread_tone at 23.6% or less (ss_hot), summing_margin at 56.7 mV or more (ff_cold). The summing stage is not drawn yet, so no layout changed.
-     - own row thd_mismatch_tail, 200 samples at ss_cold; thd_mismatch at every corner (-59.04 dBc at worst, ss_hot)
+     - The bottom mirror M35 M36 at twice its gate area with its W/L kept (W 136 L 0.7 um), with the reason in the schematic's texts. The 200 samples read -62.08 to -56.02 dBc, which meets the limit by 1.0 dB but not the aim of 1.5 dB: the top mirror at twice its area as well reached -56.90 dBc but left 50.1 deg of phase margin at the crossing ss_rc_low, and a longer nulling resistor or a larger N pair paid for the tail with that margin or with ugf_spread_tone (records thd_mismatch_tail A to C). Phase margin stays at 66.6 deg or more at the corners and 56.3 deg at ss_rc_low, ugf_spread_tone at 22.5% or less, summing_margin at 56.2 mV or more. The summing stage is not drawn yet, so no layout changed.
+     - own row thd_mismatch_tail, 200 samples at ss_cold; thd_mismatch at every corner (-58.97 dBc at worst, ss_hot); ``make crossings`` (phase margin at ss_rc_low); pending row thd_mismatch_tail_aim
    * - R3
      - The release run failed, as no circuit fault moved a figure of the model: the long P pair leaves model_thd at -56.69 dBc at ss_cold, under its limit.
      - high
-     - The fault n_pair_finger_width types the N pair's and its replicas' finger width, 3.5 um, as the total width at nf 6, in the schematic and the layout script alike. The model's worst of 200 draws goes from -55.77 dBc to -46.11 dBc at ss_cold (-49.51 dBc at tt), 9.7 dB past the clean figure. The entry p_pair_long_model stays as a listed miss.
+     - The fault n_pair_finger_width types the N pair's and its replicas' finger width, 3.5 um, as the total width at nf 6, in the schematic and the layout script alike. The model's worst of 200 draws goes from -55.27 dBc to -44.69 dBc at ss_cold (from -55.64 to -48.04 dBc at tt), 10.6 dB past the clean figure. The entry p_pair_long_model stays as a listed miss.
      - fault n_pair_finger_width, caught by model_thd_mismatch_worst at four corners; pending row of p_pair_long_model
    * - R4
      - Sample k of one bench and sample k of another draw different mismatch when their decks hold other devices or another order.
@@ -273,15 +273,15 @@ The review of the landed margin over mismatch found R1 to R4 from a clean-clone 
    * - Q3
      - A wider N pair at the same length raises its end gm more than its replica gm and breaks gm variation.
      - high
-     - The N pair was grown at constant W/L (W 21 L 2.1 um) in the trim issue, and this change leaves it. gm_variation reads 11.58% (tt) to 16.38% (ss_hot), input_pair_margin 0.140 V or more.
+     - The N pair was grown at constant W/L (W 21 L 2.1 um) in the trim issue, and this change leaves it. gm_variation reads 11.58% (tt) to 16.38% (ss_hot), input_pair_margin 0.140 V or more. A further doubling at the same W/L (W 30 L 3 um) cost 2.8 deg of phase margin at ss_rc_low (record thd_mismatch_tail C) and was not kept.
      - gm_variation and input_pair_margin at every corner; input_gm_variation of ``signoff/dorail_input.toml``
    * - Q4
      - The summing mirrors hold as large a share of the step as the pairs, so growing the N pair alone gains little.
      - high
-     - The model's copies gave the shares at ss_cold (gate-referred N 1.20 mV, P 1.21 mV, bottom mirror 0.70 mV, top mirror 0.88 mV before the change), and the change cut the mirrors' steps to 0.48 and 0.63 mV within the loop's budget. A first trial with the bottom mirror at W 96 L 1 um gave -57.07 dBc but a summing margin of 43.8 mV at ff_cold (``doc/failures.md``).
-     - thd_mismatch_tail; summing_margin, phase_margin and ugf_spread_tone at every corner
+     - The model's copies gave the shares at ss_cold (gate-referred N 1.20 mV, P 1.21 mV, bottom mirror 0.70 mV, top mirror 0.88 mV before the change), and the bottom mirror's step was cut to 0.48 mV at twice its area. The top mirror's pole sits nearest the crossing at ss_rc_low, so its area is bought with that crossing's phase margin: at twice its area the margin fell to 50.1 deg, at 1.17 times to 54.96 deg, and the top mirror keeps W 192 L 0.5 um. A first trial with the bottom mirror at W 96 L 1 um gave a summing margin of 43.8 mV at ff_cold (``doc/failures.md``).
+     - thd_mismatch_tail; summing_margin, phase_margin and ugf_spread_tone at every corner; ``make crossings``; records thd_mismatch_tail A to C
    * - Q5
      - A half-length N pair moves the model's worst only by about 0.9 dB, which a clean design with margin would not show.
      - medium
-     - The fault was chosen by its computed effect: the model with the N pair's step scaled by sqrt(6) gave a worst of -50.82 dBc at ss_cold, and the patched design's own model run -46.11 dBc, both printed here against the clean -55.77 dBc.
+     - The fault was chosen by its computed effect: the model with the N pair's step scaled by sqrt(6) gave a worst of -50.82 dBc at ss_cold, and the patched design's own model run in the release run -44.69 dBc, both printed here against the clean -55.27 dBc (the first figure on the sizing of commit 9a42244, clean -55.77 dBc).
      - fault n_pair_finger_width

@@ -32,84 +32,84 @@ The leaf schematics are the single source of each leaf cell and are edited in xs
 
 ## 2 Results
 
-The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml --release` made on a clean clone of commit 9a42244 on 2026-12-25, whose `values.csv` holds every row at every corner. In every transistor figure `dorail_input` and `dorail_network` are their netlists extracted by Magic from the drawn layouts (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing` and `dorail_classab` are their schematics with junction areas and estimated wire loads. Every deck that does not trim ties the default code 13. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
+The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml --release` made on a clean clone of commit db5bbf9 on 2026-12-25, whose `values.csv` holds every row at every corner. In every transistor figure `dorail_input` and `dorail_network` are their netlists extracted by Magic from the drawn layouts (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing` and `dorail_classab` are their schematics with junction areas and estimated wire loads. Every deck that does not trim ties the default code 13. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
 | cutoff_typical | 475 to 525 kHz | 500.0 kHz | | yes |
-| cutoff, at the default code | 350 to 720 kHz | 500.0 kHz | 376.0 kHz (ss_hot), 676.4 kHz (ff_cold) | yes |
+| cutoff, at the default code | 350 to 720 kHz | 500.0 kHz | 376.0 kHz (ss_hot), 676.5 kHz (ff_cold) | yes |
 | gm_variation | 20% or less | 11.58% | 16.38% (ss_hot) | yes |
-| unity_gain_frequency | 12 MHz or more | 19.33 MHz | 13.73 MHz (ss_hot) | yes |
-| phase_margin | 55 deg or more | 66.03 deg | 60.47 deg (ff_cold) | yes |
-| zener_loop_phase_margin | 45 deg or more | 69.31 deg | 68.86 deg (ff_cold) | yes |
-| offset_sigma_low_cm | 4 mV or less | 2.03 mV | 2.04 mV (ff_cold) | yes |
-| offset_sigma_mid_cm | 4 mV or less | 1.66 mV | 1.70 mV (ss_cold) | yes |
-| offset_sigma_high_cm | 4 mV or less | 2.00 mV | 2.03 mV (ss_cold) | yes |
+| unity_gain_frequency | 12 MHz or more | 19.50 MHz | 13.78 MHz (ss_hot) | yes |
+| phase_margin | 55 deg or more | 70.64 deg | 66.62 deg (ff_cold) | yes |
+| zener_loop_phase_margin | 45 deg or more | 68.84 deg | 68.36 deg (ff_cold) | yes |
+| offset_sigma_low_cm | 4 mV or less | 2.08 mV | 2.10 mV (ff_cold) | yes |
+| offset_sigma_mid_cm | 4 mV or less | 1.86 mV | 1.92 mV (ss_cold) | yes |
+| offset_sigma_high_cm | 4 mV or less | 2.41 mV | 2.45 mV (ss_cold) | yes |
 | quiescent_current | 500 uA or less | 276.2 uA | | yes |
-| thd | -55 dBc or less | -65.29 dBc | -62.08 dBc (ss_cold) | yes |
-| step_overshoot | 10% or less | 4.40% | 4.44% (ff_hot) | yes |
-| startup_time | 20 us or less | 3.01 us | 3.68 us (ss_hot) | yes |
+| thd | -55 dBc or less | -65.17 dBc | -62.05 dBc (ss_cold) | yes |
+| step_overshoot | 10% or less | 4.40% | 4.45% (ff_hot) | yes |
+| startup_time | 20 us or less | 3.00 us | 3.67 us (ss_hot) | yes |
 | rail_gap_stretch | 50 mV or less | 6.52 mV | 8.25 mV (ss_hot) | yes |
 | gm_variation_stretch | 10% or less | 11.58% | 16.38% (ss_hot) | no, a stretch row that gates nothing |
-| output_noise | reported | 59.6 uVrms | 46.1 to 73.2 uVrms | |
-| model_thd_agreement (tt only) | 3 dB or less | 0.61 dB (model -64.69 dBc, transistors -65.29 dBc) | | yes |
+| output_noise | reported | 59.9 uVrms | 46.4 to 73.5 uVrms | |
+| model_thd_agreement (tt only) | 3 dB or less | 0.47 dB (model -64.70 dBc, transistors -65.17 dBc) | | yes |
 
 The project keeps rows of its own beside those of the specification. They hold the budgets of the design reviews, the margin over mismatch, the crossing over the tone's range, the supply rejection and the cutoff trim, keep a start-up that never happens from passing, characterise the power-down pin and hold the model to the THD limit.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| cutoff_trimmed, at the code found at the corner | 485 to 515 kHz | 500.0 kHz (code 13) | 506.5 kHz (ss_cold) | yes |
-| thd_trimmed, at that code after 50 us of quiet input | -55 dBc or less | -65.29 dBc | -62.08 dBc (ss_cold) | yes |
-| trim_peaking | 0.3 dB or less | below 0.001 dB | 0.0023 dB (ss_hot) | yes |
+| cutoff_trimmed, at the code found at the corner | 485 to 515 kHz | 500.0 kHz (code 13) | 493.4 kHz (ss_cold) | yes |
+| thd_trimmed, at that code after 50 us of quiet input | -55 dBc or less | -65.17 dBc | -62.06 dBc (ss_cold) | yes |
+| trim_peaking | 0.3 dB or less | below 0.001 dB | 0.0024 dB (ss_hot) | yes |
 | trim_switch_margin | 10 or more | 209.3 | 70.3 (ss_cold) | yes |
-| cutoff_held, the code found at 27 C held at the corner | reported | 500.0 kHz | 472.8 kHz (ss_hot) to 512.3 kHz (ff_cold) | |
-| cutoff_default_code | reported | 500.0 kHz | 376.0 kHz (ss_hot) to 676.4 kHz (ff_cold) | |
-| thd_mismatch, each of 30 samples | -55 dBc or less | see `values.csv` | -59.04 dBc (ss_hot) | yes |
-| thd_mismatch_tail (ss_cold only), each of 200 samples | -55 dBc or less | | -62.13 to -56.90 dBc | yes |
-| thd_margin | -58 dBc or less | -65.29 dBc | -62.08 dBc (ss_cold) | yes |
-| ugf_spread_tone | 25% or less | 19.04% | 23.64% (ss_hot) | yes |
-| psrr_1k | 60 dB or more | 78.70 dB | 75.71 dB (ss_cold) | yes |
-| psrr_100k | reported | 55.16 dB | 52.65 dB (ss_hot) | |
-| psrr_1m | reported | 37.19 dB | 35.74 dB (ss_hot) | |
+| cutoff_held, the code found at 27 C held at the corner | reported | 500.0 kHz | 472.9 kHz (ss_hot) to 512.4 kHz (ff_cold) | |
+| cutoff_default_code | reported | 500.0 kHz | 376.0 kHz (ss_hot) to 676.5 kHz (ff_cold) | |
+| thd_mismatch, each of 30 samples | -55 dBc or less | | -58.97 dBc (ss_hot) | yes |
+| thd_mismatch_tail (ss_cold only), each of 200 samples | -55 dBc or less | | -62.08 to -56.02 dBc | yes |
+| thd_margin | -58 dBc or less | -65.17 dBc | -62.05 dBc (ss_cold) | yes |
+| ugf_spread_tone | 25% or less | 18.04% | 22.52% (ss_cold) | yes |
+| psrr_1k | 60 dB or more | 78.51 dB | 75.62 dB (ss_cold) | yes |
+| psrr_100k | reported | 55.16 dB | 52.63 dB (ss_hot) | |
+| psrr_1m | reported | 37.16 dB | 35.69 dB (ss_hot) | |
 | tail_stack (ss_cold only) | 1.52 V or less | | 1.426 V | yes |
 | pbias_ab (ss_cold only) | 0.2 V or more | | 0.263 V | yes |
 | floating_source_margin | 0.1 V or more | 0.127 V | 0.113 V (ff_cold) | yes |
 | input_pair_margin | 0.05 V or more | 0.393 V | 0.140 V (ff_hot) | yes |
-| summing_margin | 0.05 V or more | 0.063 V | 0.057 V (ff_cold) | yes |
-| loop_gain_20k | 50 dB or more | 62.85 dB | 59.94 dB (ss_hot) | yes |
-| ugf_spread | 25% or less | 72.33% | 115.4% (ff_hot) | no, at four corners; out of reach, with four recorded attempts (best 47.6% at tt) |
-| zener_loop_margin_window | 45 deg or more | 68.68 deg | 68.11 deg (ff_cold) | yes |
+| summing_margin | 0.05 V or more | 0.063 V | 0.056 V (ss_cold) | yes |
+| loop_gain_20k | 50 dB or more | 62.81 dB | 59.84 dB (ss_hot) | yes |
+| ugf_spread | 25% or less | 72.67% | 116.5% (ff_hot) | no, at every corner; out of reach, with four recorded attempts (best 47.6% at tt) |
+| zener_loop_margin_window | 45 deg or more | 68.24 deg | 67.66 deg (ff_cold) | yes |
 | zener_loop_window_mid | 1 | 1 | 1 | yes |
-| startup_final_error | 20 mV or less | 0.04 mV | 0.17 mV (ff_cold) | yes |
+| startup_final_error | 20 mV or less | 0.06 mV | 0.19 mV (ff_cold) | yes |
 | startup_supply_return | 10% or less | below 0.001% | below 0.001% | yes |
 | power_down_current | reported | 0.050 uA | 4.36 uA (ff_hot) | |
-| power_down_recovery | 20 us or less | 1.93 us | 2.14 us (ss_cold) | yes |
+| power_down_recovery | 20 us or less | 1.87 us | 1.89 us (ss_cold) | yes |
 | power_down_leakage | reported | 0.66 nA | 486 nA (ff_hot) | |
-| power_down_drift | reported | -0.034 mV/us | 16.7 mV/us (ff_hot) | |
+| power_down_drift | reported | -0.034 mV/us | 16.6 mV/us (ff_hot) | |
 | power_down_level | reported | 1.05 V | 0.80 V (ss_cold) to 1.78 V (ff_hot) | |
-| model_thd, from the model | -55 dBc or less | -64.69 dBc | -62.07 dBc (ss_cold) | yes |
-| model_thd_mismatch_worst, from the model | -55 dBc or less | -56.07 dBc | -55.77 dBc (ss_cold) | yes |
+| model_thd, from the model | -55 dBc or less | -64.70 dBc | -62.07 dBc (ss_cold) | yes |
+| model_thd_mismatch_worst, from the model | -55 dBc or less | -55.64 dBc | -55.27 dBc (ss_cold) | yes |
 
-ugf_spread, over the whole common-mode range, misses only in the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode and the Miller loop loses gain; the attempts are kept in `doc/failures.md`. Over the tone's range, VDD/2 - 0.6 V to VDD/2 + 0.6 V, the crossing follows gm since a capacitor ties the two output gates together (row ugf_spread_tone). The summing stage was aimed at 75 mV of margin and reaches 56.7 mV at ff_cold, which the pending list records.
+ugf_spread, over the whole common-mode range, misses only in the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode and the Miller loop loses gain; the attempts are kept in `doc/failures.md`. Over the tone's range, VDD/2 - 0.6 V to VDD/2 + 0.6 V, the crossing follows gm since a capacitor ties the two output gates together (row ugf_spread_tone). The summing stage was aimed at 75 mV of margin and reaches 56.2 mV at ss_cold, which the pending list records.
 
-The thd tone's tail over mismatch is held by thd_mismatch_tail, 200 fixed-seed samples at ss_cold, where the input charge and the offset step across the knees are largest. Each sample's offset steps from one input pair's to the other's as the tone crosses the knees, and each summing mirror adds a share that grows with its current. The mirrors were grown to twice their gate area at the same W/L (M31 M32 W 272 L 0.7 um, M35 M36 W 136 L 0.7 um), which took the worst of the 200 samples from -55.74 dBc (`signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200` on commit a19894b) to -56.90 dBc, and the offset sigmas at tt from 2.54, 2.12 and 2.50 mV to 2.03, 1.66 and 2.00 mV. The mirror poles fell with it, so the phase margin at tt went from 71.1 to 66.0 deg (60.5 deg at ff_cold, against 55), and the output noise at tt from 66.0 to 59.6 uVrms.
+The thd tone's tail over mismatch is held by thd_mismatch_tail, 200 fixed-seed samples at ss_cold, where the input charge and the offset step across the knees are largest. Each sample's offset steps from one input pair's to the other's as the tone crosses the knees, and each summing mirror adds a share that grows with its current. The bottom mirror M35 M36 was grown to twice its gate area at the same W/L (W 136 L 0.7 um), which took the worst of the 200 samples from -55.74 dBc (`signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200` on commit a19894b) to -56.02 dBc, 1.0 dB inside the limit. The design aimed at 1.5 dB. The top mirror at twice its area as well reached -56.90 dBc, but at the crossing ss_rc_low its lower pole left 50.1 deg of phase margin, and a longer nulling resistor or a larger N pair paid for the tail with the crossing's phase margin or with ugf_spread_tone; the three attempts are kept as thd_mismatch_tail A to C under `doc/attempts`, and the aim stands on the pending list. The model puts the share of parts whose thd tone exceeds -55 dBc at ss_cold near 0.2% (7 of 4000 draws with the release run's parameters), and near 0.05% at tt (2 of 4000).
 
 ### Cutoff trim
 
-The trim bench `trim` steps the 32 codes at the corner of the run, finds the code whose cutoff lies nearest 500 kHz, and runs the thd tone at that code. At the five corners it found codes 13 (tt), 3 (ss_cold), 1 (ss_hot), 31 (ff_cold) and 26 (ff_hot), and the trimmed cutoff lies within 497.8 to 506.5 kHz, against 376.0 to 676.4 kHz at the default code. ff_cold takes the top code and ss_hot the code above the bottom one, so the range of 0.72 to 1.38 of the nominal capacitance is used nearly whole at the corners, and whole at two crossings (`doc/crossings.md`). A code found at 27 C and held drifts to 472.8 kHz at ss_hot and 512.3 kHz at ff_cold, about 5% either way, so the radio finds the code at the temperature of use (datasheet section "Cutoff trim"). The cutoff of every code at the five corners is shown below, drawn by `tools/datasheet_plots.py` from the trim bench's logs of the release run; the grey band is the cutoff_trimmed limit.
+The trim bench `trim` steps the 32 codes at the corner of the run, finds the code whose cutoff lies nearest 500 kHz, and runs the thd tone at that code. At the five corners it found codes 13 (tt), 4 (ss_cold), 1 (ss_hot), 31 (ff_cold) and 26 (ff_hot), and the trimmed cutoff lies within 493.4 to 500.0 kHz, against 376.0 to 676.5 kHz at the default code. ff_cold takes the top code and ss_hot the code above the bottom one, so the range of 0.72 to 1.38 of the nominal capacitance is used nearly whole at the corners, and whole at two crossings (`doc/crossings.md`). A code found at 27 C and held drifts to 472.9 kHz at ss_hot and 512.4 kHz at ff_cold, about 5% either way, so the radio finds the code at the temperature of use (datasheet section "Cutoff trim"). The cutoff of every code at the five corners is shown below, drawn by `tools/datasheet_plots.py` from the trim bench's logs of the release run; the grey band is the cutoff_trimmed limit.
 
 ![cutoff over trim code](doc/dorail_trim.png)
 
-Against the release run of the design before the trim (commit 88bc73d, extracted input stage, network schematic), the output noise at tt had risen from 61.8 to 66.0 uVrms on the trimmed design (commit 3f1913b), and the reported rejection at 100 kHz had fallen from 58.6 to 55.1 dB; that run does not tell which part of the change moved them. With the larger summing mirrors the noise reads 59.6 uVrms and the rejection 55.2 dB at tt. The thd tone at ss_cold reads -62.08 dBc, with the N pair at W 21 um and L 2.1 um at the same W/L as before it grew.
+Against the release run of the design before the trim (commit 88bc73d, extracted input stage, network schematic), the output noise at tt had risen from 61.8 to 66.0 uVrms on the trimmed design (commit 3f1913b), and the reported rejection at 100 kHz had fallen from 58.6 to 55.1 dB; that run does not tell which part of the change moved them. With the larger bottom mirror the noise reads 59.9 uVrms and the rejection 55.2 dB at tt. The thd tone at ss_cold reads -62.05 dBc, with the N pair at W 21 um and L 2.1 um at the same W/L as before it grew.
 
 ### Drawn cells
 
-The drawn input stage and the drawn network have their own configurations, `signoff/dorail_input.toml` and `signoff/dorail_network.toml`, of kind analog. Their release runs on commit 9a42244 of 2026-12-25 gave zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and the rows below on the extracted netlists, with each planted layout fault caught by lvs. The network bench builds the follower from the op-amp's leaf schematics, which its deck includes itself, so its cutoff differs from the filter bench's, whose input stage is extracted, by about 1 kHz.
+The drawn input stage and the drawn network have their own configurations, `signoff/dorail_input.toml` and `signoff/dorail_network.toml`, of kind analog. Their release runs on commit db5bbf9 of 2026-12-25 gave zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and the rows below on the extracted netlists, with each planted layout fault caught by lvs. The network bench builds the follower from the op-amp's leaf schematics, which its deck includes itself, so its cutoff differs from the filter bench's, whose input stage is extracted, by about 1 kHz.
 
 | configuration | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | area | met |
 |---|---|---|---|---|---|---|---|---|---|
-| dorail_input | input_gm_variation | 20% or less | 11.58% | 15.49% | 16.38% | 14.78% | 13.44% | 19403 um2 | yes |
-| dorail_network | network_cutoff, default code | 350 to 720 kHz | 501.2 kHz | 403.9 kHz | 376.8 kHz | 678.2 kHz | 631.4 kHz | 43074 um2 | yes |
+| dorail_input | input_gm_variation | 20% or less | 11.58% | 15.48% | 16.38% | 14.79% | 13.45% | 19403 um2 | yes |
+| dorail_network | network_cutoff, default code | 350 to 720 kHz | 501.2 kHz | 403.9 kHz | 376.8 kHz | 678.3 kHz | 631.5 kHz | 43074 um2 | yes |
 
 The layouts, drawn by `layout/dorail_input.tcl` and `layout/dorail_network.tcl`, are shown below; `tools/layout_png.py` makes each picture from the GDS that `make layout` writes.
 
@@ -129,7 +129,7 @@ Against the input stage before the N pair was grown (58.2 fF at VDD/2, 233.0 fF 
 
 ### Crossings
 
-Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges (`make crossings`, on commit 3f1913b, the release run's design). `doc/crossings.md` keeps every figure. Every row is met at every crossing except the full-range ugf_spread, and every trim row is met at every crossing: the trimmed cutoff lies within 494.7 to 505.0 kHz, thd_trimmed at -62.38 dBc or less, the switch margin at 88.7 or more (ss_rc_low). The two crossings of resistors and capacitors at their ends take codes 0 and 31.
+Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges (`make crossings`, on commit db5bbf9, the release run's design). `doc/crossings.md` keeps every figure. Every row is met at every crossing except the full-range ugf_spread, and every trim row is met at every crossing: the trimmed cutoff lies within 494.7 to 505.1 kHz, thd_trimmed at -62.38 dBc or less, the switch margin at 88.7 or more (ss_rc_low). The two crossings of resistors and capacitors at their ends take codes 0 and 31. The least phase margin, 56.34 deg, is at ss_rc_low, where the Miller capacitors are smallest; the same run with the top mirror at twice its area read 50.1 deg there, which set the summing mirrors' sizes.
 
 ### Model
 
@@ -137,21 +137,21 @@ A Python model of the filter's errors and noise, `model/dorail_model.py`, carrie
 
 | figure, from the model | tt | worst corner |
 |---|---|---|
-| THD of the thd tone, all terms | -64.69 dBc | -62.07 dBc (ss_cold) |
+| THD of the thd tone, all terms | -64.70 dBc | -62.07 dBc (ss_cold) |
 | the same, input charge alone | -64.31 dBc | -62.08 dBc (ss_cold) |
-| the same, offset over common mode alone | -87.05 dBc | -85.89 dBc (ff_cold) |
-| the same, loop gain alone | -94.07 dBc | -88.75 dBc (ss_hot) |
-| the same, output stage alone | -133.9 dBc | -122.8 dBc (ss_hot) |
-| THD over 128 periods with noise | -64.70 dBc | -62.10 dBc (ss_cold) |
-| THD over 200 mismatch draws, worst | -56.07 dBc | -55.77 dBc (ss_cold) |
-| cutoff at the default code | 499.6 kHz | 375.5 kHz (ss_hot), 676.2 kHz (ff_cold) |
-| output noise, 1 kHz to 500 kHz | 60.52 uVrms | 73.57 uVrms (ss_hot) |
+| the same, offset over common mode alone | -86.29 dBc | -85.05 dBc (ff_cold) |
+| the same, loop gain alone | -94.03 dBc | -88.72 dBc (ss_hot) |
+| the same, output stage alone | -133.5 dBc | -121.8 dBc (ss_hot) |
+| THD over 128 periods with noise | -64.72 dBc | -62.10 dBc (ss_cold) |
+| THD over 200 mismatch draws, worst | -55.64 dBc | -55.27 dBc (ss_cold) |
+| cutoff at the default code | 499.6 kHz | 375.5 kHz (ss_hot), 676.3 kHz (ff_cold) |
+| output noise, 1 kHz to 500 kHz | 60.85 uVrms | 73.93 uVrms (ss_hot) |
 
-The input charge sets the THD at nominal matching, and the model agrees with the transistors within 0.61 dB at tt. Over mismatch the model's 200 draws at ss_cold have a mean of -61.03 dBc and a sigma of 1.27 dB, against -61.00 dBc and 1.16 dB for the 200 transistor samples of thd_mismatch_tail in the same run; the model's worst, -55.77 dBc, lies 1.1 dB above the transistors' -56.90 dBc, and with other seeds the model's worst of 200 spans -54.1 to -56.9 dBc.
+The input charge sets the THD at nominal matching, and the model agrees with the transistors within 0.47 dB at tt. Over mismatch the model's 200 draws at ss_cold have a mean of -60.88 dBc and a sigma of 1.44 dB, against -60.88 dBc and 1.24 dB for the 200 transistor samples of thd_mismatch_tail in the same run. The model's worst, -55.27 dBc, lies 0.75 dB above the transistors' -56.02 dBc, and with seeds 1 to 10 the model's worst of 200 spans -53.5 to -56.0 dBc, so the worst of one set of 200 is a loose figure; `model/README.md` gives the comparison on three sizings.
 
 ### Release run
 
-`signoff run CONFIG --release` was run once on each configuration, on a clean clone of commit 9a42244 on 2026-12-25, after `make build/venv/.installed netlist check-netlist layout`. The last lines were:
+`signoff run CONFIG --release` was run once on each configuration, on a clean clone of commit db5bbf9 on 2026-12-25, after `make build/venv/.installed netlist check-netlist layout`. The last lines were:
 
 | configuration | last line | open items |
 |---|---|---|
@@ -159,11 +159,11 @@ The input charge sets the THD at nominal matching, and the model agrees with the
 | `signoff/dorail_network.toml` | SIGNOFF PASS | none |
 | `signoff/dorail.toml` | SIGNOFF FAIL (not signed off) | fault p_pair_long_model |
 
-In the run of `signoff/dorail.toml`, 36 of its 37 spec rows passed, and four of its five planted faults were caught: the trim fault (cutoff_trimmed 560.2 kHz at tt), the extra replica unit (gm_variation 45.9% at ss_cold), the long P pair at thd_margin (-56.71 dBc at ss_cold) and the N pair with its finger width typed as the total width at model_thd_mismatch_worst (-46.11 dBc at ss_cold against -55.77 dBc without it). The release bars let a row stay open only when the locked limits carry it as out of reach, as they do ugf_spread (115.4% at ff_hot, read as out of reach from its four attempt records under `doc/attempts`). One open item has no such record and keeps the verdict at SIGNOFF FAIL: the fault entry p_pair_long_model, the P pair drawn twice as long, which the model's THD row no longer catches since the network's impedance was halved (-56.69 dBc at ss_cold with it, under the -55 dBc limit; the same patch is caught by thd_margin). It is on `signoff/pending` as a listed miss. Only a last line of SIGNOFF PASS is signed off, so the drawn input stage and the drawn network are signed off, and `dorail` as a whole is not yet.
+In the run of `signoff/dorail.toml`, 36 of its 37 spec rows passed, and four of its five planted faults were caught: the trim fault (cutoff_trimmed 560.2 kHz at tt), the extra replica unit (gm_variation 45.9% at ss_cold), the long P pair at thd_margin (-56.69 dBc at ss_cold) and the N pair with its finger width typed as the total width at model_thd_mismatch_worst (-44.69 dBc at ss_cold against -55.27 dBc without it). The release bars let a row stay open only when the locked limits carry it as out of reach, as they do ugf_spread (116.5% at ff_hot, read as out of reach from its four attempt records under `doc/attempts`). One open item has no such record and keeps the verdict at SIGNOFF FAIL: the fault entry p_pair_long_model, the P pair drawn twice as long, which the model's THD row no longer catches since the network's impedance was halved (-56.69 dBc at ss_cold with it, under the -55 dBc limit; the same patch is caught by thd_margin). It is on `signoff/pending` as a listed miss. Only a last line of SIGNOFF PASS is signed off, so the drawn input stage and the drawn network are signed off, and `dorail` as a whole is not yet.
 
 ## 3 Headroom at ss_cold
 
-The input stage must fit the zener and both tail devices between the rails at 1.62 V and -40 C, and the lvt class-AB stack must leave pbias_ab above ground. The terms below come from the headroom bench at ss_cold in the release run of 2026-12-25 on commit 9a42244, with the extracted input stage, at common mode VDD/2.
+The input stage must fit the zener and both tail devices between the rails at 1.62 V and -40 C, and the lvt class-AB stack must leave pbias_ab above ground. The terms below come from the headroom bench at ss_cold in the release run of 2026-12-25 on commit db5bbf9, with the extracted input stage, at common mode VDD/2.
 
 | term | value |
 |---|---|

@@ -35,30 +35,30 @@ C_M is taken from the loop gain at VDD/2 as gm Im(1/T)/(2 pi f). The output term
 
 ## 3 Figures
 
-The figures below come from the model bench in the release run `signoff run signoff/dorail.toml --release` of 2026-12-25 on a clean clone of commit 9a42244, on the trimmed design at its default code 13, with the N pair at W 21 um and L 2.1 um and the summing mirrors at L 0.7 um. All are from the model except the transistor THD, which is from the thd deck with the extracted input stage and network and the other cells schematic: at tt the model bench runs that deck itself, and at the other corners the figure comes from the thd bench of the same run.
+The figures below come from the model bench in the release run `signoff run signoff/dorail.toml --release` of 2026-12-25 on a clean clone of commit db5bbf9, on the trimmed design at its default code 13, with the N pair at W 21 um and L 2.1 um and the bottom summing mirror at W 136 um and L 0.7 um. All are from the model except the transistor THD, which is from the thd deck with the extracted input stage and network and the other cells schematic: at tt the model bench runs that deck itself, and at the other corners the figure comes from the thd bench of the same run.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| THD of the thd tone, model | -64.69 dBc | -62.07 dBc | -70.05 dBc |
-| THD of the thd tone, transistors | -65.29 dBc | -62.08 dBc | -70.85 dBc |
-| model against transistors | 0.61 dB | 0.01 dB | 0.80 dB |
+| THD of the thd tone, model | -64.70 dBc | -62.07 dBc | -70.05 dBc |
+| THD of the thd tone, transistors | -65.17 dBc | -62.05 dBc | -70.65 dBc |
+| model against transistors | 0.47 dB | 0.02 dB | 0.60 dB |
 | input charge alone | -64.31 dBc | -62.08 dBc | -69.79 dBc |
-| loop gain alone | -94.07 dBc | -93.74 dBc | -97.61 dBc |
-| offset alone | -87.05 dBc | -88.31 dBc | -87.18 dBc |
-| output stage alone | -133.9 dBc | -133.0 dBc | -132.0 dBc |
-| THD over 128 periods with noise | -64.70 dBc | -62.10 dBc | -69.97 dBc |
+| loop gain alone | -94.03 dBc | -93.71 dBc | -97.58 dBc |
+| offset alone | -86.29 dBc | -87.58 dBc | -86.47 dBc |
+| output stage alone | -133.5 dBc | -132.4 dBc | -131.4 dBc |
+| THD over 128 periods with noise | -64.72 dBc | -62.10 dBc | -69.97 dBc |
 | step of the N pair, M1 M2 | 1.196 mV | 1.195 mV | 1.195 mV |
 | step of the P pair, M3 M4 | 1.194 mV | 1.213 mV | 1.174 mV |
 | step of the bottom mirror, M35 M36 | 0.479 mV | 0.479 mV | 0.480 mV |
-| step of the top mirror, M31 M32 | 0.630 mV | 0.630 mV | 0.631 mV |
+| step of the top mirror, M31 M32 | 0.880 mV | 0.880 mV | 0.879 mV |
 | N/P gm split, sigma | 1.55% | 1.81% | 1.69% |
-| THD over mismatch, mean and sigma of 200 draws | -63.30 dBc, 1.80 dB | -61.03 dBc, 1.27 dB | -67.54 dBc, 2.53 dB |
-| THD over mismatch, worst of 200 draws | -56.07 dBc | -55.77 dBc | -58.73 dBc |
-| least loop gain at 20 kHz over the tone's range | 62.89 dB | 62.65 dB | 63.24 dB |
+| THD over mismatch, mean and sigma of 200 draws | -63.14 dBc, 1.95 dB | -60.88 dBc, 1.44 dB | -67.35 dBc, 2.72 dB |
+| THD over mismatch, worst of 200 draws | -55.64 dBc | -55.27 dBc | -58.44 dBc |
+| least loop gain at 20 kHz over the tone's range | 62.86 dB | 62.61 dB | 63.21 dB |
 | cutoff at the default code | 499.6 kHz | 401.7 kHz | 629.2 kHz |
-| output noise, 1 kHz to 500 kHz | 60.52 uVrms | 56.54 uVrms | 61.22 uVrms |
+| output noise, 1 kHz to 500 kHz | 60.85 uVrms | 56.86 uVrms | 61.54 uVrms |
 
-At nominal matching the input charge sets the THD. Its capacitance peaks at the two knees where one pair hands over to the other (293 fF at 0.55 V and 367 fF at 1.5 V against 88 fF at VDD/2, tt, cin bench on commit 3f1913b, whose input stage is the present one), the tone reaches both, and the charge flows through R1 and R2, so this term scales with the network's impedance. Over mismatch the offset moves from one pair's to the other's across the same knees, and each mirror's share grows with its current, so the worst draws are set by that step (section 4). The row model_thd_mismatch_worst holds the worst draw to the specification's THD limit at every corner and is met, by 0.77 dB at ss_cold.
+At nominal matching the input charge sets the THD. Its capacitance peaks at the two knees where one pair hands over to the other (293 fF at 0.55 V and 367 fF at 1.5 V against 88 fF at VDD/2, tt, cin bench on commit 3f1913b, whose input stage is the present one), the tone reaches both, and the charge flows through R1 and R2, so this term scales with the network's impedance. Over mismatch the offset moves from one pair's to the other's across the same knees, and each mirror's share grows with its current, so the worst draws are set by that step (section 4). The row model_thd_mismatch_worst holds the worst draw to the specification's THD limit at every corner and is met, by 0.27 dB at ss_cold.
 
 The amplitude and frequency sweeps are written in each run folder as `model_thd_amplitude.csv` (0.1 Vpp up to the largest tone that stays 0.15 V inside the rails) and `model_thd_frequency.csv` (1 kHz to 200 kHz at 1.2 Vpp).
 
@@ -72,18 +72,20 @@ Each draw gives every matched pair a step from its own sigma, and the offset ove
 offset(v) = systematic(v) + (gm_N(v) dV_N + gm_P(v) dV_P + gm_35(v) dV_35 + gm_31(v) dV_31) / (gm_N(v) + gm_P(v))
 ```
 
-with gm_N and gm_P the pairs' gm from the fold currents, and gm_35 and gm_31 the gm of the mirrors' output-side devices M36 and M32 over common mode. A mirror's step is a current error of gm times the step at the output of the fold, referred through the input gm like any other. Each mirror carries its floating source's 20 uA plus the fold current of the pair that feeds it, so its current, and its share, changes by a factor of two to two and a half over the tone's range: at ss_cold the bottom mirror's share falls from 1.19 mV at VDD/2 - 0.6 V to 0.55 mV at VDD/2 + 0.6 V and the top mirror's rises from 0.57 to 1.41 mV. Across the tone's range the offset therefore steps with a sigma of 2.0 mV at ss_cold, of which the N pair gives 1.20 mV, the P pair 1.21 mV, the bottom mirror 0.64 mV and the top mirror 0.84 mV. The zener's replicas M15 and M16 are single copies of an N and a P input device, so their mismatch moves the zener voltage and splits gm between the pairs by gm/Id of the N device times the replicas' step, opposite for the two pairs. The draws take a fixed seed.
+with gm_N and gm_P the pairs' gm from the fold currents, and gm_35 and gm_31 the gm of the mirrors' output-side devices M36 and M32 over common mode. A mirror's step is a current error of gm times the step at the output of the fold, referred through the input gm like any other. Each mirror carries its floating source's 20 uA plus the fold current of the pair that feeds it, so its current, and its share, changes by a factor of two to two and a half over the tone's range: at ss_cold the bottom mirror's share falls from 1.19 mV at VDD/2 - 0.6 V to 0.55 mV at VDD/2 + 0.6 V and the top mirror's rises from 0.80 to 1.95 mV. Across the tone's range the offset therefore steps with a sigma of 2.15 mV at ss_cold, of which the N pair gives 1.20 mV, the P pair 1.21 mV, the bottom mirror 0.64 mV and the top mirror 1.15 mV. The zener's replicas M15 and M16 are single copies of an N and a P input device, so their mismatch moves the zener voltage and splits gm between the pairs by gm/Id of the N device times the replicas' step, opposite for the two pairs. The draws take a fixed seed.
 
-The model's THD over mismatch is set beside the transistors' below at ss_cold, the corner where the tail is widest. The transistor figures are the 200 fixed-seed samples of the thd tone of the row thd_mismatch_tail, and the model's are its 200 draws, both from the release run on commit 9a42244 (transistors with the extracted input stage and network, the other cells schematic). The design before it, with the summing mirrors at L 0.5 um, is given with the runs `signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200` and `signoff sim signoff/dorail.toml model --corner ss_cold` on commit a19894b with the model of commit 38a3843.
+The model's THD over mismatch is set beside the transistors' below at ss_cold, the corner where the tail is widest, for three sizings of the summing mirrors. The transistor figures are the 200 fixed-seed samples of the thd tone and the model's are its 200 draws. The released sizing comes from the release run on commit db5bbf9 (the row thd_mismatch_tail and the model bench), the sizing with both mirrors at twice their area from the release run on commit 9a42244, and the sizing before from the runs `signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200` and `signoff sim signoff/dorail.toml model --corner ss_cold` on commit a19894b with the model of commit 38a3843. Every transistor figure has the input stage and the network extracted and the other cells schematic.
 
 | THD of the thd tone over mismatch at ss_cold | mean | sigma | worst of 200 |
 |---|---|---|---|
-| transistors, mirrors at L 0.7 um (release run) | -61.00 dBc | 1.16 dB | -56.90 dBc |
-| model, mirrors at L 0.7 um (release run) | -61.03 dBc | 1.27 dB | -55.77 dBc |
-| transistors, mirrors at L 0.5 um | -60.84 dBc | 1.30 dB | -55.74 dBc |
-| model, mirrors at L 0.5 um | -60.81 dBc | 1.51 dB | -55.06 dBc |
+| transistors, bottom mirror W 136 L 0.7 um, top W 192 L 0.5 um (released) | -60.88 dBc | 1.24 dB | -56.02 dBc |
+| model, the same sizing | -60.88 dBc | 1.44 dB | -55.27 dBc |
+| transistors, bottom W 136 L 0.7 um, top W 272 L 0.7 um | -61.00 dBc | 1.16 dB | -56.90 dBc |
+| model, the same sizing | -61.03 dBc | 1.27 dB | -55.77 dBc |
+| transistors, bottom W 96 L 0.5 um, top W 192 L 0.5 um | -60.84 dBc | 1.30 dB | -55.74 dBc |
+| model, the same sizing | -60.81 dBc | 1.51 dB | -55.06 dBc |
 
-The means agree within 0.03 dB and the sigmas within 0.21 dB, the model's the wider. The worst of 200 is a single extreme, and the draws of the model and the samples of the transistors are not the same numbers: with seeds 1 to 10 the model's worst of 200 on the release run's parameters at ss_cold spans -54.13 to -56.94 dBc (mean -55.70 dBc), and the transistors' -56.90 dBc lies at its edge. The model's worst is 1.1 dB above the transistors' on the release design and 0.7 dB above on the design before it. The model is thus slightly pessimistic in its tail, and what it leaves out is listed in section 5.
+The means agree within 0.03 dB and the sigmas within 0.21 dB, the model's the wider, and the model orders the three sizings as the transistors do. The worst of 200 is a single extreme, and the model's draws and the transistors' samples are not the same numbers: with seeds 1 to 10 the model's worst of 200 on the released sizing at ss_cold spans -53.48 to -56.01 dBc (mean -55.11 dBc), and the transistors' -56.02 dBc lies at its edge. The model's worst lies 0.7 to 1.1 dB above the transistors' on the three sizings, so its tail is slightly pessimistic; what it leaves out is listed in section 5. Over 4000 draws with the release run's parameters the model puts 7 draws above -55 dBc at ss_cold (0.18%) and 2 at tt (0.05%).
 
 The output noise is the op-amp's input density and the thermal noise of Ra and R2, each through its own transfer from the network linearised at VDD/2 with the input capacitance counted in C2. The bench fails if the network's noise at inp is not within 10% of the thermal noise of its resistors. The long record adds the same sources as Gaussian phasors with a fixed seed.
 

@@ -31,4 +31,4 @@ The best figure of the three attempts is -51.11 dBc at ss_cold (attempt B). The 
 
 ## 4 Status
 
-The figures above come from the model's former mismatch draws, which split three typed offset sigmas of a 30-sample run into pair and mirror terms and added the mirror term as a constant. That split overstated the step (design review, section "Review after the margin over mismatch", finding R1). The model now takes each matched pair's step from the kit's mismatch copies at the corner of its run, and with the summing mirrors at twice their gate area the row is met at every corner: -55.77 dBc at ss_cold to -58.73 dBc at ff_hot in the release run of 2026-12-25 on commit 9a42244. This record is kept as a record of the attempt and no longer stands behind a pending row.
+The figures above come from the model's former mismatch draws, which split three typed offset sigmas of a 30-sample run into pair and mirror terms and added the mirror term as a constant. That split overstated the step (design review, section "Review after the margin over mismatch", finding R1). The model now takes each matched pair's step from the kit's mismatch copies at the corner of its run, and with the bottom summing mirror at twice its gate area the row is met at every corner: -55.27 dBc at ss_cold to -58.44 dBc at ff_hot in the release run of 2026-12-25 on commit db5bbf9. This record is kept as a record of the attempt and no longer stands behind a pending row.
