@@ -70,6 +70,17 @@ def report(figures):
 # A command bench (model, trim) writes and runs its own decks through the
 # header and netlist that signoff hands it.
 
+# The radio's bias reference on a quiet supply of its own, 10 uA into ibias
+# through a PMOS mirror, with pd held low.
+BIAS_REFERENCE = """\
+vdd     vdd     0       {vdd}
+vref    vref    0       {vdd}
+iref    nref    0       10u
+xmr1    nref nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
+xmr2    ibias nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
+vpd     pd      0       0
+"""
+
 LOG_FAULT = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
 
 

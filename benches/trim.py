@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from measure import MeasureError, command_environment, read_columns, report, run_deck
+from measure import BIAS_REFERENCE, MeasureError, command_environment, read_columns, report, run_deck
 from thd import harmonic_distortion
 
 ROOT         = Path(__file__).resolve().parents[1]
@@ -35,15 +35,6 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-REFERENCE = """\
-vdd     vdd     0       {vdd}
-vref    vref    0       {vdd}
-iref    nref    0       10u
-xmr1    nref nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
-xmr2    ibias nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
-vpd     pd      0       0
-"""
 
 TRIM_SOURCES = "".join(f"vtrim{bit}  trim{bit}   0       0\n" for bit in range(BITS))
 
@@ -122,7 +113,7 @@ def search_deck(header, netlist, vdd, temp):
         steps.append(f"option temp={temp_c:g}\n")
         for code in range(2 ** BITS):
             steps.append(SEARCH_STEP.format(alters=trim_alters(code, vdd), label=label, code=code))
-    return SEARCH_DECK.format(header=header, netlist=netlist, root=ROOT, reference=REFERENCE,
+    return SEARCH_DECK.format(header=header, netlist=netlist, root=ROOT, reference=BIAS_REFERENCE,
                               trims=TRIM_SOURCES, steps="".join(steps))
 
 

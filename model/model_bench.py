@@ -15,7 +15,7 @@ import dorail_model as model
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, command_environment, read_columns, run_deck   # noqa: E402
+from measure import BIAS_REFERENCE, MeasureError, command_environment, read_columns, run_deck   # noqa: E402
 from thd import harmonic_distortion                  # noqa: E402
 
 THD_DECK          = ROOT / "benches" / "thd.sp"
@@ -44,16 +44,6 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-REFERENCE = """\
-vdd     vdd     0       {vdd}
-vref    vref    0       {vdd}
-iref    nref    0       10u
-xmr1    nref nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
-xmr2    ibias_src nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
-vib     ibias_src ibias 0
-vpd     pd      0       0
-"""
 
 NETWORK_DECK = """\
 * model_network.sp  R1 R2 C1 C2 of the filter network and its noise
@@ -374,7 +364,7 @@ def ramp(low, high):
 
 
 def write_decks(folder, header, netlist, vdd, devices):
-    common = {"header": header, "netlist": netlist, "root": ROOT, "reference": REFERENCE,
+    common = {"header": header, "netlist": netlist, "root": ROOT, "reference": BIAS_REFERENCE,
               "noise_sweep": NOISE_SWEEP, "step": RAMP_STEP_S}
     low, high = model.NETWORK_FREQ_HZ
     steps = "".join(CHARGE_STEP.format(vcm=vcm, tone=model.TONE_FREQ_HZ, gm=model.GM_FREQ_HZ)
