@@ -4,7 +4,7 @@
 
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import astuple, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -506,6 +506,7 @@ class DevicePoint:
     vbs_v:     float
 
 
+# in the order of Draw's fields, which each draw scales
 @dataclass
 class MismatchSteps:
     pair_n_v:        float    # sigma of each matched pair's gate-referred difference
@@ -567,8 +568,8 @@ def mismatch_steps(folder, points, count):
 
 def mismatch_draws(steps, count, seed):
     rng = np.random.default_rng(seed)
-    normal = rng.standard_normal((count, 5))
-    sigmas = (steps.pair_n_v, steps.pair_p_v, steps.mirror_bottom_v, steps.mirror_top_v, steps.split)
+    sigmas = np.array(astuple(steps))
+    normal = rng.standard_normal((count, sigmas.size))
     return [Draw(*(float(value) for value in row * sigmas)) for row in normal]
 
 
