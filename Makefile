@@ -95,9 +95,11 @@ filter: bench-filter bench-thd bench-step
 
 MAGIC      ?= magic
 MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_TCL  = $(wildcard layout/*.tcl)
+LAYOUT_TCL  = $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
+LAYOUT_GDS  = $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_TCL))
 
-layout: build/layout/dorail_input.gds build/layout/dorail_network.gds
+# Every block script under layout/ draws one leaf cell of the same name.
+layout: $(LAYOUT_GDS)
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first
 # and its absence is the failure.
@@ -140,5 +142,6 @@ PYTHON_EXE ?= python3
 .PHONY: plots
 plots: $(VENV)/.installed layout
 	$(VENV)/bin/python tools/datasheet_plots.py
-	$(PYTHON_EXE) tools/layout_png.py build/layout/dorail_input.gds doc/dorail_input_layout.png
-	$(PYTHON_EXE) tools/layout_png.py build/layout/dorail_network.gds doc/dorail_network_layout.png
+	for gds in $(LAYOUT_GDS); do \
+	  $(PYTHON_EXE) tools/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	done

@@ -8,7 +8,7 @@
 * The op-amp is wired from its leaves so that the four fold currents pass
 * through 0 V sources on their way into the summing stage.
 xbias   vdd 0 ibias pd pdb pbias_tail nbias_tail pbias_casc nbias_casc
-+       pbias_fcs nbias_fcs pbias_ab nbias_ab                       dorail_bias
++       pbias_fcs nbias_fcs iab                                     dorail_bias
 xinput  vdd 0 inp inn nfold_p_in nfold_m_in pfold_p_in pfold_m_in
 +       pbias_tail nbias_tail zgate zgate pd                        dorail_input
 vnfp    nfold_p_in nfold_p  0
@@ -17,7 +17,7 @@ vpfp    pfold_p_in pfold_p  0
 vpfm    pfold_m_in pfold_m  0
 xsum    vdd 0 nfold_p nfold_m pfold_p pfold_m gp gn pbias_casc nbias_casc
 +       pbias_fcs nbias_fcs                                         dorail_summing
-xout    vdd 0 gp gn out pbias_ab nbias_ab pd pdb                    dorail_classab
+xout    vdd 0 gp gn out iab pd pdb                                  dorail_classab
 
 * ------------------------------------------------------------------------------
 * Supplies and stimulus

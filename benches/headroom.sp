@@ -29,14 +29,14 @@ em1g    m1g     0       inp                     0   1
 em2d    m2d     0       xamp.nfold_p            0   1
 em2g    m2g     0       out                     0   1
 ens     ns      0       xamp.xinput.ntail       0   1
-xm1     m1d m1g ns 0    sky130_fd_pr__nfet_01v8_lvt L=1.5 W=15 nf=4
-+       ad='int((4+1)/2) * 15/4 * 0.29' as='int((4+2)/2) * 15/4 * 0.29'
-+       pd='2*int((4+1)/2) * (15/4 + 0.29)' ps='2*int((4+2)/2) * (15/4 + 0.29)'
-+       nrd='0.29 / 15' nrs='0.29 / 15' sa=0 sb=0 sd=0
-xm2     m2d m2g ns 0    sky130_fd_pr__nfet_01v8_lvt L=1.5 W=15 nf=4
-+       ad='int((4+1)/2) * 15/4 * 0.29' as='int((4+2)/2) * 15/4 * 0.29'
-+       pd='2*int((4+1)/2) * (15/4 + 0.29)' ps='2*int((4+2)/2) * (15/4 + 0.29)'
-+       nrd='0.29 / 15' nrs='0.29 / 15' sa=0 sb=0 sd=0
+xm1     m1d m1g ns 0    sky130_fd_pr__nfet_01v8_lvt L=2.1 W=21 nf=6
++       ad='int((6+1)/2) * 21/6 * 0.29' as='int((6+2)/2) * 21/6 * 0.29'
++       pd='2*int((6+1)/2) * (21/6 + 0.29)' ps='2*int((6+2)/2) * (21/6 + 0.29)'
++       nrd='0.29 / 21' nrs='0.29 / 21' sa=0 sb=0 sd=0
+xm2     m2d m2g ns 0    sky130_fd_pr__nfet_01v8_lvt L=2.1 W=21 nf=6
++       ad='int((6+1)/2) * 21/6 * 0.29' as='int((6+2)/2) * 21/6 * 0.29'
++       pd='2*int((6+1)/2) * (21/6 + 0.29)' ps='2*int((6+2)/2) * (21/6 + 0.29)'
++       nrd='0.29 / 21' nrs='0.29 / 21' sa=0 sb=0 sd=0
 
 * M3 and M4, P pair, well tied to the tail
 em3d    m3d     0       xamp.pfold_m            0   1
@@ -92,8 +92,8 @@ let stack_v         = vz_v + vdsat_m5_v + vdsat_m6_v
 let headroom_v      = v(vdd) - stack_v
 
 * class-AB bias stack and floating-source mirrors at VDD/2
-let pbias_ab_v      = v(xamp.pbias_ab)
-let nbias_ab_v      = v(xamp.nbias_ab)
+let pbias_ab_v      = v(xamp.xout.pbias_ab)
+let nbias_ab_v      = v(xamp.xout.nbias_ab)
 let vsg_top_v       = v(vdd) - v(xamp.xsum.ptop)
 let vds_m42_v       = v(xamp.xsum.fcs_n)
 let vds_m42c_v      = v(xamp.xsum.ptop) - v(xamp.xsum.fcs_n)

@@ -8,12 +8,12 @@
 * The op-amp is wired from its leaves as a follower so that the probe can sit
 * between the zener's output zout (driver side, y) and its gate zgate (x).
 xbias   vdd 0 ibias pd pdb pbias_tail nbias_tail pbias_casc nbias_casc
-+       pbias_fcs nbias_fcs pbias_ab nbias_ab                       dorail_bias
++       pbias_fcs nbias_fcs iab                                     dorail_bias
 xinput  vdd 0 inp out nfold_p nfold_m pfold_p pfold_m
 +       pbias_tail nbias_tail zout zgate pd                         dorail_input
 xsum    vdd 0 nfold_p nfold_m pfold_p pfold_m gp gn pbias_casc nbias_casc
 +       pbias_fcs nbias_fcs                                         dorail_summing
-xout    vdd 0 gp gn out pbias_ab nbias_ab pd pdb                    dorail_classab
+xout    vdd 0 gp gn out iab pd pdb                                  dorail_classab
 
 * ------------------------------------------------------------------------------
 * Probe

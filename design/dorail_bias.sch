@@ -10,7 +10,8 @@ T {Reference} 100 -120 0 0 0.6 0.6 {}
 T {Tail source gate} 440 -120 0 0 0.6 0.6 {}
 T {Floating current source gates} 780 -120 0 0 0.6 0.6 {}
 T {Cascode gates} 1460 -120 0 0 0.6 0.6 {}
-T {Class-AB gate stacks} 2140 -120 0 0 0.6 0.6 {}
+T {Class-AB reference} 2140 -120 0 0 0.6 0.6 {}
+T {10 uA, as MB1; the class-AB stage copies it} 2250 590 0 0 0.25 0.25 {}
 T {Power-down} 120 880 0 0 0.6 0.6 {}
 T {opens the reference path} 210 380 0 0 0.25 0.25 {}
 T {2 tail units at 10 uA} 10 595 0 0 0.25 0.25 {}
@@ -22,12 +23,8 @@ T {triode, sets V_SD of M31 M32, balanced against M34 at fs_hot} 1570 130 0 0 0.
 T {M33 density at 5 uA} 1570 290 0 0 0.25 0.25 {}
 T {M37 density at 5 uA} 1910 450 0 0 0.25 0.25 {}
 T {triode, sets V_DS of M35 M36} 1910 590 0 0 0.25 0.25 {}
-T {M39 / 5 at 10 uA} 2250 130 0 0 0.25 0.25 {}
-T {copy of M43, own well} 2250 290 0 0 0.25 0.25 {}
-T {copy of M44} 2590 450 0 0 0.25 0.25 {}
-T {M40 / 5 at 10 uA, for 80 uA with its CLM} 2590 590 0 0 0.25 0.25 {}
-N 60 -20 2960 -20 {lab=vdd}
-N 60 680 2960 680 {lab=vss}
+N 60 -20 2440 -20 {lab=vdd}
+N 60 680 2440 680 {lab=vss}
 N 200 340 200 410 {lab=ibias}
 N 100 440 160 440 {lab=pdb}
 N 200 440 320 440 {lab=vss}
@@ -58,11 +55,9 @@ N 540 350 540 530 {lab=pbias_tail}
 N 540 350 600 350 {lab=pbias_tail}
 N 580 30 1180 30 {lab=pbias_tail}
 N 1180 30 1860 30 {lab=pbias_tail}
-N 1860 30 2540 30 {lab=pbias_tail}
 N 880 160 1180 160 {lab=pbias_fcs}
 N 1180 100 1180 160 {lab=pbias_fcs}
 N 1860 30 1860 100 {lab=pbias_tail}
-N 2540 30 2540 100 {lab=pbias_tail}
 N 540 560 660 560 {lab=vss}
 N 540 590 540 680 {lab=vss}
 N 880 -20 880 70 {lab=vdd}
@@ -114,41 +109,12 @@ N 1900 420 2020 420 {lab=vss}
 N 1900 450 1900 530 {lab=nbrep}
 N 1900 560 2020 560 {lab=vss}
 N 1900 590 1900 680 {lab=vss}
-N 2240 -20 2240 70 {lab=vdd}
-N 2240 100 2360 100 {lab=vdd}
-N 2200 100 2200 160 {lab=pab}
-N 2200 160 2240 160 {lab=pab}
-N 2240 130 2240 160 {lab=pab}
-N 2240 160 2240 200 {lab=pab}
-N 2240 200 2240 230 {lab=pab}
-N 2240 200 2360 200 {lab=pab}
-N 2360 200 2360 260 {lab=pab}
-N 2240 260 2360 260 {lab=pab}
-N 2200 260 2200 310 {lab=pbias_ab}
-N 2200 310 2240 310 {lab=pbias_ab}
-N 2240 290 2240 310 {lab=pbias_ab}
-N 2240 310 2240 350 {lab=pbias_ab}
-N 2240 350 2240 530 {lab=pbias_ab}
-N 2240 350 2300 350 {lab=pbias_ab}
+N 2240 350 2240 530 {lab=iab}
+N 2240 350 2300 350 {lab=iab}
 N 2240 560 2360 560 {lab=vss}
 N 2240 590 2240 680 {lab=vss}
-N 2580 -20 2580 70 {lab=vdd}
-N 2580 100 2700 100 {lab=vdd}
-N 2580 130 2580 350 {lab=nbias_ab}
-N 2580 350 2580 370 {lab=nbias_ab}
-N 2580 370 2580 390 {lab=nbias_ab}
-N 2580 350 2640 350 {lab=nbias_ab}
-N 2540 370 2540 420 {lab=nbias_ab}
-N 2540 370 2580 370 {lab=nbias_ab}
-N 2580 420 2700 420 {lab=vss}
-N 2580 450 2580 500 {lab=nab}
-N 2580 500 2580 530 {lab=nab}
-N 2540 500 2540 560 {lab=nab}
-N 2540 500 2580 500 {lab=nab}
-N 2580 560 2700 560 {lab=vss}
-N 2580 590 2580 680 {lab=vss}
-N 60 980 1540 980 {lab=vdd}
-N 60 1680 1540 1680 {lab=vss}
+N 60 980 1260 980 {lab=vdd}
+N 60 1680 1260 1680 {lab=vss}
 N 220 980 220 1070 {lab=vdd}
 N 220 1100 340 1100 {lab=vdd}
 N 180 1100 180 1320 {lab=pd}
@@ -164,18 +130,14 @@ N 460 1100 460 1320 {lab=pdb}
 N 460 1030 460 1100 {lab=pdb}
 N 460 1030 740 1030 {lab=pdb}
 N 740 1030 1020 1030 {lab=pdb}
-N 1020 1030 1300 1030 {lab=pdb}
 N 740 1030 740 1100 {lab=pdb}
 N 1020 1030 1020 1100 {lab=pdb}
-N 1300 1030 1300 1100 {lab=pdb}
 N 180 1630 460 1630 {lab=pd}
 N 460 1630 740 1630 {lab=pd}
 N 740 1630 1020 1630 {lab=pd}
-N 1020 1630 1300 1630 {lab=pd}
 N 460 1560 460 1630 {lab=pd}
 N 740 1560 740 1630 {lab=pd}
 N 1020 1560 1020 1630 {lab=pd}
-N 1300 1560 1300 1630 {lab=pd}
 N 500 980 500 1070 {lab=vdd}
 N 500 1100 620 1100 {lab=vdd}
 N 500 1130 500 1190 {lab=pbias_tail}
@@ -194,12 +156,6 @@ N 1060 1130 1060 1190 {lab=pbias_casc}
 N 1060 1470 1060 1530 {lab=nbias_casc}
 N 1060 1560 1180 1560 {lab=vss}
 N 1060 1590 1060 1680 {lab=vss}
-N 1340 980 1340 1070 {lab=vdd}
-N 1340 1100 1460 1100 {lab=vdd}
-N 1340 1130 1340 1190 {lab=pbias_ab}
-N 1340 1470 1340 1530 {lab=nbias_ab}
-N 1340 1560 1460 1560 {lab=vss}
-N 1340 1590 1340 1680 {lab=vss}
 C {devices/iopin.sym} -440 40 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -440 80 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} -440 120 0 0 {name=p3 lab=ibias sim_pinnumber=3}
@@ -211,8 +167,7 @@ C {devices/iopin.sym} -440 320 0 0 {name=p8 lab=pbias_casc sim_pinnumber=8}
 C {devices/iopin.sym} -440 360 0 0 {name=p9 lab=nbias_casc sim_pinnumber=9}
 C {devices/iopin.sym} -440 400 0 0 {name=p10 lab=pbias_fcs sim_pinnumber=10}
 C {devices/iopin.sym} -440 440 0 0 {name=p11 lab=nbias_fcs sim_pinnumber=11}
-C {devices/iopin.sym} -440 480 0 0 {name=p12 lab=pbias_ab sim_pinnumber=12}
-C {devices/iopin.sym} -440 520 0 0 {name=p13 lab=nbias_ab sim_pinnumber=13}
+C {devices/iopin.sym} -440 480 0 0 {name=p12 lab=iab sim_pinnumber=12}
 C {devices/lab_pin.sym} 60 -20 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 60 680 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 180 440 0 0 {name=MB0
@@ -347,24 +302,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 560 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 100 0 0 {name=MB12
-W=30
-L=1
-nf=3
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2360 100 0 1 {name=l27 lab=vdd}
-C {devices/lab_wire.sym} 2360 230 0 1 {name=l28 sig_type=std_logic lab=pab}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 260 0 0 {name=MB13
-W=10
-L=0.35
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2300 350 0 1 {name=l29 lab=pbias_ab}
-C {sky130_fd_pr/nfet_01v8.sym} 2220 560 0 0 {name=MB14
+C {devices/lab_pin.sym} 2300 350 0 1 {name=l29 lab=iab}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 560 0 0 {name=MB30
 W=20
 L=2
 nf=2
@@ -372,32 +311,6 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 560 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 100 0 0 {name=MB17
-W=80
-L=2
-nf=2
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2700 100 0 1 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 2640 350 0 1 {name=l32 lab=nbias_ab}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 420 0 0 {name=MB16
-W=4
-L=0.5
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2700 420 0 1 {name=l33 lab=vss}
-C {devices/lab_wire.sym} 2580 490 0 1 {name=l34 sig_type=std_logic lab=nab}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 560 0 0 {name=MB15
-W=16
-L=0.5
-nf=4
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 2700 560 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 60 980 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 60 1680 0 0 {name=l57 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MB18
@@ -472,21 +385,3 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1470 0 1 {name=l49 lab=nbias_casc}
 C {devices/lab_pin.sym} 1180 1560 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1100 0 0 {name=MB27
-W=1
-L=0.15
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1100 0 1 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 1340 1190 0 1 {name=l52 lab=pbias_ab}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1560 0 0 {name=MB23
-W=1
-L=0.15
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1340 1470 0 1 {name=l53 lab=nbias_ab}
-C {devices/lab_pin.sym} 1460 1560 0 1 {name=l54 lab=vss}

@@ -46,10 +46,7 @@ L 7 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=nbias_fcs dir=inout}
 T {nbias_fcs} 75 -4 0 1 0.2 0.2 {}
 L 7 80 20 100 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=pbias_ab dir=inout}
-T {pbias_ab} 75 16 0 1 0.2 0.2 {}
-L 7 80 40 100 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=nbias_ab dir=inout}
-T {nbias_ab} 75 36 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=iab dir=inout}
+T {iab} 75 16 0 1 0.2 0.2 {}
 T {@symname} -80 -110 0 0 0.3 0.3 {}
 T {@name} -80 85 0 0 0.2 0.2 {}

@@ -21,6 +21,17 @@ T {Output devices} 1520 40 0 0 0.6 0.6 {}
 T {5 x MB12, L 1 um for V_SG above 0.3 V at ff_hot} 1530 235 0 0 0.25 0.25 {}
 T {5 x MB15, saturated at 0.1 V} 1530 435 0 0 0.25 0.25 {}
 T {wire estimate} 1930 360 0 0 0.25 0.25 {}
+T {Class-AB bias copies} -250 700 0 0 0.6 0.6 {}
+T {takes the 10 uA reference} 50 900 0 0 0.25 0.25 {}
+T {of the bias network} 50 915 0 0 0.25 0.25 {}
+T {copy of MB31} 350 900 0 0 0.25 0.25 {}
+T {copies the bias network's MB1} 350 1390 0 0 0.25 0.25 {}
+T {M39 / 5 at 10 uA} 650 950 0 0 0.25 0.25 {}
+T {copy of M43, own well} 650 1110 0 0 0.25 0.25 {}
+T {copy of M44} 990 1270 0 0 0.25 0.25 {}
+T {M40 / 5 at 10 uA, for 80 uA with its CLM} 990 1410 0 0 0.25 0.25 {}
+T {Power-down} 1160 700 0 0 0.6 0.6 {}
+T {keeps MB17 MB32 off} 1250 950 0 0 0.25 0.25 {}
 N -300 0 0 0 {lab=vdd}
 N 0 0 1500 0 {lab=vdd}
 N 0 0 0 70 {lab=vdd}
@@ -61,15 +72,83 @@ N 1500 430 1500 600 {lab=vss}
 N -300 600 0 600 {lab=vss}
 N 0 600 1500 600 {lab=vss}
 N 1500 600 1900 600 {lab=vss}
+N -300 800 1700 800 {lab=vdd}
+N -300 1500 1700 1500 {lab=vss}
+N 0 800 0 890 {lab=vdd}
+N -100 920 0 920 {lab=vdd}
+N 40 850 40 920 {lab=iab}
+N 40 920 40 980 {lab=iab}
+N 0 950 0 980 {lab=iab}
+N -300 980 0 980 {lab=iab}
+N 0 980 40 980 {lab=iab}
+N 40 850 340 850 {lab=iab}
+N 340 850 940 850 {lab=iab}
+N 300 800 300 890 {lab=vdd}
+N 200 920 300 920 {lab=vdd}
+N 340 850 340 920 {lab=iab}
+N 300 950 300 1320 {lab=nabref}
+N 300 1320 300 1350 {lab=nabref}
+N 300 1320 340 1320 {lab=nabref}
+N 340 1320 340 1380 {lab=nabref}
+N 340 1380 340 1450 {lab=nabref}
+N 340 1450 600 1450 {lab=nabref}
+N 200 1380 300 1380 {lab=vss}
+N 300 1410 300 1500 {lab=vss}
+N 640 800 640 890 {lab=vdd}
+N 640 920 760 920 {lab=vdd}
+N 600 920 600 980 {lab=pab}
+N 600 980 640 980 {lab=pab}
+N 640 950 640 980 {lab=pab}
+N 640 980 640 1020 {lab=pab}
+N 640 1020 640 1050 {lab=pab}
+N 640 1020 760 1020 {lab=pab}
+N 760 1020 760 1080 {lab=pab}
+N 640 1080 760 1080 {lab=pab}
+N 600 1080 600 1130 {lab=pbias_ab}
+N 600 1130 640 1130 {lab=pbias_ab}
+N 640 1110 640 1130 {lab=pbias_ab}
+N 640 1130 640 1170 {lab=pbias_ab}
+N 640 1170 640 1350 {lab=pbias_ab}
+N 640 1170 700 1170 {lab=pbias_ab}
+N 600 1380 600 1450 {lab=nabref}
+N 640 1380 760 1380 {lab=vss}
+N 640 1410 640 1500 {lab=vss}
+N 980 800 980 890 {lab=vdd}
+N 980 920 1100 920 {lab=vdd}
+N 940 850 940 920 {lab=iab}
+N 980 950 980 1170 {lab=nbias_ab}
+N 980 1170 980 1190 {lab=nbias_ab}
+N 980 1190 980 1210 {lab=nbias_ab}
+N 980 1170 1040 1170 {lab=nbias_ab}
+N 940 1190 940 1240 {lab=nbias_ab}
+N 940 1190 980 1190 {lab=nbias_ab}
+N 980 1240 1100 1240 {lab=vss}
+N 980 1270 980 1320 {lab=nab}
+N 980 1320 980 1350 {lab=nab}
+N 940 1320 940 1380 {lab=nab}
+N 940 1320 980 1320 {lab=nab}
+N 980 1380 1100 1380 {lab=vss}
+N 980 1410 980 1500 {lab=vss}
+N 1240 800 1240 890 {lab=vdd}
+N 1240 920 1340 920 {lab=vdd}
+N 1140 920 1200 920 {lab=pdb}
+N 1240 950 1240 1010 {lab=iab}
+N 1500 800 1500 890 {lab=vdd}
+N 1500 920 1600 920 {lab=vdd}
+N 1400 920 1460 920 {lab=pdb}
+N 1500 950 1500 1010 {lab=pbias_ab}
+N 1400 1380 1460 1380 {lab=pd}
+N 1500 1290 1500 1350 {lab=nbias_ab}
+N 1500 1410 1500 1500 {lab=vss}
+N 1500 1380 1600 1380 {lab=vss}
 C {devices/iopin.sym} -300 0 0 1 {name=p1 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -300 600 0 1 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/iopin.sym} -300 200 0 1 {name=p3 lab=gp sim_pinnumber=3}
 C {devices/iopin.sym} -300 400 0 1 {name=p4 lab=gn sim_pinnumber=4}
 C {devices/iopin.sym} 2000 300 0 0 {name=p5 lab=out sim_pinnumber=5}
-C {devices/iopin.sym} -300 300 0 1 {name=p6 lab=pbias_ab sim_pinnumber=6}
-C {devices/iopin.sym} -300 -60 0 1 {name=p7 lab=nbias_ab sim_pinnumber=7}
-C {devices/iopin.sym} -300 500 0 1 {name=p8 lab=pd sim_pinnumber=8}
-C {devices/iopin.sym} -300 100 0 1 {name=p9 lab=pdb sim_pinnumber=9}
+C {devices/lab_pin.sym} -300 300 0 0 {name=l9 lab=pbias_ab}
+C {devices/iopin.sym} -300 500 0 1 {name=p8 lab=pd sim_pinnumber=7}
+C {devices/iopin.sym} -300 100 0 1 {name=p9 lab=pdb sim_pinnumber=8}
 C {sky130_fd_pr/pfet_01v8.sym} -20 100 0 0 {name=M45
 W=1
 L=0.15
@@ -125,3 +204,112 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l8 lab=vss}
 C {devices/capa.sym} 1900 330 0 0 {name=CW_out value=10f m=1}
+C {devices/lab_pin.sym} -300 800 0 0 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} -300 1500 0 0 {name=l11 lab=vss}
+C {devices/iopin.sym} -300 980 0 1 {name=p6 lab=iab sim_pinnumber=6}
+C {sky130_fd_pr/pfet_01v8.sym} 20 920 0 1 {name=MB31
+W=80
+L=2
+nf=2
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -100 920 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 320 920 0 1 {name=MB32
+W=80
+L=2
+nf=2
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 200 920 0 0 {name=l13 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1380 0 1 {name=MB33
+W=20
+L=2
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 200 1380 0 0 {name=l14 lab=vss}
+C {devices/lab_wire.sym} 300 1200 0 1 {name=l15 sig_type=std_logic lab=nabref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 920 0 0 {name=MB12
+W=30
+L=1
+nf=3
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 760 920 0 1 {name=l16 lab=vdd}
+C {devices/lab_wire.sym} 760 1050 0 1 {name=l17 sig_type=std_logic lab=pab}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1080 0 0 {name=MB13
+W=10
+L=0.35
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 700 1170 0 1 {name=l18 lab=pbias_ab}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1380 0 0 {name=MB14
+W=20
+L=2
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 760 1380 0 1 {name=l19 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 960 920 0 0 {name=MB17
+W=80
+L=2
+nf=2
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 920 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 1040 1170 0 1 {name=l21 lab=nbias_ab}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1240 0 0 {name=MB16
+W=4
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1240 0 1 {name=l22 lab=vss}
+C {devices/lab_wire.sym} 980 1310 0 1 {name=l23 sig_type=std_logic lab=nab}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1380 0 0 {name=MB15
+W=16
+L=0.5
+nf=4
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1380 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 920 0 0 {name=MB34
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1340 920 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1140 920 0 0 {name=l26 lab=pdb}
+C {devices/lab_pin.sym} 1240 1010 0 1 {name=l27 lab=iab}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 920 0 0 {name=MB27
+W=1
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 920 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 1400 920 0 0 {name=l29 lab=pdb}
+C {devices/lab_pin.sym} 1500 1010 0 1 {name=l30 lab=pbias_ab}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1380 0 0 {name=MB23
+W=1
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1380 0 0 {name=l31 lab=pd}
+C {devices/lab_pin.sym} 1500 1290 0 1 {name=l32 lab=nbias_ab}
+C {devices/lab_pin.sym} 1600 1380 0 1 {name=l33 lab=vss}

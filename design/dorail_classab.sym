@@ -28,11 +28,8 @@ L 7 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=out dir=inout}
 T {out} -75 36 0 0 0.2 0.2 {}
 L 7 80 -40 100 -40 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=pbias_ab dir=inout}
-T {pbias_ab} 75 -44 0 1 0.2 0.2 {}
-L 7 80 -20 100 -20 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=nbias_ab dir=inout}
-T {nbias_ab} 75 -24 0 1 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=iab dir=inout}
+T {iab} 75 -44 0 1 0.2 0.2 {}
 L 7 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=pd dir=inout}
 T {pd} 75 -4 0 1 0.2 0.2 {}

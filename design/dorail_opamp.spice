@@ -8,7 +8,7 @@
 * Bias
 * ------------------------------------------------------------------------------
 xbias   vdd vss ibias pd pdb pbias_tail nbias_tail pbias_casc nbias_casc
-+       pbias_fcs nbias_fcs pbias_ab nbias_ab                       dorail_bias
++       pbias_fcs nbias_fcs iab                                     dorail_bias
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -21,6 +21,6 @@ xinput  vdd vss inp inn nfold_p nfold_m pfold_p pfold_m pbias_tail nbias_tail
 * ------------------------------------------------------------------------------
 xsum    vdd vss nfold_p nfold_m pfold_p pfold_m gp gn pbias_casc nbias_casc
 +       pbias_fcs nbias_fcs                                         dorail_summing
-xout    vdd vss gp gn out pbias_ab nbias_ab pd pdb                  dorail_classab
+xout    vdd vss gp gn out iab pd pdb                                dorail_classab
 
 .ends dorail_opamp

@@ -118,3 +118,7 @@ With the N pair at a sixth of its width (the fault n_pair_finger_width), the mod
 ## 27 Phase margin of 50 deg at the crossing ss_rc_low
 
 With both summing mirrors at twice their area (note 24), `make crossings` on commit 9a42244 read a phase margin of 50.1 deg at ss_rc_low (ss devices, 1.62 V, -40 C, resistors and capacitors low), against 56.3 deg before and the specification's 55 deg; the five corners kept 60.5 deg or more. At that crossing the Miller capacitors are smallest and gm largest, so the crossing is highest (30.9 MHz), and the top mirror's pole, halved by its larger devices, sits about twice above it. The bottom mirror's pole is far higher, and at twice its area it costs no phase there (56.3 deg). A longer nulling resistor gave the phase back but spread the crossing over the tone's range past 25% at ss_hot, a top mirror at 1.17 times its area already left 54.96 deg, and a narrower M42C on the top mirror's input node gave back only 0.2 deg (records thd_mismatch_tail A to C under `doc/attempts`). The top mirror went back to W 192 L 0.5 um, and the bottom mirror stays at W 136 L 0.7 um. The 200 samples at ss_cold then read -56.02 dBc at worst (sample 121), mean -60.88 dBc, sigma 1.24 dB, which meets thd_mismatch_tail by 1.0 dB but not the aim of 1.5 dB.
+
+## 28 Headroom copies of the N pair left at their old size
+
+The headroom bench reads the V_DSsat of M1 and M2 from copies of the kit device biased at their nets, because the extracted input stage renumbers its devices. When the N pair went to W 21 L 2.1 um (note 23) the copies stayed at W 15 L 1.5 um (nf 4), so input_pair_margin came from a device that was no longer drawn: 0.621 V at ss_cold against 0.612 V with copies of the drawn size (`signoff sim signoff/dorail.toml headroom --corner ss_cold`). The copies now have the schematic's size, and the other corners moved by 0.1 mV or less.
