@@ -20,7 +20,6 @@ T {more spreads the crossing at ss_hot} 790 435 0 0 0.25 0.25 {}
 T {Output devices} 1520 40 0 0 0.6 0.6 {}
 T {5 x MB12, L 1 um for V_SG above 0.3 V at ff_hot} 1530 235 0 0 0.25 0.25 {}
 T {5 x MB15, saturated at 0.1 V} 1530 435 0 0 0.25 0.25 {}
-T {wire estimate} 1930 360 0 0 0.25 0.25 {}
 T {Class-AB bias copies} -250 700 0 0 0.6 0.6 {}
 T {takes the 10 uA reference} 50 900 0 0 0.25 0.25 {}
 T {of the bias network} 50 915 0 0 0.25 0.25 {}
@@ -58,7 +57,6 @@ N 1230 300 1500 300 {lab=out}
 N 1500 230 1500 370 {lab=out}
 N 1500 300 1900 300 {lab=out}
 N 1900 300 2000 300 {lab=out}
-N 1900 360 1900 600 {lab=vss}
 N 300 330 300 400 {lab=gn}
 N 700 330 700 400 {lab=gn}
 N -300 400 1000 400 {lab=gn}
@@ -71,7 +69,6 @@ N 0 530 0 600 {lab=vss}
 N 1500 430 1500 600 {lab=vss}
 N -300 600 0 600 {lab=vss}
 N 0 600 1500 600 {lab=vss}
-N 1500 600 1900 600 {lab=vss}
 N -300 800 1700 800 {lab=vdd}
 N -300 1500 1700 1500 {lab=vss}
 N 0 800 0 890 {lab=vdd}
@@ -203,7 +200,6 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l8 lab=vss}
-C {devices/capa.sym} 1900 330 0 0 {name=CW_out value=10f m=1}
 C {devices/lab_pin.sym} -300 800 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} -300 1500 0 0 {name=l11 lab=vss}
 C {devices/iopin.sym} -300 980 0 1 {name=p6 lab=iab sim_pinnumber=6}

@@ -1,0 +1,423 @@
+# ==============================================================================
+# dorail_classab.tcl  layout of the class-AB output stage and its bias copies
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Unit table
+# ------------------------------------------------------------------------------
+# Rows read left to right, "-" leaves a gap and "|" the room for two wells. A
+# trailing * turns a unit's source to the right. The bias copies MB15 and MB12
+# have one unit for every five of M40 and M39, spread along the same row, so
+# that the quiescent current follows gradients across the output array. Each
+# power-down switch sits at the end of the row whose gates it pulls.
+
+set m40_half {M40 M40 MB15 M40 M40 M40 M40 M40 MB15 M40 M40 M40}
+set m39_row  {DP M39 M39 M39 MB12 M39 M39 M39 M39 M39 MB12*
+              M39* M39* M39* M39* MB12* M39* M39* M39* DP*}
+
+proc mirrored {dummy half} {
+    set row [list $dummy {*}$half]
+    foreach unit [lreverse $half] { lappend row ${unit}* }
+    lappend row ${dummy}*
+    return $row
+}
+
+set output_n_row [mirrored DN $m40_half]
+set control_n_row {MB23 M46 - M44 MB16 - MB33 MB14* MB14 MB33*}
+set control_p_row {M43 | MB13}
+set output_p_row [concat $m39_row - M45 MB27 MB34]
+set mirror_p_row {MB17 MB32 MB31 MB31* MB32* MB17*}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# One unit is one kit device cell. w is the finger width and nf the fingers of
+# a unit, so the schematic's W is w * nf * units. Nets are drain, gate, source.
+
+array set device {
+    M39   {pfet_01v8_lvt  10  1     1  out       gp        vdd}
+    MB12  {pfet_01v8_lvt  10  1     1  pab       pab       vdd}
+    DP    {pfet_01v8_lvt  10  1     1  vdd       vdd       vdd}
+    M45   {pfet_01v8      1   0.15  1  gp        pdb       vdd}
+    MB27  {pfet_01v8      1   0.15  1  pbias_ab  pdb       vdd}
+    MB34  {pfet_01v8      1   0.15  1  iab       pdb       vdd}
+    MB31  {pfet_01v8      40  2     1  iab       iab       vdd}
+    MB32  {pfet_01v8      40  2     1  nabref    iab       vdd}
+    MB17  {pfet_01v8      40  2     1  nbias_ab  iab       vdd}
+    M43   {pfet_01v8_lvt  10  0.35  1  gn        pbias_ab  gp}
+    MB13  {pfet_01v8_lvt  10  0.35  1  pbias_ab  pbias_ab  pab}
+    M40   {nfet_01v8_lvt  4   0.5   1  out       gn        vss}
+    MB15  {nfet_01v8_lvt  4   0.5   1  nab       nab       vss}
+    DN    {nfet_01v8_lvt  4   0.5   1  vss       vss       vss}
+    M44   {nfet_01v8_lvt  4   0.5   1  gp        nbias_ab  gn}
+    MB16  {nfet_01v8_lvt  4   0.5   1  nbias_ab  nbias_ab  nab}
+    MB33  {nfet_01v8      10  2     1  nabref    nabref    vss}
+    MB14  {nfet_01v8      10  2     1  pbias_ab  nabref    vss}
+    M46   {nfet_01v8      1   0.15  1  gn        pd        vss}
+    MB23  {nfet_01v8      1   0.15  1  nbias_ab  pd        vss}
+}
+
+# Miller and crossing capacitors, bottom to top: side, top plate, bottom plate
+set cap_column {
+    CM2  25.75  gn  mill
+    CM1  17.5   gp  mill
+    CC   22     gp  gn
+}
+
+# ------------------------------------------------------------------------------
+# Drawing rules
+# ------------------------------------------------------------------------------
+
+set unit_gap     0.6     ;# diffusion to diffusion between units
+set group_gap    3.0     ;# before a unit group after "-"
+set tap_gap      1.4     ;# diffusion to diffusion across a column of well taps
+set track_width  0.4
+set track_pitch  1.0
+set track_clear  1.0     ;# diffusion or gate contact to the first track
+set ring_margin  1.5     ;# tracks and devices to the guard ring centre
+set ring_gap     4.0     ;# between guard rings
+set row_gap      1.0     ;# between the tracks of two rows in one ring
+set bus_pitch    1.2
+set bus_width    0.4
+set block_gap    3.0     ;# bus to the capacitor column
+
+set plate_gap    2.0     ;# between bottom plates of other nets
+set mill_gap     1.3     ;# between the two plates on mill, bridged in metal 3 (capm.2b)
+set strap_width  1.0     ;# top plate straps in metal 4
+set res_width    1.0
+set res_length   4.0
+set res_end      3.08    ;# resistor centre to its end contacts
+set res_reach    4.16    ;# resistor centre to the outer edge of its end contacts
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+# grid, rect, hstrap, vstrap, via, kind, tap_types, iota, add_track, unit_cell,
+# guard_ring and the gate-contact offsets
+source layout/draw.tcl
+
+proc place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+# metal 1 to metal 4, each on its minimum area
+proc rise {x y} {
+    via via1 $x $y
+    via via2 $x $y
+    via m3 $x $y 0.5 0.5
+    via via3 $x $y
+}
+
+# span of each bus line
+proc reach {net y} {
+    global bus_low bus_high
+    if {![info exists bus_low($net)] || $y < $bus_low($net)}   { set bus_low($net) $y }
+    if {![info exists bus_high($net)] || $y > $bus_high($net)} { set bus_high($net) $y }
+}
+
+# kit MIM cell, from its origin
+proc plate_half_w {side} { return [expr {$side / 2.0 + 0.93}] }
+proc plate_half_h {side} { return [expr {$side / 2.0 + 0.2}] }
+proc top_left {side}     { return [expr {-$side / 2.0 - 0.73}] }
+
+# ------------------------------------------------------------------------------
+# Row of units
+# ------------------------------------------------------------------------------
+# The row's source and drain tracks start at y_floor, and its diffusions sit
+# above them. Source and drain columns drop in metal 1 to those tracks, gate
+# contacts rise to the tracks above the row. Taps is none, column (well taps
+# after each unit) or row (well taps over the gate contacts). Returns the
+# row's extent {x1 y1 x2 y2} with its tracks; a "|" records its x in wells.
+
+proc place_row {units x_left y_floor {taps none}} {
+    global device unit_gap group_gap tap_gap track_width track_pitch track_clear
+    global ring_margin ring_gap pad_low pad_high shift wells
+
+    set first [lsearch -not -regexp $units {^[-|]$}]
+    lassign $device([string trimright [lindex $units $first] *]) row_type
+    lassign [tap_types $row_type] tap contact
+
+    # nets of the row, in order of first use
+    set sd_nets {}
+    set gate_nets {}
+    foreach entry $units {
+        if {$entry in {- |}} continue
+        lassign $device([string trimright $entry *]) type w l nf drain gate source
+        foreach net [list $source $drain] {
+            if {$net ni $sd_nets} { lappend sd_nets $net }
+        }
+        if {$gate ni $gate_nets} { lappend gate_nets $gate }
+    }
+
+    set y_bottom [expr {$y_floor + $track_clear + [llength $sd_nets] * $track_pitch}]
+    set pad_top 0
+    foreach entry $units {
+        if {$entry in {- |}} continue
+        lassign $device([string trimright $entry *]) type w
+        set pad_top [expr {max($pad_top, $w + $pad_high([kind $type]))}]
+    }
+    set pad_top [expr {$y_bottom + $pad_top}]
+
+    foreach net $sd_nets index [iota [llength $sd_nets]] {
+        set sd_y($net) [expr {$y_bottom - $track_clear - $index * $track_pitch - $track_width / 2.0}]
+    }
+    foreach net $gate_nets index [iota [llength $gate_nets]] {
+        set gate_y($net) [expr {$pad_top + $track_clear + $index * $track_pitch + $track_width / 2.0}]
+    }
+
+    # units
+    set x $x_left
+    set wells {}
+    foreach entry $units {
+        if {$entry eq "-"} { set x [expr {$x + $group_gap}]; continue }
+        if {$entry eq "|"} {
+            set x [expr {$x - $unit_gap + $ring_margin}]
+            lappend wells $x
+            set x [expr {$x + $ring_gap + $ring_margin}]
+            continue
+        }
+        set name [string trimright $entry *]
+        set flipped [expr {$entry ne $name}]
+        lassign $device($name) type w l nf drain gate source
+        set pitch [expr {$l + 0.29}]
+        set half [expr {$nf * $pitch / 2.0 + 0.145}]
+        set x0 [expr {$x + $half}]
+        place [unit_cell $name] $x0 [expr {$y_bottom + $w / 2.0 + $shift([kind $type])}]
+
+        # source and drain columns
+        for {set column 0} {$column <= $nf} {incr column} {
+            set cx [expr {$x0 + ($column - $nf / 2.0) * $pitch}]
+            set net [expr {($column % 2 == 0) != $flipped ? $source : $drain}]
+            set ty $sd_y($net)
+            vstrap m1 $cx [expr {$ty - $track_width / 2.0}] [expr {$y_bottom + 0.1}] 0.23
+            via via1 $cx $ty 0.26 $track_width
+        }
+
+        # gate contacts
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set gx [expr {$x0 + ($finger - ($nf - 1) / 2.0) * $pitch}]
+            set ty $gate_y($gate)
+            vstrap m1 $gx [expr {$y_bottom + $w + $pad_low([kind $type])}] [expr {$ty + $track_width / 2.0}] 0.26
+            via via1 $gx $ty 0.26 $track_width
+        }
+
+        # The 40 um units are more than 15 um from the ring at their centre
+        # (LU.3), so a column of taps follows each of them.
+        if {$taps eq "column"} {
+            set tap_x [expr {$x0 + $half + $tap_gap / 2.0}]
+            vstrap $tap $tap_x $y_bottom [expr {$y_bottom + $w}] 0.41
+            box values [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um \
+                       [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um
+            sky130::draw_contact 0 [expr {$w - 0.4}] 0 0.08 0.17 $tap $contact li vert
+            set x [expr {$x0 + $half + $tap_gap}]
+        } else {
+            set x [expr {$x0 + $half + $unit_gap}]
+        }
+    }
+
+    # Long rows sit too far from the ring for LU.2 and LU.3, so taps run in the
+    # clear band above the gate contacts.
+    if {$taps eq "row"} {
+        set tap_y [expr {$pad_top + 0.5}]
+        hstrap $tap $x_left $x $tap_y 0.41
+        box values [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um \
+                   [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um
+        sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 $tap $contact li horz
+    }
+
+    foreach net $sd_nets   { add_track $net $sd_y($net) }
+    foreach net $gate_nets { add_track $net $gate_y($net) }
+    set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
+    return [list $x_left $y_floor $x $y_high]
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+# The kit's generator leaves the box in the cell it drew, so every cell is
+# made before the top cell is opened.
+foreach name [array names device] { unit_cell $name }
+foreach {name side top bottom} $cap_column {
+    set cap($name) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+}
+set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+                  w $res_width l $res_length guard 0]
+
+load dorail_classab
+box values 0 0 0 0
+snap internal
+
+set x_left 0.0
+set ring_left [expr {$x_left - $ring_margin}]
+
+# output NMOS and the lower half of the control in one substrate ring on vss
+set nmos_low 0.0
+set extent [place_row $output_n_row $x_left [expr {$nmos_low + $ring_margin}] row]
+set extent [place_row $control_n_row $x_left [expr {[lindex $extent 3] + $row_gap}] row]
+set right_edge [lindex $extent 2]
+set nmos_high [expr {[lindex $extent 3] + $ring_margin}]
+
+# M43 in a well on gp beside its copy MB13 in a well on pab, between the
+# output devices
+set control_low [expr {$nmos_high + $ring_gap}]
+set extent [place_row $control_p_row $x_left [expr {$control_low + $ring_margin}]]
+set control_high [expr {[lindex $extent 3] + $ring_margin}]
+set split_left  [lindex $wells 0]
+set split_right [expr {$split_left + $ring_gap}]
+set control_right [expr {[lindex $extent 2] - $unit_gap + $ring_margin}]
+
+# output PMOS with its switches, and the reference mirror above, in a well on vdd
+set pmos_low [expr {$control_high + $ring_gap}]
+set extent [place_row $output_p_row $x_left [expr {$pmos_low + $ring_margin}] row]
+set right_edge [expr {max($right_edge, [lindex $extent 2])}]
+set extent [place_row $mirror_p_row $x_left [expr {[lindex $extent 3] + $row_gap}] column]
+set right_edge [expr {max($right_edge, [lindex $extent 2])}]
+set pmos_high [expr {[lindex $extent 3] + $ring_margin}]
+
+set ring_right [expr {$right_edge + $ring_margin}]
+guard_ring n $ring_left    $nmos_low    $ring_right    $nmos_high
+guard_ring p $ring_left    $control_low $split_left    $control_high
+guard_ring p $split_right  $control_low $control_right $control_high
+guard_ring p $ring_left    $pmos_low    $ring_right    $pmos_high
+
+# each ring meets its net's track on its left side
+foreach {net x low high} [list vss $ring_left $nmos_low $nmos_high \
+                               gp  $ring_left $control_low $control_high \
+                               pab $split_right $control_low $control_high \
+                               vdd $ring_left $pmos_low $pmos_high] {
+    foreach y [dict get $tracks $net] {
+        if {$y > $low && $y < $high} { via via1 $x $y 0.26 $track_width }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Bus
+# ------------------------------------------------------------------------------
+# One metal 3 line per net right of the rings. Every track runs from the left
+# side of its ring to its net's line. gn, gp and out come last, next to the
+# capacitors, to keep their straps short.
+
+set bus_nets {vdd vss iab pd pdb nabref pab nab pbias_ab nbias_ab out gn gp}
+set bus_left [expr {$ring_right + 2.0}]
+foreach net $bus_nets index [iota [llength $bus_nets]] {
+    set bus_x($net) [expr {$bus_left + $index * $bus_pitch}]
+}
+set bus_right [expr {$bus_left + ([llength $bus_nets] - 1) * $bus_pitch}]
+
+foreach net $bus_nets {
+    foreach y [dict get $tracks $net] {
+        hstrap m2 $ring_left [expr {$bus_x($net) + $bus_width / 2.0}] $y $track_width
+        via via2 $bus_x($net) $y
+        reach $net $y
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Nulling resistor
+# ------------------------------------------------------------------------------
+# RZ stands in its own substrate ring under CM2. Its top end rises in metal 3
+# into the plates on mill, its bottom end and its ring reach their bus lines
+# in metal 4 over the other lines.
+
+set column_right [expr {$bus_right + $block_gap + 2 * [plate_half_w 25.75]}]
+set res_x [expr {$column_right - [plate_half_w 17.5]}]
+set res_y [expr {$res_reach + $ring_margin}]
+place $resistor $res_x $res_y
+
+set res_ring_left [expr {$res_x - $res_width / 2.0 - $ring_margin - 0.5}]
+set res_ring_top  [expr {$res_y + $res_reach + $ring_margin}]
+guard_ring n $res_ring_left 0.0 [expr {2 * $res_x - $res_ring_left}] $res_ring_top
+
+set mill_y [expr {$res_y + $res_end}]
+via via1 $res_x $mill_y
+via via2 $res_x $mill_y
+
+set out_y [expr {$res_y - $res_end}]
+rise $res_x $out_y
+hstrap m4 [expr {$bus_x(out) - 0.2}] $res_x $out_y 0.4
+via via3 $bus_x(out) $out_y
+reach out $out_y
+
+rise $res_ring_left $res_y
+hstrap m4 [expr {$bus_x(vss) - 0.2}] $res_ring_left $res_y 0.4
+via via3 $bus_x(vss) $res_y
+reach vss $res_y
+
+# ------------------------------------------------------------------------------
+# Capacitor column
+# ------------------------------------------------------------------------------
+# The plates align on the right, where each bottom plate has its own strip of
+# metal 4. CM1 sits on CM2 so that metal 3 joins their bottom plates on mill.
+# Top plates take a metal 4 strap from their bus line at their centre; CC's
+# bottom plate leaves upwards in metal 3 and crosses to gn in metal 4.
+
+set y [expr {$res_ring_top + $plate_gap}]
+set previous ""
+foreach {name side top bottom} $cap_column {
+    if {$previous ne ""} {
+        set y [expr {$y + ($previous eq "mill" && $bottom eq "mill" ? $mill_gap : $plate_gap)}]
+    }
+    set cx [expr {$column_right - [plate_half_w $side]}]
+    set cy [expr {$y + [plate_half_h $side]}]
+    place $cap($name) $cx $cy
+
+    hstrap m4 [expr {$bus_x($top) - 0.2}] [expr {$cx + [top_left $side] + 1.0}] $cy $strap_width
+    via via3 $bus_x($top) $cy
+    reach $top $cy
+
+    if {$previous eq "mill" && $bottom eq "mill"} {
+        rect m3 [expr {$column_right - 2 * [plate_half_w $side]}] [expr {$y - $mill_gap}] $column_right $y
+        set mill_label [list [expr {$column_right - 1.0}] [expr {$y - $mill_gap / 2.0}]]
+    }
+    set y [expr {$cy + [plate_half_h $side]}]
+    set previous $bottom
+    set last_cx $cx
+    set last_side $side
+}
+
+# CM2's bottom plate down to RZ
+vstrap m3 $res_x $mill_y [expr {$res_ring_top + $plate_gap + 0.1}] 0.5
+
+# CC's bottom plate up and across to gn
+set stub_x [expr {$last_cx + [plate_half_w $last_side] - 1.03}]
+set stub_y [expr {$y + 1.0}]
+vstrap m3 $stub_x [expr {$y - 0.1}] [expr {$stub_y + 0.25}] 0.5
+via via3 $stub_x $stub_y
+hstrap m4 [expr {$bus_x(gn) - 0.2}] [expr {$stub_x + 0.2}] $stub_y 0.4
+via via3 $bus_x(gn) $stub_y
+reach gn $stub_y
+
+# ------------------------------------------------------------------------------
+# Bus lines and ports
+# ------------------------------------------------------------------------------
+
+# The inner nets are labelled too, so that benches can probe them in a
+# layout that does not match.
+set ports {vdd vss gp gn out iab pd pdb}
+
+proc pin {net layer x y} {
+    global ports
+    box values [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um \
+               [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    label $net c $layer
+    if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
+}
+
+foreach net $bus_nets {
+    vstrap m3 $bus_x($net) [expr {$bus_low($net) - 1.2}] [expr {$bus_high($net) + 0.2}] $bus_width
+    pin $net m3 $bus_x($net) [expr {$bus_low($net) - 0.8}]
+}
+pin mill m3 {*}$mill_label
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "dorail_classab: [box width] x [box height] internal units"
+file mkdir build/layout
+gds write build/layout/dorail_classab.gds
+quit -noprompt
