@@ -16,12 +16,13 @@ vmid    mid     0       {vdd/2}
 * ------------------------------------------------------------------------------
 * Copies of the input-stage devices
 * ------------------------------------------------------------------------------
-* dorail_input is simulated from its extracted layout, whose devices are
-* renumbered, so its @m probes would void the run. Each device below has the
-* type and size of M1 to M6 and gets the terminal voltages of that device's
-* nets, so its own vdsat stands for the real one's. Sizes must follow
-* design/dorail_input.sch. dorail_summing, dorail_classab and dorail_bias stay
-* schematic in every configuration, so their @m probes are read directly.
+* dorail_input and dorail_summing are simulated from their extracted layouts,
+* whose devices are renumbered, so @m probes into them would void the run.
+* Each device below has the type and size of one of M1 to M6 or M31 to M42C
+* and gets the terminal voltages of that device's nets, so its own vds and
+* vdsat stand for the real one's. Sizes must follow design/dorail_input.sch
+* and design/dorail_summing.sch. dorail_classab and dorail_bias stay schematic
+* in every configuration.
 
 * M1 and M2, N pair
 em1d    m1d     0       xamp.nfold_m            0   1
@@ -64,6 +65,75 @@ xm6     ns m6g 0 0      sky130_fd_pr__nfet_01v8 L=2 W=110 nf=11
 +       nrd='0.29 / 110' nrs='0.29 / 110' sa=0 sb=0 sd=0
 
 * ------------------------------------------------------------------------------
+* Copies of the summing-stage devices
+* ------------------------------------------------------------------------------
+* Each copy's node carries the name of the net that it follows.
+
+enfp    nfold_p     0   xamp.nfold_p            0   1
+enfm    nfold_m     0   xamp.nfold_m            0   1
+epfp    pfold_p     0   xamp.pfold_p            0   1
+epfm    pfold_m     0   xamp.pfold_m            0   1
+egp     gp          0   xamp.gp                 0   1
+egn     gn          0   xamp.gn                 0   1
+eptop   ptop        0   xamp.xsum.ptop          0   1
+enbot   nbot        0   xamp.xsum.nbot          0   1
+efcs    fcs_n       0   xamp.xsum.fcs_n         0   1
+epcasc  pbias_casc  0   xamp.pbias_casc         0   1
+encasc  nbias_casc  0   xamp.nbias_casc         0   1
+epfcs   pbias_fcs   0   xamp.pbias_fcs          0   1
+enfcs   nbias_fcs   0   xamp.nbias_fcs          0   1
+
+* M31 to M34, top mirror and cascodes
+xm31    nfold_p ptop vdd vdd        sky130_fd_pr__pfet_01v8 L=0.5 W=192 nf=16
++       ad='int((16+1)/2) * 192/16 * 0.29' as='int((16+2)/2) * 192/16 * 0.29'
++       pd='2*int((16+1)/2) * (192/16 + 0.29)' ps='2*int((16+2)/2) * (192/16 + 0.29)'
++       nrd='0.29 / 192' nrs='0.29 / 192' sa=0 sb=0 sd=0
+xm32    nfold_m ptop vdd vdd        sky130_fd_pr__pfet_01v8 L=0.5 W=192 nf=16
++       ad='int((16+1)/2) * 192/16 * 0.29' as='int((16+2)/2) * 192/16 * 0.29'
++       pd='2*int((16+1)/2) * (192/16 + 0.29)' ps='2*int((16+2)/2) * (192/16 + 0.29)'
++       nrd='0.29 / 192' nrs='0.29 / 192' sa=0 sb=0 sd=0
+xm33    ptop pbias_casc nfold_p vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=8
++       ad='int((8+1)/2) * 80/8 * 0.29' as='int((8+2)/2) * 80/8 * 0.29'
++       pd='2*int((8+1)/2) * (80/8 + 0.29)' ps='2*int((8+2)/2) * (80/8 + 0.29)'
++       nrd='0.29 / 80' nrs='0.29 / 80' sa=0 sb=0 sd=0
+xm34    gp pbias_casc nfold_m vdd   sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=8
++       ad='int((8+1)/2) * 80/8 * 0.29' as='int((8+2)/2) * 80/8 * 0.29'
++       pd='2*int((8+1)/2) * (80/8 + 0.29)' ps='2*int((8+2)/2) * (80/8 + 0.29)'
++       nrd='0.29 / 80' nrs='0.29 / 80' sa=0 sb=0 sd=0
+
+* M35 to M38, bottom mirror and cascodes
+xm35    pfold_p nbot 0 0            sky130_fd_pr__nfet_01v8 L=0.7 W=136 nf=12
++       ad='int((12+1)/2) * 136/12 * 0.29' as='int((12+2)/2) * 136/12 * 0.29'
++       pd='2*int((12+1)/2) * (136/12 + 0.29)' ps='2*int((12+2)/2) * (136/12 + 0.29)'
++       nrd='0.29 / 136' nrs='0.29 / 136' sa=0 sb=0 sd=0
+xm36    pfold_m nbot 0 0            sky130_fd_pr__nfet_01v8 L=0.7 W=136 nf=12
++       ad='int((12+1)/2) * 136/12 * 0.29' as='int((12+2)/2) * 136/12 * 0.29'
++       pd='2*int((12+1)/2) * (136/12 + 0.29)' ps='2*int((12+2)/2) * (136/12 + 0.29)'
++       nrd='0.29 / 136' nrs='0.29 / 136' sa=0 sb=0 sd=0
+xm37    nbot nbias_casc pfold_p 0   sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=12
++       ad='int((12+1)/2) * 60/12 * 0.29' as='int((12+2)/2) * 60/12 * 0.29'
++       pd='2*int((12+1)/2) * (60/12 + 0.29)' ps='2*int((12+2)/2) * (60/12 + 0.29)'
++       nrd='0.29 / 60' nrs='0.29 / 60' sa=0 sb=0 sd=0
+xm38    gn nbias_casc pfold_m 0     sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=12
++       ad='int((12+1)/2) * 60/12 * 0.29' as='int((12+2)/2) * 60/12 * 0.29'
++       pd='2*int((12+1)/2) * (60/12 + 0.29)' ps='2*int((12+2)/2) * (60/12 + 0.29)'
++       nrd='0.29 / 60' nrs='0.29 / 60' sa=0 sb=0 sd=0
+
+* M41, M42 and M42C, floating current source
+xm41    nbot pbias_fcs vdd vdd      sky130_fd_pr__pfet_01v8 L=2 W=160 nf=4
++       ad='int((4+1)/2) * 160/4 * 0.29' as='int((4+2)/2) * 160/4 * 0.29'
++       pd='2*int((4+1)/2) * (160/4 + 0.29)' ps='2*int((4+2)/2) * (160/4 + 0.29)'
++       nrd='0.29 / 160' nrs='0.29 / 160' sa=0 sb=0 sd=0
+xm42    fcs_n nbias_fcs 0 0         sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8
++       ad='int((8+1)/2) * 80/8 * 0.29' as='int((8+2)/2) * 80/8 * 0.29'
++       pd='2*int((8+1)/2) * (80/8 + 0.29)' ps='2*int((8+2)/2) * (80/8 + 0.29)'
++       nrd='0.29 / 80' nrs='0.29 / 80' sa=0 sb=0 sd=0
+xm42c   ptop nbias_casc fcs_n 0     sky130_fd_pr__nfet_01v8 L=0.5 W=480 nf=48
++       ad='int((48+1)/2) * 480/48 * 0.29' as='int((48+2)/2) * 480/48 * 0.29'
++       pd='2*int((48+1)/2) * (480/48 + 0.29)' ps='2*int((48+2)/2) * (480/48 + 0.29)'
++       nrd='0.29 / 480' nrs='0.29 / 480' sa=0 sb=0 sd=0
+
+* ------------------------------------------------------------------------------
 * Supplies, reference and stimulus
 * ------------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
@@ -99,9 +169,9 @@ let vds_m42_v       = v(xamp.xsum.fcs_n)
 let vds_m42c_v      = v(xamp.xsum.ptop) - v(xamp.xsum.fcs_n)
 let vgs_bottom_v    = v(xamp.xsum.nbot)
 let vds_m41_v       = v(vdd) - v(xamp.xsum.nbot)
-let vdsat_m41_v     = abs(@m.xamp.xsum.xm41.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_m42_v     = abs(@m.xamp.xsum.xm42.msky130_fd_pr__nfet_01v8[vdsat])
-let vdsat_m42c_v    = abs(@m.xamp.xsum.xm42c.msky130_fd_pr__nfet_01v8[vdsat])
+let vdsat_m41_v     = abs(@m.xm41.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_m42_v     = abs(@m.xm42.msky130_fd_pr__nfet_01v8[vdsat])
+let vdsat_m42c_v    = abs(@m.xm42c.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_m42_v    = vds_m42_v - vdsat_m42_v
 let margin_m42c_v   = vds_m42c_v - vdsat_m42c_v
 let margin_m41_v    = vds_m41_v - vdsat_m41_v
@@ -133,14 +203,14 @@ save v(src) v(out) v(xamp.nfold_p) v(xamp.nfold_m) v(xamp.pfold_p) v(xamp.pfold_
 save v(xamp.xinput.ptail) v(xamp.xinput.ntail)
 save @m.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xamp.xsum.xm31.msky130_fd_pr__pfet_01v8[vds] @m.xamp.xsum.xm31.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xamp.xsum.xm32.msky130_fd_pr__pfet_01v8[vds] @m.xamp.xsum.xm32.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xamp.xsum.xm33.msky130_fd_pr__pfet_01v8[vds] @m.xamp.xsum.xm33.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xamp.xsum.xm34.msky130_fd_pr__pfet_01v8[vds] @m.xamp.xsum.xm34.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xamp.xsum.xm35.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xsum.xm35.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xamp.xsum.xm36.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xsum.xm36.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xamp.xsum.xm37.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xsum.xm37.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xamp.xsum.xm38.msky130_fd_pr__nfet_01v8[vds] @m.xamp.xsum.xm38.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xm31.msky130_fd_pr__pfet_01v8[vds] @m.xm31.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xm32.msky130_fd_pr__pfet_01v8[vds] @m.xm32.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xm33.msky130_fd_pr__pfet_01v8[vds] @m.xm33.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xm34.msky130_fd_pr__pfet_01v8[vds] @m.xm34.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xm35.msky130_fd_pr__nfet_01v8[vds] @m.xm35.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xm36.msky130_fd_pr__nfet_01v8[vds] @m.xm36.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xm37.msky130_fd_pr__nfet_01v8[vds] @m.xm37.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xm38.msky130_fd_pr__nfet_01v8[vds] @m.xm38.msky130_fd_pr__nfet_01v8[vdsat]
 dc vin 0.1 $vcm_top $vcm_step
 
 let vcm    = v(src)
@@ -159,14 +229,14 @@ let margin_n_pair = (m1 + m2 - abs(m1 - m2)) / 2 + far * (1 - n_end)
 let margin_p_pair = (m3 + m4 - abs(m3 - m4)) / 2 + far * (1 - p_end)
 
 * summing mirrors and cascodes
-let margin_m31 = abs(@m.xamp.xsum.xm31.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xsum.xm31.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_m32 = abs(@m.xamp.xsum.xm32.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xsum.xm32.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_m33 = abs(@m.xamp.xsum.xm33.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xsum.xm33.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_m34 = abs(@m.xamp.xsum.xm34.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xamp.xsum.xm34.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_m35 = abs(@m.xamp.xsum.xm35.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xsum.xm35.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_m36 = abs(@m.xamp.xsum.xm36.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xsum.xm36.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_m37 = abs(@m.xamp.xsum.xm37.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xsum.xm37.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_m38 = abs(@m.xamp.xsum.xm38.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xsum.xm38.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m31 = abs(@m.xm31.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xm31.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_m32 = abs(@m.xm32.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xm32.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_m33 = abs(@m.xm33.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xm33.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_m34 = abs(@m.xm34.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xm34.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_m35 = abs(@m.xm35.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xm35.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m36 = abs(@m.xm36.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xm36.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m37 = abs(@m.xm37.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xm37.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m38 = abs(@m.xm38.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xm38.msky130_fd_pr__nfet_01v8[vdsat])
 
 * least of each margin and its common mode
 foreach name n_pair p_pair m31 m32 m33 m34 m35 m36 m37 m38

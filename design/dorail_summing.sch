@@ -17,9 +17,6 @@ T {wide, low fold impedance} 230 755 0 0 0.25 0.25 {}
 T {Bottom mirror} 480 895 0 0 0.6 0.6 {}
 T {wide, leaves M3 M4 0.14 V at ff_hot} 170 895 0 1 0.25 0.25 {}
 T {L 0.7 um, twice the area for the offset step} 830 895 0 0 0.25 0.25 {}
-T {Wire loads} 1060 450 0 0 0.6 0.6 {}
-T {wire estimate} 1130 390 0 0 0.25 0.25 {}
-T {wire estimate} 1130 710 0 0 0.25 0.25 {}
 N -300 0 200 0 {lab=vdd}
 N 200 0 800 0 {lab=vdd}
 N 200 0 200 70 {lab=vdd}
@@ -43,9 +40,7 @@ N 200 350 320 350 {lab=vss}
 N 200 320 440 320 {lab=ptop}
 N 440 100 440 320 {lab=ptop}
 N 800 270 800 320 {lab=gp}
-N 800 320 1100 320 {lab=gp}
-N 1100 320 1200 320 {lab=gp}
-N 1100 380 1100 400 {lab=vss}
+N 800 320 1200 320 {lab=gp}
 N -300 420 160 420 {lab=nbias_fcs}
 N 200 420 320 420 {lab=vss}
 N 200 450 200 470 {lab=vss}
@@ -56,9 +51,7 @@ N 200 590 200 690 {lab=nbot}
 N 200 640 440 640 {lab=nbot}
 N 440 640 440 860 {lab=nbot}
 N 800 640 800 690 {lab=gn}
-N 800 640 1100 640 {lab=gn}
-N 1100 640 1200 640 {lab=gn}
-N 1100 700 1100 720 {lab=vss}
+N 800 640 1200 640 {lab=gn}
 N -300 720 160 720 {lab=nbias_casc}
 N 680 720 760 720 {lab=nbias_casc}
 N 200 720 320 720 {lab=vss}
@@ -122,8 +115,6 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 680 240 0 0 {name=l6 lab=pbias_casc}
 C {devices/lab_pin.sym} 920 240 0 1 {name=l7 lab=vdd}
-C {devices/capa.sym} 1100 350 0 0 {name=CW_gp value=10f m=1}
-C {devices/lab_pin.sym} 1100 400 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 180 350 0 0 {name=M42C
 W=480
 L=0.5
@@ -153,8 +144,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 200 510 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 320 560 0 1 {name=l12 lab=vdd}
 C {devices/lab_wire.sym} 360 640 0 0 {name=l13 sig_type=std_logic lab=nbot}
-C {devices/capa.sym} 1100 670 0 0 {name=CW_gn value=10f m=1}
-C {devices/lab_pin.sym} 1100 720 0 0 {name=l14 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 180 720 0 0 {name=M37
 W=60
 L=0.5
