@@ -21,8 +21,8 @@ vmid    mid     0       {vdd/2}
 * Each device below has the type and size of one of M1 to M6 or M31 to M42C
 * and gets the terminal voltages of that device's nets, so its own vds and
 * vdsat stand for the real one's. Sizes must follow design/dorail_input.sch
-* and design/dorail_summing.sch. dorail_classab and dorail_bias stay schematic
-* in every configuration.
+* and design/dorail_summing.sch. The bias network and the class-AB stage are
+* read at their labelled nets alone.
 
 * M1 and M2, N pair
 em1d    m1d     0       xamp.nfold_m            0   1

@@ -28,6 +28,8 @@ T {copies the bias network's MB1} 350 1390 0 0 0.25 0.25 {}
 T {M39 / 5 at 10 uA} 650 950 0 0 0.25 0.25 {}
 T {copy of M43, own well} 650 1110 0 0 0.25 0.25 {}
 T {copy of M44} 990 1270 0 0 0.25 0.25 {}
+T {W 86, 7.5% over MB31: more M40 current} 990 960 0 0 0.25 0.25 {}
+T {for the phase margin at ss, RC low} 990 975 0 0 0.25 0.25 {}
 T {M40 / 5 at 10 uA, for 80 uA with its CLM} 990 1410 0 0 0.25 0.25 {}
 T {Power-down} 1160 700 0 0 0.6 0.6 {}
 T {keeps MB17 MB32 off} 1250 950 0 0 0.25 0.25 {}
@@ -254,7 +256,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1380 0 1 {name=l19 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 920 0 0 {name=MB17
-W=80
+W=86
 L=2
 nf=2
 mult=1

@@ -34,6 +34,8 @@ set mirror_p_row {MB17 MB32 MB31 MB31* MB32* MB17*}
 # One unit is one kit device cell. w is the finger width and nf the fingers of
 # a unit, so the schematic's W is w * nf * units. Nets are drain, gate, source.
 
+# MB17's unit is 43 um wide, 7.5% over MB31's, for more M40 current and the
+# phase margin that extraction takes at ss devices with RC low.
 array set device {
     M39   {pfet_01v8_lvt  10  1     1  out       gp        vdd}
     MB12  {pfet_01v8_lvt  10  1     1  pab       pab       vdd}
@@ -43,7 +45,7 @@ array set device {
     MB34  {pfet_01v8      1   0.15  1  iab       pdb       vdd}
     MB31  {pfet_01v8      40  2     1  iab       iab       vdd}
     MB32  {pfet_01v8      40  2     1  nabref    iab       vdd}
-    MB17  {pfet_01v8      40  2     1  nbias_ab  iab       vdd}
+    MB17  {pfet_01v8      43  2     1  nbias_ab  iab       vdd}
     M43   {pfet_01v8_lvt  10  0.35  1  gn        pbias_ab  gp}
     MB13  {pfet_01v8_lvt  10  0.35  1  pbias_ab  pbias_ab  pab}
     M40   {nfet_01v8_lvt  4   0.5   1  out       gn        vss}

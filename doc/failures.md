@@ -122,3 +122,21 @@ With both summing mirrors at twice their area (note 24), `make crossings` on com
 ## 28 Headroom copies of the N pair left at their old size
 
 The headroom bench reads the V_DSsat of M1 and M2 from copies of the kit device biased at their nets, because the extracted input stage renumbers its devices. When the N pair went to W 21 L 2.1 um (note 23) the copies stayed at W 15 L 1.5 um (nf 4), so input_pair_margin came from a device that was no longer drawn: 0.621 V at ss_cold against 0.612 V with copies of the drawn size (`signoff sim signoff/dorail.toml headroom --corner ss_cold`). The copies now have the schematic's size, and the other corners moved by 0.1 mV or less.
+
+## 29 Phase margin of 54.3 deg at the crossing ss_rc_low with the op-amp extracted
+
+With every leaf cell extracted, the loop bench at the crossing ss_rc_low (ss devices, 1.62 V, -40 C, resistors and capacitors low) read a phase margin of 54.35 deg against the specification's 55 deg (`signoff sim crossings/dorail_crossings.toml loop --corner ss_rc_low` on commit fd3990e), where the schematics had read 56.34 deg. The summing stage's extraction takes about 1.8 deg, most of it on the fold nodes nfold_p and nfold_m, whose capacitance sits mostly inside the kit devices (the cascodes' gate-source capacitance and the drain stripes beside their sources), and the class-AB stage's about 0.2 deg. The five corners kept 65.3 deg or more. Each lever trades the crossing's margin against another thin figure, as the same bench at the named crossings and corners showed on working copies of fd3990e:
+
+| change | phase margin, ss_rc_low | ugf_spread_tone, ss_cold / ss_hot | crossing, ff_rc_high | other |
+|---|---|---|---|---|
+| none | 54.35 deg | 24.31% / 21.88% | 12.56 MHz | |
+| RZ L 4.5 um | 55.48 deg | 25.67% / 23.99% | 12.66 MHz | |
+| CM1 CM2 sides 3% longer, RZ L 4.25 um | 56.27 deg | not run / 22.61% | not run | crossing at ss_hot 12.87 MHz |
+| CM1 CM2 sides 4% longer | 57.07 deg | not run / 21.30% | not run | crossing at ss_hot 12.55 MHz |
+| cascodes M33 M34 at W 64 um, MB9 at W 16 um | 55.47 deg | 22.97% / 22.86% | 12.48 MHz | summing_margin 49.8 mV at ss_cold |
+| MB31 at W 76 um (5% more class-AB bias) | 56.66 deg | 21.58% / 24.38% | 12.36 MHz | |
+| MB32 at W 88 um (10% more current in the pbias_ab stack) | 55.68 deg | 21.46% / 24.92% | 12.46 MHz | |
+| MB17 at W 88 um (10% more current in the nbias_ab stack) | 57.39 deg | 21.81% / 23.73% | 12.26 MHz | |
+| MB17 at W 86 um | 56.71 deg | 22.44% / 23.24% | 12.34 MHz | |
+
+More current in the nbias_ab stack raises M40's quiescent current and the output pole, and costs the crossing over the tone's range least. MB17 went to W 86 um (a unit of 43 um in the layout). The loop bench then met every row at the five corners and at the eight crossings (least phase margin 56.71 deg at ss_rc_low, least crossing 12.34 MHz at ff_rc_high, largest ugf_spread_tone 23.24% at ss_hot), and quiescent_current read 301.6 uA at tt.
