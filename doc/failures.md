@@ -131,8 +131,8 @@ With every leaf cell extracted, the loop bench at the crossing ss_rc_low (ss dev
 |---|---|---|---|---|
 | none | 54.35 deg | 24.31% / 21.88% | 12.56 MHz | |
 | RZ L 4.5 um | 55.48 deg | 25.67% / 23.99% | 12.66 MHz | |
-| CM1 CM2 sides 3% longer, RZ L 4.25 um | 56.27 deg | not run / 22.61% | not run | crossing at ss_hot 12.87 MHz |
-| CM1 CM2 sides 4% longer | 57.07 deg | not run / 21.30% | not run | crossing at ss_hot 12.55 MHz |
+| CM1 CM2 3% larger (sides 17.75 and 26.1 um), RZ L 4.25 um | 56.27 deg | not run / 22.61% | not run | crossing at ss_hot 12.87 MHz |
+| CM1 CM2 6% larger (sides 18 and 26.5 um) | 57.07 deg | not run / 21.30% | not run | crossing at ss_hot 12.55 MHz |
 | cascodes M33 M34 at W 64 um, MB9 at W 16 um | 55.47 deg | 22.97% / 22.86% | 12.48 MHz | summing_margin 49.8 mV at ss_cold |
 | MB31 at W 76 um (5% more class-AB bias) | 56.66 deg | 21.58% / 24.38% | 12.36 MHz | |
 | MB32 at W 88 um (10% more current in the pbias_ab stack) | 55.68 deg | 21.46% / 24.92% | 12.46 MHz | |
