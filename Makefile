@@ -5,6 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER   ?= tt
+SIM_FLAGS ?=
 
 PYTHON   ?= python3
 XSCHEM   ?= xschem
@@ -84,9 +85,12 @@ test: netlist $(VENV)/.installed
 # Posts and command benches run in the venv.
 bench-%: netlist layout $(VENV)/.installed
 	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
-	$(SIGNOFF) sim signoff/dorail.toml $* --corner $(CORNER)
+	$(SIGNOFF) sim signoff/dorail.toml $* --corner $(CORNER) $(SIM_FLAGS)
 
+# The main job runs at nominal matching. signoff sim would otherwise run the
+# thd bench's 200 mismatch samples, which signoff run takes at ss_cold.
 filter: override CORNER = tt
+filter: override SIM_FLAGS = --samples 0
 filter: bench-filter bench-thd bench-step
 
 # ------------------------------------------------------------------------------

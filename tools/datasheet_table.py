@@ -63,10 +63,10 @@ def limit_text(row):
 
 def source(row):
     # the model bench prints the model's figures, and every other bench
-    # simulates the extracted input stage and network with the other cells' schematics
+    # simulates every leaf cell extracted from its layout
     if row["figure"] == "model.thd_error_db":
-        return "model against extracted input stage and network"
-    return "model" if row["figure"].startswith("model.") else "extracted input stage and network"
+        return "model against extracted layout"
+    return "model" if row["figure"].startswith("model.") else "extracted layout"
 
 
 def number(value):
