@@ -34,7 +34,9 @@ rs      src     inp     1k
 * Analysis
 * ------------------------------------------------------------------------------
 * The input is swept 0.1 V past each rail; the gap is the output's distance
-* from the nearer rail at the worse end.
+* from the nearer rail at the worse end. The extremes lie at the ends of the
+* sweep, which every step here keeps. Steps of 20 mV keep the run short on the
+* extracted netlists, where every point starts again from gmin stepping.
 .control
 set num_threads=1
 op
@@ -43,7 +45,7 @@ let start  = -0.1
 let stop   = supply + 0.1
 let supply_mv = supply * 1e3
 set supply_mv = "$&supply_mv"
-dc vin $&start $&stop 2m
+dc vin $&start $&stop 20m
 let out_low_mv  = minimum(v(out)) * 1e3
 let out_high_mv = maximum(v(out)) * 1e3
 let gap_low_mv  = out_low_mv

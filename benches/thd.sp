@@ -33,8 +33,10 @@ rs      src     in      1k
 * Analysis
 * ------------------------------------------------------------------------------
 * Six periods with steps of at most period/400; thd.py analyses the last four
-* whole periods with a coherent FFT.
-.option reltol=1e-5 abstol=1e-13 vntol=1e-8
+* whole periods with a coherent FFT. KLU factors the extracted netlists faster
+* than the default solver and gave the same THD to 1e-4 dB in eight samples at
+* ss_cold.
+.option reltol=1e-5 abstol=1e-13 vntol=1e-8 klu
 .control
 set num_threads=1
 tran 125n 300u 0 125n
