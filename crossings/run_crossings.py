@@ -157,6 +157,7 @@ def main(argv=None):
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--signoff", default="signoff", help="sign-off command")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="signoff sim runs at once")
     args = parser.parse_args(argv)
 
     tree = load(args.config)
@@ -168,7 +169,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
 
     jobs = [(bench, crossing) for bench in args.benches for crossing in crossings]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {job: pool.submit(simulate, args.signoff, args.config, *job, out) for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
 

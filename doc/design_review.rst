@@ -249,7 +249,7 @@ The review of the landed margin over mismatch found R1 to R4 from a clean-clone 
      - The transistors' own tail missed at ss_cold: one of 200 samples at -54.35 dBc with the extracted input stage. With the N pair at W 21 L 2.1 um the 200 samples read -55.74 dBc at worst (``signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200`` on commit a19894b), short of the aim of 1.5 dB below the limit.
      - medium
      - The bottom mirror M35 M36 at twice its gate area with its W/L kept (W 136 L 0.7 um), with the reason in the schematic's texts. The 200 samples read -62.08 to -56.02 dBc, which meets the limit by 1.0 dB but not the aim of 1.5 dB: the top mirror at twice its area as well reached -56.90 dBc but left 50.1 deg of phase margin at the crossing ss_rc_low, and a longer nulling resistor or a larger N pair paid for the tail with that margin or with ugf_spread_tone (records thd_mismatch_tail A to C). Phase margin stays at 66.6 deg or more at the corners and 56.3 deg at ss_rc_low, ugf_spread_tone at 22.5% or less, summing_margin at 56.2 mV or more. The summing stage is not drawn yet, so no layout changed.
-     - own row thd_mismatch_tail, 200 samples at ss_cold; thd_mismatch at every corner (-58.97 dBc at worst, ss_hot); ``make crossings`` (phase margin at ss_rc_low); pending row thd_mismatch_tail_aim
+     - own row thd_mismatch_tail, 200 samples at ss_cold; thd_mismatch at every corner (-58.97 dBc at worst, ss_hot); ``make crossings`` (phase margin at ss_rc_low); with every cell extracted (section 6) the 200 samples read -56.68 dBc at worst, past the aim, on draws that the extracted netlists order otherwise
    * - R3
      - The release run failed, as no circuit fault moved a figure of the model: the long P pair leaves model_thd at -56.69 dBc at ss_cold, under its limit.
      - high
@@ -285,3 +285,48 @@ The review of the landed margin over mismatch found R1 to R4 from a clean-clone 
      - medium
      - The fault was chosen by its computed effect: the model with the N pair's step scaled by sqrt(6) gave a worst of -50.82 dBc at ss_cold, and the patched design's own model run in the release run -44.69 dBc, both printed here against the clean -55.27 dBc (the first figure on the sizing of commit 9a42244, clean -55.77 dBc).
      - fault n_pair_finger_width
+
+6 Review of the drawn op-amp
+============================
+
+Drawing the summing stage, the class-AB stage and the bias network, and running every row with every leaf cell extracted, met the cases below. Figures come from the run of ``.ci/run`` on a clean clone of commit 674308d of 2026-12-25 unless the text names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The lvt stacks that set the output quiescent current sat in the bias network, drawn in another cell, so they could not match M39 M43 M44 M40 whose currents they set.
+     - medium
+     - The stacks MB12 MB13 MB15 MB16, their sources MB14 MB17 and their power-down switches moved into ``dorail_classab``, which takes a 10 uA reference (port iab, sunk by MB30 in the bias network) through its own mirror MB31 MB32 MB33. The layout spreads MB12's units among M39's and MB15's among M40's. On the schematics every row held at the five corners before anything was drawn (``signoff run signoff/dorail.toml --only spec`` on commit 73c2654, 36 of 37 rows, ugf_spread open as before); the quiescent current rose from 276.2 to 297.0 uA.
+     - iq at tt; headroom (row pbias_ab, 0.267 V at ss_cold); loop at every corner; LVS and classab_phase_margin of ``signoff/dorail_classab.toml``
+   * - D2
+     - The headroom bench read ``@m`` probes of M31 to M42C, which would void every headroom row once the summing stage is extracted (the case L5 again).
+     - high
+     - Copies of M31 to M42C of the schematic's type and size, driven from the labelled nets of the extracted stage, as the input stage's copies are. On the schematic all 28 printed figures at ss_cold were the same before and after.
+     - headroom at every corner with the summing stage extracted (rows summing_margin, 55.7 mV at ss_cold, and floating_source_margin, 0.114 V at ff_cold)
+   * - D3
+     - The headroom copies of M1 and M2 had kept the N pair's old size (W 15 L 1.5 um), so input_pair_margin read 0.621 V at ss_cold for a device no longer drawn.
+     - medium
+     - The copies take the drawn size, W 21 L 2.1 um; the figure reads 0.612 V at ss_cold.
+     - headroom at every corner (row input_pair_margin)
+   * - D4
+     - With every cell extracted the phase margin at the crossing ss_rc_low fell to 54.35 deg (commit fd3990e), under the specification's 55 deg, mostly from the fold nodes' capacitance inside the summing stage's devices. A longer RZ, larger Miller capacitors or narrower cascodes each gave the phase back at the cost of ugf_spread_tone at ss_cold, the crossing at ff_rc_high or summing_margin.
+     - high
+     - MB17 at W 86 um, so the nbias_ab stack and M40 carry 7.5% more current and the output pole rises: 56.71 deg at ss_rc_low, the crossing 12.34 MHz at ff_rc_high and ugf_spread_tone 23.24% at ss_hot at worst over the corners and crossings. The trials are kept in ``doc/failures.md``.
+     - loop at every corner (rows phase_margin, unity_gain_frequency, ugf_spread_tone); the loop bench at the eight crossings
+   * - D5
+     - Moving seven devices out of the bias network, which stands ahead of the input stage in the netlist, made every mismatch sample draw other numbers for the input stage: the 30-sample offset sigma at VDD/2 read 2.30 mV against 1.86 mV at tt with the input stage unchanged.
+     - low
+     - None needed. With tied-off dummies of the moved devices in their old places, the same bench read 2.07, 1.86 and 2.41 mV at tt (``signoff sim signoff/dorail.toml offset --corner tt`` on a copy of commit 73c2654), the figures before the move.
+     - offset at every corner; the toolchain notes on draw order
+   * - D6
+     - The extracted netlists hold each finger as its own device, so a thd run at ss_cold took 19.7 s against 3.4 s with the op-amp's cells as schematics, ``make filter`` ran the thd bench's 200 mismatch samples at tt, and ``.ci/run`` took 2030 s on commit e2fabb5, over its aim of 30 minutes.
+     - medium
+     - ``make filter`` runs its benches at nominal matching, the swing bench sweeps in 20 mV steps (its figure lies at the sweep's ends and did not change), the thd deck factors with KLU (the same THD to 1e-4 dB in eight samples), and ``.ci/run`` runs the configurations at once.
+     - ``.ci/run`` on a clean clone with an empty HOME (1557 s on commit 674308d)

@@ -23,97 +23,110 @@ The cells are listed in the table below.
 | `dorail` | `design/dorail.spice` | filter network and op-amp, pins vdd vss in out ibias pd trim0 to trim4 |
 | `dorail_opamp` | `design/dorail_opamp.spice` | the four leaf cells of the op-amp, zener loop closed |
 | `dorail_input` | `design/dorail_input.sch`, drawn by `layout/dorail_input.tcl` | N and P lvt pairs, tail source and sink array, regulated-inverter zener |
-| `dorail_summing` | `design/dorail_summing.sch` | two cascoded mirrors and the split floating current source, its NMOS half cascoded |
-| `dorail_classab` | `design/dorail_classab.sch` | class-AB control, output devices, Miller capacitors, gate tie and nulling resistor |
-| `dorail_bias` | `design/dorail_bias.sch` | bias network from the 10 uA reference, lvt class-AB stacks, power-down switches |
+| `dorail_summing` | `design/dorail_summing.sch`, drawn by `layout/dorail_summing.tcl` | two cascoded mirrors and the split floating current source, its NMOS half cascoded |
+| `dorail_classab` | `design/dorail_classab.sch`, drawn by `layout/dorail_classab.tcl` | class-AB control, output devices and the lvt bias stacks that copy them, fed from a 10 uA reference, Miller capacitors, gate tie and nulling resistor |
+| `dorail_bias` | `design/dorail_bias.sch`, drawn by `layout/dorail_bias.tcl` | bias network from the 10 uA reference, the class-AB stage's reference, power-down switches |
 | `dorail_network` | `design/dorail_network.sch`, drawn by `layout/dorail_network.tcl` | R1 R2 (four 6.9 kohm res_high_po segments each), C1 C2 (cap_mim_m3_1 units of 8.6 um, 68 and 34 fixed, 2^(b+1) and 2^b switched by bit b), lvt trim switches, five inverters |
 
-The leaf schematics are the single source of each leaf cell and are edited in xschem. Each device that is not plain carries the reason for its size as a text beside it. The Makefile netlists them into `build/`. The two layout scripts source `layout/draw.tcl`, which holds the painting, via, unit-cell and guard-ring primitives that they share; each block's placement, matching and wiring stay in its own script.
+The leaf schematics are the single source of each leaf cell and are edited in xschem. Each device that is not plain carries the reason for its size as a text beside it. The Makefile netlists them into `build/`. Every leaf cell is drawn by a Magic Tcl script of its own name under `layout/`, and `make layout` runs each. The scripts source `layout/draw.tcl`, which holds the painting, via, unit-cell and guard-ring primitives that they share; each block's placement, matching and wiring stay in its own script. The class-AB stage holds the lvt stacks that set its quiescent current, beside the output devices that they copy, and takes a 10 uA reference from the bias network in place of two bias voltages.
 
 ## 2 Results
 
-The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run `signoff run signoff/dorail.toml --release` made on a clean clone of commit db5bbf9 on 2026-12-25, whose `values.csv` holds every row at every corner. In every transistor figure `dorail_input` and `dorail_network` are their netlists extracted by Magic from the drawn layouts (capacitance only, no wire resistance), and `dorail_bias`, `dorail_summing` and `dorail_classab` are their schematics with junction areas and estimated wire loads. Every deck that does not trim ties the default code 13. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
+The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run of `.ci/run` on a clean clone of commit 674308d on 2026-12-25, whose `build/signoff/dorail/spec/values.csv` holds every row at every corner. Every transistor figure comes from the netlists that Magic extracts from the five drawn leaf cells (capacitance only, no wire resistance). Every deck that does not trim ties the default code 13. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| cutoff_typical | 475 to 525 kHz | 500.0 kHz | | yes |
-| cutoff, at the default code | 350 to 720 kHz | 500.0 kHz | 376.0 kHz (ss_hot), 676.5 kHz (ff_cold) | yes |
-| gm_variation | 20% or less | 11.58% | 16.38% (ss_hot) | yes |
-| unity_gain_frequency | 12 MHz or more | 19.50 MHz | 13.78 MHz (ss_hot) | yes |
-| phase_margin | 55 deg or more | 70.64 deg | 66.62 deg (ff_cold) | yes |
-| zener_loop_phase_margin | 45 deg or more | 68.84 deg | 68.36 deg (ff_cold) | yes |
-| offset_sigma_low_cm | 4 mV or less | 2.08 mV | 2.10 mV (ff_cold) | yes |
-| offset_sigma_mid_cm | 4 mV or less | 1.86 mV | 1.92 mV (ss_cold) | yes |
-| offset_sigma_high_cm | 4 mV or less | 2.41 mV | 2.45 mV (ss_cold) | yes |
-| quiescent_current | 500 uA or less | 276.2 uA | | yes |
-| thd | -55 dBc or less | -65.17 dBc | -62.05 dBc (ss_cold) | yes |
-| step_overshoot | 10% or less | 4.40% | 4.45% (ff_hot) | yes |
-| startup_time | 20 us or less | 3.00 us | 3.67 us (ss_hot) | yes |
-| rail_gap_stretch | 50 mV or less | 6.52 mV | 8.25 mV (ss_hot) | yes |
-| gm_variation_stretch | 10% or less | 11.58% | 16.38% (ss_hot) | no, a stretch row that gates nothing |
-| output_noise | reported | 59.9 uVrms | 46.4 to 73.5 uVrms | |
-| model_thd_agreement (tt only) | 3 dB or less | 0.47 dB (model -64.70 dBc, transistors -65.17 dBc) | | yes |
+| cutoff_typical | 475 to 525 kHz | 500.1 kHz | | yes |
+| cutoff, at the default code | 350 to 720 kHz | 500.1 kHz | 376.1 kHz (ss_hot), 676.6 kHz (ff_cold) | yes |
+| gm_variation | 20% or less | 11.58% | 16.17% (ss_hot) | yes |
+| unity_gain_frequency | 12 MHz or more | 17.98 MHz | 12.83 MHz (ss_hot) | yes |
+| phase_margin | 55 deg or more | 70.79 deg | 67.31 deg (ff_cold) | yes |
+| zener_loop_phase_margin | 45 deg or more | 68.86 deg | 68.42 deg (ff_cold) | yes |
+| offset_sigma_low_cm | 4 mV or less | 2.29 mV | 2.32 mV (ff_cold) | yes |
+| offset_sigma_mid_cm | 4 mV or less | 1.99 mV | 2.05 mV (ss_cold) | yes |
+| offset_sigma_high_cm | 4 mV or less | 2.35 mV | 2.38 mV (ss_cold) | yes |
+| quiescent_current | 500 uA or less | 301.6 uA | | yes |
+| thd | -55 dBc or less | -65.20 dBc | -62.07 dBc (ss_cold) | yes |
+| step_overshoot | 10% or less | 4.43% | 4.48% (ff_hot) | yes |
+| startup_time | 20 us or less | 2.92 us | 3.59 us (ss_hot) | yes |
+| rail_gap_stretch | 50 mV or less | 6.25 mV | 8.01 mV (ss_hot) | yes |
+| gm_variation_stretch | 10% or less | 11.58% | 16.17% (ss_hot) | no, a stretch row that gates nothing |
+| output_noise | reported | 59.9 uVrms | 46.5 to 73.6 uVrms | |
+| model_thd_agreement (tt only) | 3 dB or less | 0.49 dB (model -64.71 dBc, transistors -65.20 dBc) | | yes |
 
 The project keeps rows of its own beside those of the specification. They hold the budgets of the design reviews, the margin over mismatch, the crossing over the tone's range, the supply rejection and the cutoff trim, keep a start-up that never happens from passing, characterise the power-down pin and hold the model to the THD limit.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| cutoff_trimmed, at the code found at the corner | 485 to 515 kHz | 500.0 kHz (code 13) | 493.4 kHz (ss_cold) | yes |
-| thd_trimmed, at that code after 50 us of quiet input | -55 dBc or less | -65.17 dBc | -62.06 dBc (ss_cold) | yes |
-| trim_peaking | 0.3 dB or less | below 0.001 dB | 0.0024 dB (ss_hot) | yes |
+| cutoff_trimmed, at the code found at the corner | 485 to 515 kHz | 500.1 kHz (code 13) | 493.6 kHz (ss_cold) | yes |
+| thd_trimmed, at that code after 50 us of quiet input | -55 dBc or less | -65.20 dBc | -62.07 dBc (ss_cold) | yes |
+| trim_peaking | 0.3 dB or less | below 0.001 dB | 0.0030 dB (ss_hot) | yes |
 | trim_switch_margin | 10 or more | 209.3 | 70.3 (ss_cold) | yes |
-| cutoff_held, the code found at 27 C held at the corner | reported | 500.0 kHz | 472.9 kHz (ss_hot) to 512.4 kHz (ff_cold) | |
-| cutoff_default_code | reported | 500.0 kHz | 376.0 kHz (ss_hot) to 676.5 kHz (ff_cold) | |
-| thd_mismatch, each of 30 samples | -55 dBc or less | | -58.97 dBc (ss_hot) | yes |
-| thd_mismatch_tail (ss_cold only), each of 200 samples | -55 dBc or less | | -62.08 to -56.02 dBc | yes |
-| thd_margin | -58 dBc or less | -65.17 dBc | -62.05 dBc (ss_cold) | yes |
-| ugf_spread_tone | 25% or less | 18.04% | 22.52% (ss_cold) | yes |
-| psrr_1k | 60 dB or more | 78.51 dB | 75.62 dB (ss_cold) | yes |
-| psrr_100k | reported | 55.16 dB | 52.63 dB (ss_hot) | |
-| psrr_1m | reported | 37.16 dB | 35.69 dB (ss_hot) | |
+| cutoff_held, the code found at 27 C held at the corner | reported | 500.1 kHz | 473.1 kHz (ss_hot) to 512.4 kHz (ff_cold) | |
+| cutoff_default_code | reported | 500.1 kHz | 376.1 kHz (ss_hot) to 676.6 kHz (ff_cold) | |
+| thd_mismatch, each of 30 samples | -55 dBc or less | | -57.61 dBc (ss_hot) | yes |
+| thd_mismatch_tail (ss_cold only), each of 200 samples | -55 dBc or less | | -62.14 to -56.68 dBc | yes |
+| thd_margin | -58 dBc or less | -65.20 dBc | -62.07 dBc (ss_cold) | yes |
+| ugf_spread_tone | 25% or less | 18.42% | 23.24% (ss_hot) | yes |
+| psrr_1k | 60 dB or more | 78.51 dB | 75.33 dB (ss_cold) | yes |
+| psrr_100k | reported | 55.52 dB | 52.98 dB (ss_hot) | |
+| psrr_1m | reported | 37.90 dB | 36.30 dB (ss_hot) | |
 | tail_stack (ss_cold only) | 1.52 V or less | | 1.426 V | yes |
-| pbias_ab (ss_cold only) | 0.2 V or more | | 0.263 V | yes |
-| floating_source_margin | 0.1 V or more | 0.127 V | 0.113 V (ff_cold) | yes |
-| input_pair_margin | 0.05 V or more | 0.393 V | 0.140 V (ff_hot) | yes |
-| summing_margin | 0.05 V or more | 0.063 V | 0.056 V (ss_cold) | yes |
-| loop_gain_20k | 50 dB or more | 62.81 dB | 59.84 dB (ss_hot) | yes |
-| ugf_spread | 25% or less | 72.67% | 116.5% (ff_hot) | no, at every corner; out of reach, with four recorded attempts (best 47.6% at tt) |
-| zener_loop_margin_window | 45 deg or more | 68.24 deg | 67.66 deg (ff_cold) | yes |
+| pbias_ab (ss_cold only) | 0.2 V or more | | 0.267 V | yes |
+| floating_source_margin | 0.1 V or more | 0.127 V | 0.114 V (ff_cold) | yes |
+| input_pair_margin | 0.05 V or more | 0.393 V | 0.139 V (ff_hot) | yes |
+| summing_margin | 0.05 V or more | 0.062 V | 0.056 V (ss_cold) | yes |
+| loop_gain_20k | 50 dB or more | 62.36 dB | 59.44 dB (ss_hot) | yes |
+| ugf_spread | 25% or less | 78.84% | 124.8% (ff_hot) | no, at every corner; out of reach, with four recorded attempts (best 47.6% at tt) |
+| zener_loop_margin_window | 45 deg or more | 68.29 deg | 67.78 deg (ff_cold) | yes |
 | zener_loop_window_mid | 1 | 1 | 1 | yes |
-| startup_final_error | 20 mV or less | 0.06 mV | 0.19 mV (ff_cold) | yes |
+| startup_final_error | 20 mV or less | 0.06 mV | 0.09 mV (ss_cold) | yes |
 | startup_supply_return | 10% or less | below 0.001% | below 0.001% | yes |
-| power_down_current | reported | 0.050 uA | 4.36 uA (ff_hot) | |
-| power_down_recovery | 20 us or less | 1.87 us | 1.89 us (ss_cold) | yes |
-| power_down_leakage | reported | 0.66 nA | 486 nA (ff_hot) | |
-| power_down_drift | reported | -0.034 mV/us | 16.6 mV/us (ff_hot) | |
-| power_down_level | reported | 1.05 V | 0.80 V (ss_cold) to 1.78 V (ff_hot) | |
-| model_thd, from the model | -55 dBc or less | -64.70 dBc | -62.07 dBc (ss_cold) | yes |
-| model_thd_mismatch_worst, from the model | -55 dBc or less | -55.64 dBc | -55.27 dBc (ss_cold) | yes |
+| power_down_current | reported | 0.050 uA | 4.43 uA (ff_hot) | |
+| power_down_recovery | 20 us or less | 1.07 us | 1.65 us (ff_hot) | yes |
+| power_down_leakage | reported | 0.68 nA | 478 nA (ff_hot) | |
+| power_down_drift | reported | -0.035 mV/us | 16.2 mV/us (ff_hot) | |
+| power_down_level | reported | 1.04 V | 0.81 V (ss_cold) to 1.78 V (ff_hot) | |
+| model_thd, from the model | -55 dBc or less | -64.71 dBc | -62.08 dBc (ss_cold) | yes |
+| model_thd_mismatch_worst, from the model | -55 dBc or less | -55.63 dBc | -55.29 dBc (ss_cold) | yes |
 
-ugf_spread, over the whole common-mode range, misses only in the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode and the Miller loop loses gain; the attempts are kept in `doc/failures.md`. Over the tone's range, VDD/2 - 0.6 V to VDD/2 + 0.6 V, the crossing follows gm since a capacitor ties the two output gates together (row ugf_spread_tone). The summing stage was aimed at 75 mV of margin and reaches 56.2 mV at ss_cold, which the pending list records.
+ugf_spread, over the whole common-mode range, misses only in the last 50 mV before either rail. There the output device that sources the 20 kohm load runs in triode and the Miller loop loses gain; the attempts are kept in `doc/failures.md`. Over the tone's range, VDD/2 - 0.6 V to VDD/2 + 0.6 V, the crossing follows gm since a capacitor ties the two output gates together (row ugf_spread_tone). The summing stage was aimed at 75 mV of margin and reaches 55.7 mV at ss_cold, which the pending list records.
 
-The thd tone's tail over mismatch is held by thd_mismatch_tail, 200 fixed-seed samples at ss_cold, where the input charge and the offset step across the knees are largest. Each sample's offset steps from one input pair's to the other's as the tone crosses the knees, and each summing mirror adds a share that grows with its current. The bottom mirror M35 M36 was grown to twice its gate area at the same W/L (W 136 L 0.7 um), which took the worst of the 200 samples from -55.74 dBc (`signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200` on commit a19894b) to -56.02 dBc, 1.0 dB inside the limit. The design aimed at 1.5 dB. The top mirror at twice its area as well reached -56.90 dBc, but at the crossing ss_rc_low its lower pole left 50.1 deg of phase margin, and a longer nulling resistor or a larger N pair paid for the tail with the crossing's phase margin or with ugf_spread_tone; the three attempts are kept as thd_mismatch_tail A to C under `doc/attempts`, and the aim stands on the pending list. The model puts the share of parts whose thd tone exceeds -55 dBc at ss_cold near 0.2% (7 of 4000 draws with the release run's parameters), and near 0.05% at tt (2 of 4000).
+### Extraction of the op-amp
+
+Against the same design with the summing, class-AB and bias cells as schematics with estimated wire loads (`signoff run signoff/dorail.toml --only spec` on commit 73c2654), extraction lowered the crossing at ss_hot from 13.78 to 13.07 MHz and the least phase margin of the five corners from 66.83 to 65.31 deg, and at the crossing ss_rc_low the phase margin read 54.35 deg (commit fd3990e), under the specification's 55 deg, against 56.34 deg with those three cells as schematics in `make crossings` on commit db5bbf9. Most of that is the fold nodes' capacitance inside the summing stage's devices. MB17 was then widened from W 80 to 86 um, so the nbias_ab stack and the output NMOS M40 carry 7.5% more current and the output pole rises; the crossing ss_rc_low reads 56.71 deg, and the trade against the other thin figures is kept in `doc/failures.md`. The crossing over the tone's range reads 23.24% at ss_hot (21.86% on the schematics) and 22.44% at ss_cold (24.08%), and the thd tone at ss_cold -62.07 dBc (-62.05 dBc). The quiescent current rose from 276.2 to 301.6 uA: 20 uA for the class-AB stage's own reference mirror and the rest for MB17.
+
+The thd tone's tail over mismatch is held by thd_mismatch_tail, 200 fixed-seed samples at ss_cold, where the input charge and the offset step across the knees are largest. With every cell extracted the 200 samples read -62.14 to -56.68 dBc (mean -60.83 dBc, sigma 1.15 dB), 1.68 dB inside the limit and so past the aim of 1.5 dB, which the release run of commit db5bbf9 had missed at -56.02 dBc. The op-amp's sizes are those of that run but for MB17, and the extracted netlists hold other devices in another order, so each sample draws other mismatch: on the schematics of commit 73c2654 the same sizes read -55.79 dBc at worst over 200 samples (mean -60.77 dBc, sigma 1.33 dB). The worst of one set of 200 moves by about 1 dB from one set of draws to another. The model puts the share of parts whose thd tone exceeds -55 dBc at ss_cold near 0.2% (7 of 4000 draws with the release run's parameters of commit db5bbf9), and near 0.05% at tt (2 of 4000).
 
 ### Cutoff trim
 
-The trim bench `trim` steps the 32 codes at the corner of the run, finds the code whose cutoff lies nearest 500 kHz, and runs the thd tone at that code. At the five corners it found codes 13 (tt), 4 (ss_cold), 1 (ss_hot), 31 (ff_cold) and 26 (ff_hot), and the trimmed cutoff lies within 493.4 to 500.0 kHz, against 376.0 to 676.5 kHz at the default code. ff_cold takes the top code and ss_hot the code above the bottom one, so the range of 0.72 to 1.38 of the nominal capacitance is used nearly whole at the corners, and whole at two crossings (`doc/crossings.md`). A code found at 27 C and held drifts to 472.9 kHz at ss_hot and 512.4 kHz at ff_cold, about 5% either way, so the radio finds the code at the temperature of use (datasheet section "Cutoff trim"). The cutoff of every code at the five corners is shown below, drawn by `tools/datasheet_plots.py` from the trim bench's logs of the release run; the grey band is the cutoff_trimmed limit.
+The trim bench `trim` steps the 32 codes at the corner of the run, finds the code whose cutoff lies nearest 500 kHz, and runs the thd tone at that code. At the five corners it found codes 13 (tt), 4 (ss_cold), 1 (ss_hot), 31 (ff_cold) and 26 (ff_hot), and the trimmed cutoff lies within 493.6 to 500.1 kHz, against 376.1 to 676.6 kHz at the default code. ff_cold takes the top code and ss_hot the code above the bottom one, so the range of 0.72 to 1.38 of the nominal capacitance is used nearly whole at the corners, and whole at two crossings (`doc/crossings.md`). A code found at 27 C and held drifts to 473.1 kHz at ss_hot and 512.4 kHz at ff_cold, about 5% either way, so the radio finds the code at the temperature of use (datasheet section "Cutoff trim"). The cutoff of every code at the five corners is shown below, drawn by `tools/datasheet_plots.py` from the trim bench's logs of the same run; the grey band is the cutoff_trimmed limit.
 
 ![cutoff over trim code](doc/dorail_trim.png)
 
-Against the release run of the design before the trim (commit 88bc73d, extracted input stage, network schematic), the output noise at tt had risen from 61.8 to 66.0 uVrms on the trimmed design (commit 3f1913b), and the reported rejection at 100 kHz had fallen from 58.6 to 55.1 dB; that run does not tell which part of the change moved them. With the larger bottom mirror the noise reads 59.9 uVrms and the rejection 55.2 dB at tt. The thd tone at ss_cold reads -62.05 dBc, with the N pair at W 21 um and L 2.1 um at the same W/L as before it grew.
+Against the release run of the design before the trim (commit 88bc73d, extracted input stage, network schematic), the output noise at tt had risen from 61.8 to 66.0 uVrms on the trimmed design (commit 3f1913b), and the reported rejection at 100 kHz had fallen from 58.6 to 55.1 dB; that run does not tell which part of the change moved them. With every cell extracted the noise reads 59.9 uVrms and the rejection 55.5 dB at tt. The thd tone at ss_cold reads -62.07 dBc, with the N pair at W 21 um and L 2.1 um at the same W/L as before it grew.
 
 ### Drawn cells
 
-The drawn input stage and the drawn network have their own configurations, `signoff/dorail_input.toml` and `signoff/dorail_network.toml`, of kind analog. Their release runs on commit db5bbf9 of 2026-12-25 gave zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, and the rows below on the extracted netlists, with each planted layout fault caught by lvs. The network bench builds the follower from the op-amp's leaf schematics, which its deck includes itself, so its cutoff differs from the filter bench's, whose input stage is extracted, by about 1 kHz.
+Every leaf cell is drawn and has a configuration of its own of kind analog, which judges its DRC, its LVS and one row on that cell alone, with the other cells as schematics that its bench includes itself. In the same run of `.ci/run`, each gave zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match, the row below on its extracted netlist, and its planted layout fault caught by lvs, and each ended SIGNOFF PASS.
 
 | configuration | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | area | met |
 |---|---|---|---|---|---|---|---|---|---|
 | dorail_input | input_gm_variation | 20% or less | 11.58% | 15.48% | 16.38% | 14.79% | 13.45% | 19403 um2 | yes |
-| dorail_network | network_cutoff, default code | 350 to 720 kHz | 501.2 kHz | 403.9 kHz | 376.8 kHz | 678.3 kHz | 631.5 kHz | 43074 um2 | yes |
+| dorail_summing | summing_unity_gain_frequency | 12 MHz or more | 19.08 MHz | 27.53 MHz | 13.51 MHz | 27.59 MHz | 14.93 MHz | 8864 um2 | yes |
+| dorail_classab | classab_phase_margin | 55 deg or more | 73.14 deg | 70.03 deg | 75.10 deg | 69.83 deg | 71.53 deg | 14581 um2 | yes |
+| dorail_bias | bias_startup_time, from a 2 us supply ramp | 20 us or less | 3.43 us | 4.05 us | 4.13 us | 2.96 us | 3.00 us | 7737 um2 | yes |
+| dorail_network | network_cutoff, default code | 350 to 720 kHz | 501.2 kHz | 403.9 kHz | 376.8 kHz | 678.2 kHz | 631.5 kHz | 43074 um2 | yes |
 
-The layouts, drawn by `layout/dorail_input.tcl` and `layout/dorail_network.tcl`, are shown below; `tools/layout_png.py` makes each picture from the GDS that `make layout` writes.
+Each cell's bench builds the op-amp or the filter around the extracted cell from the other cells' schematics, so its figure differs a little from the filter configuration's, where every cell is extracted. The layouts are shown below; `tools/layout_png.py` makes each picture from the GDS that `make layout` writes, and the datasheet's section "Layout" describes them.
 
 ![dorail_input layout](doc/dorail_input_layout.png)
+
+![dorail_summing layout](doc/dorail_summing_layout.png)
+
+![dorail_classab layout](doc/dorail_classab_layout.png)
+
+![dorail_bias layout](doc/dorail_bias_layout.png)
 
 ![dorail_network layout](doc/dorail_network_layout.png)
 
@@ -129,68 +142,71 @@ Against the input stage before the N pair was grown (58.2 fF at VDD/2, 233.0 fF 
 
 ### Crossings
 
-Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges (`make crossings`, on commit db5bbf9, the release run's design). `doc/crossings.md` keeps every figure. Every row is met at every crossing except the full-range ugf_spread, and every trim row is met at every crossing: the trimmed cutoff lies within 494.7 to 505.1 kHz, thd_trimmed at -62.38 dBc or less, the switch margin at 88.7 or more (ss_rc_low). The two crossings of resistors and capacitors at their ends take codes 0 and 31. The least phase margin, 56.34 deg, is at ss_rc_low, where the Miller capacitors are smallest; the same run with the top mirror at twice its area read 50.1 deg there, which set the summing mirrors' sizes.
+Each block's shortest bench was also run once, outside CI, at the crossings of the specification's ranges, on commit 674308d with every cell extracted (the benches of `make crossings`, eight runs at a time). `doc/crossings.md` keeps every figure. Every row is met at every crossing except the full-range ugf_spread, and every trim row is met at every crossing: the trimmed cutoff lies within 494.8 to 505.3 kHz, thd_trimmed at -62.32 dBc or less, the switch margin at 88.7 or more (ss_rc_low). The two crossings of resistors and capacitors at their ends take codes 0 and 31. The least phase margin, 56.71 deg, is at ss_rc_low, where the Miller capacitors are smallest, and the least crossing, 12.34 MHz, at ff_rc_high, where they are largest.
 
 ### Model
 
-A Python model of the filter's errors and noise, `model/dorail_model.py`, carries what CI cannot run on transistors: long THD records, THD over mismatch, and the in-band noise. Its bench `model` simulates its own parameters at the corner of the run (gm and input charge over common mode, offset, open-loop gain over output voltage, the network at the default code with its capacitance from inp to out, `.noise`, and the step of each matched pair of the op-amp from 300 mismatch copies of the kit at the device's own current) and, at tt, the transistor THD of the thd tone. The model's figures of the release run are given below; `model/README.md` holds its equations and sets its THD over mismatch beside the 200 transistor samples.
+A Python model of the filter's errors and noise, `model/dorail_model.py`, carries what CI cannot run on transistors: long THD records, THD over mismatch, and the in-band noise. Its bench `model` simulates its own parameters at the corner of the run (gm and input charge over common mode, offset, open-loop gain over output voltage, the network at the default code with its capacitance from inp to out, `.noise`, and the step of each matched pair of the op-amp from 300 mismatch copies of the kit at the device's own current) and, at tt, the transistor THD of the thd tone. The model's figures of the same run are given below; `model/README.md` holds its equations and sets its THD over mismatch beside the 200 transistor samples.
 
 | figure, from the model | tt | worst corner |
 |---|---|---|
-| THD of the thd tone, all terms | -64.70 dBc | -62.07 dBc (ss_cold) |
+| THD of the thd tone, all terms | -64.71 dBc | -62.08 dBc (ss_cold) |
 | the same, input charge alone | -64.31 dBc | -62.08 dBc (ss_cold) |
-| the same, offset over common mode alone | -86.29 dBc | -85.05 dBc (ff_cold) |
-| the same, loop gain alone | -94.03 dBc | -88.72 dBc (ss_hot) |
-| the same, output stage alone | -133.5 dBc | -121.8 dBc (ss_hot) |
-| THD over 128 periods with noise | -64.72 dBc | -62.10 dBc (ss_cold) |
-| THD over 200 mismatch draws, worst | -55.64 dBc | -55.27 dBc (ss_cold) |
-| cutoff at the default code | 499.6 kHz | 375.5 kHz (ss_hot), 676.3 kHz (ff_cold) |
-| output noise, 1 kHz to 500 kHz | 60.85 uVrms | 73.93 uVrms (ss_hot) |
+| the same, offset over common mode alone | -86.42 dBc | -85.34 dBc (ff_cold) |
+| the same, loop gain alone | -93.59 dBc | -88.31 dBc (ss_hot) |
+| the same, output stage alone | -133.2 dBc | -121.4 dBc (ss_hot) |
+| THD over 128 periods with noise | -64.72 dBc | -62.11 dBc (ss_cold) |
+| THD over 200 mismatch draws, worst | -55.63 dBc | -55.29 dBc (ss_cold) |
+| cutoff at the default code | 499.7 kHz | 375.5 kHz (ss_hot), 676.4 kHz (ff_cold) |
+| output noise, 1 kHz to 500 kHz | 60.90 uVrms | 73.97 uVrms (ss_hot) |
 
-The input charge sets the THD at nominal matching, and the model agrees with the transistors within 0.47 dB at tt. Over mismatch the model's 200 draws at ss_cold have a mean of -60.88 dBc and a sigma of 1.44 dB, against -60.88 dBc and 1.24 dB for the 200 transistor samples of thd_mismatch_tail in the same run. The model's worst, -55.27 dBc, lies 0.75 dB above the transistors' -56.02 dBc, and with seeds 1 to 10 the model's worst of 200 spans -53.5 to -56.0 dBc, so the worst of one set of 200 is a loose figure; `model/README.md` gives the comparison on three sizings.
+The input charge sets the THD at nominal matching, and the model agrees with the transistors within 0.49 dB at tt. Over mismatch the model's 200 draws at ss_cold have a mean of -60.88 dBc and a sigma of 1.44 dB, against -60.83 dBc and 1.15 dB for the 200 transistor samples of thd_mismatch_tail in the same run. The model's worst, -55.29 dBc, lies 1.39 dB above the transistors' -56.68 dBc. The model reads its devices from the schematic netlists, so extraction moves its figures only through the op-amp's simulated parameters, and with seeds 1 to 10 the model's worst of 200 spans -53.5 to -56.0 dBc, so the worst of one set of 200 is a loose figure; `model/README.md` gives the comparison on three sizings.
 
-### Release run
+### Sign-off runs
 
-`signoff run CONFIG --release` was run once on each configuration, on a clean clone of commit db5bbf9 on 2026-12-25, after `make build/venv/.installed netlist check-netlist layout`. The last lines were:
+`.ci/run` ran `signoff run` on each configuration on a clean clone of commit 674308d on 2026-12-25, with an empty HOME, after the README's two commands. The last lines were:
 
 | configuration | last line | open items |
 |---|---|---|
 | `signoff/dorail_input.toml` | SIGNOFF PASS | none |
+| `signoff/dorail_summing.toml` | SIGNOFF PASS | none |
+| `signoff/dorail_classab.toml` | SIGNOFF PASS | none |
+| `signoff/dorail_bias.toml` | SIGNOFF PASS | none |
 | `signoff/dorail_network.toml` | SIGNOFF PASS | none |
-| `signoff/dorail.toml` | SIGNOFF FAIL (not signed off) | fault p_pair_long_model |
+| `signoff/dorail.toml` | SIGNOFF OPEN (not signed off) | row ugf_spread, fault p_pair_long_model |
 
-In the run of `signoff/dorail.toml`, 36 of its 37 spec rows passed, and four of its five planted faults were caught: the trim fault (cutoff_trimmed 560.2 kHz at tt), the extra replica unit (gm_variation 45.9% at ss_cold), the long P pair at thd_margin (-56.69 dBc at ss_cold) and the N pair with its finger width typed as the total width at model_thd_mismatch_worst (-44.69 dBc at ss_cold against -55.27 dBc without it). The release bars let a row stay open only when the locked limits carry it as out of reach, as they do ugf_spread (116.5% at ff_hot, read as out of reach from its four attempt records under `doc/attempts`). One open item has no such record and keeps the verdict at SIGNOFF FAIL: the fault entry p_pair_long_model, the P pair drawn twice as long, which the model's THD row no longer catches since the network's impedance was halved (-56.69 dBc at ss_cold with it, under the -55 dBc limit; the same patch is caught by thd_margin). It is on `signoff/pending` as a listed miss. Only a last line of SIGNOFF PASS is signed off, so the drawn input stage and the drawn network are signed off, and `dorail` as a whole is not yet.
+In the run of `signoff/dorail.toml`, 36 of its 37 spec rows passed, and four of its five planted faults were caught: the trim fault (cutoff_trimmed 560.2 kHz at tt), the extra replica unit (gm_variation 45.4% at ss_cold), the long P pair at thd_margin (-56.73 dBc at ss_cold) and the N pair with its finger width typed as the total width at model_thd_mismatch_worst (-44.85 dBc at ss_cold against -55.29 dBc without it). Both open items stand on `signoff/pending`. The locked limits carry ugf_spread as out of reach (124.8% at ff_hot in this run, with four attempt records under `doc/attempts`). The fault entry p_pair_long_model, the P pair drawn twice as long, is a listed miss: the model's THD row no longer catches it since the network's impedance was halved (-56.71 dBc at ss_cold with it, under the -55 dBc limit), while thd_margin does. No `--release` run was made on this commit. The release bars let a row stay open only when the locked limits carry it as out of reach, so the listed miss would hold such a run at SIGNOFF FAIL, as it held the release run of commit db5bbf9. Only a last line of SIGNOFF PASS is signed off, so the five drawn cells are signed off, and `dorail` as a whole is not yet.
 
 ## 3 Headroom at ss_cold
 
-The input stage must fit the zener and both tail devices between the rails at 1.62 V and -40 C, and the lvt class-AB stack must leave pbias_ab above ground. The terms below come from the headroom bench at ss_cold in the release run of 2026-12-25 on commit db5bbf9, with the extracted input stage, at common mode VDD/2.
+The input stage must fit the zener and both tail devices between the rails at 1.62 V and -40 C, and the lvt class-AB stack must leave pbias_ab above ground. The terms below come from the headroom bench at ss_cold in the same run of `.ci/run` on commit 674308d, with every cell extracted, at common mode VDD/2.
 
 | term | value |
 |---|---|
 | V_Z, tail to tail | 1.2758 V |
 | V_DSsat of the tail source M5 | 0.0768 V |
-| V_DSsat of the tail sink M6 | 0.0735 V |
-| V_Z + V_DSsat M5 + V_DSsat M6 | 1.4261 V |
-| headroom to 1.62 V | 0.1939 V |
-| pbias_ab | 0.2628 V |
-| nbias_ab | 1.3197 V |
-| pbias_fcs | 0.4186 V |
-| nbias_fcs | 0.6561 V |
+| V_DSsat of the tail sink M6 | 0.0736 V |
+| V_Z + V_DSsat M5 + V_DSsat M6 | 1.4262 V |
+| headroom to 1.62 V | 0.1938 V |
+| pbias_ab | 0.2671 V |
+| nbias_ab | 1.3273 V |
+| pbias_fcs | 0.4184 V |
+| nbias_fcs | 0.6564 V |
 
-The tail devices run at V_DS of 0.157 V (M5) and 0.188 V (M6), about twice their V_DSsat.
+The tail devices run at V_DS of 0.157 V (M5) and 0.187 V (M6), about twice their V_DSsat.
 
 ## 4 Setting up
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and the `signoff` command, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`.
 
-On a fresh machine, the first command builds the Python venv from `requirements.txt` (every imported package pinned to an exact version), draws the input stage and the network and runs the main job (the filter, THD and step benches at tt, with the extracted input stage and network), and the second runs the tests. Each bench target builds what it runs first, so the two commands work on a fresh clone in this order.
+On a fresh machine, the first command builds the Python venv from `requirements.txt` (every imported package pinned to an exact version), draws every leaf cell and runs the main job (the filter, THD and step benches at tt and nominal matching, with every cell extracted), and the second runs the tests. Each bench target builds what it runs first, so the two commands work on a fresh clone in this order.
 
 ```
 make filter
 make test
 ```
 
-CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and both layouts, and runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and layout, and runs `signoff run` on each configuration in `signoff/`, all at once, each into its own log that it prints whole once the run has ended, then prints `signoff/pending`. The run of commit 674308d took 1557 s on 8 cores.
 
 ## 5 Documents
 
