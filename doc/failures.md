@@ -140,3 +140,15 @@ With every leaf cell extracted, the loop bench at the crossing ss_rc_low (ss dev
 | MB17 at W 86 um | 56.71 deg | 22.44% / 23.24% | 12.34 MHz | |
 
 More current in the nbias_ab stack raises M40's quiescent current and the output pole, and costs the crossing over the tone's range least. MB17 went to W 86 um (a unit of 43 um in the layout). The loop bench then met every row at the five corners and at the eight crossings (least phase margin 56.71 deg at ss_rc_low, least crossing 12.34 MHz at ff_rc_high, largest ugf_spread_tone 23.24% at ss_hot), and quiescent_current read 301.6 uA at tt.
+
+## 30 Fold nodes loaded by the kit devices' full-metal stripes
+
+The first summing layout drew every source and drain stripe of the kit's devices in full metal 1, which coupled each drain stripe to the source stripes beside it and put about 62 fF on each fold node; the summing stage's own bench lost 2.5 deg of phase margin at tt against the schematic. Metal 1 now covers only the lowest contacts of each stripe (the generator's via coverage), and local interconnect carries the few microamps of each finger. Wider track and bus pitches gained only 0.03 deg after that, since the rest of the fold nodes' capacitance sits inside the devices.
+
+## 31 Layout rules met while drawing the op-amp
+
+Magic's rules found LU.3 in the top mirror and top cascode rows of the summing stage and in the middle of the M39 row of the class-AB stage, more than 15 um from an n-well tap; each of those rows now has a row of well taps above its gate contacts. In the class-AB stage the metal 3 bridge between the mill plates spanned only CM1's width, so CM2's plate faced CM1's at 1.0 um against the MIM spacing rule (capm.2b), and the gap is now 1.3 um. The via stack on RZ's mill end broke metal 4's minimum area and now stops at metal 3. RZ was first drawn 3.84 um long, on the reading that Magic adds the contact heads, and LVS read L 3.84 against 4 um; it is drawn 4 um long.
+
+## 32 A dead filter that settled from a supply ramp
+
+The first bias_startup deck took a dead op-amp for a started one: with pd held high the output followed the input through C1 to within 15.7 mV, and the supply current matched an operating point that was powered down as well, so the deck printed a settling time of 3.2 us. The deck now also requires that the bias network sinks the 10 uA reference within 10%. The same deck had left vdd out of its saved vectors, so the ramps were set from an empty operating-point value and the current check failed on a live filter; vdd is saved.
