@@ -94,9 +94,9 @@ ugf_spread, over the whole common-mode range, misses only in the last 50 mV befo
 
 ### Extraction of the op-amp
 
-Against the same design with the summing, class-AB and bias cells as schematics with estimated wire loads (`signoff run signoff/dorail.toml --only spec` on commit 73c2654), extraction lowered the crossing at ss_hot from 13.78 to 13.07 MHz and the least phase margin of the five corners from 66.83 to 65.31 deg, and at the crossing ss_rc_low the phase margin read 54.35 deg (commit fd3990e), under the specification's 55 deg, against 56.34 deg with those three cells as schematics in `make crossings` on commit db5bbf9. Most of that is the fold nodes' capacitance inside the summing stage's devices. MB17 was then widened from W 80 to 86 um, so the nbias_ab stack and the output NMOS M40 carry 7.5% more current and the output pole rises; the crossing ss_rc_low reads 56.71 deg, and the trade against the other thin figures is kept in `doc/failures.md`. The crossing over the tone's range reads 23.24% at ss_hot (21.86% on the schematics) and 22.44% at ss_cold (24.08%), and the thd tone at ss_cold -62.07 dBc (-62.05 dBc). The quiescent current rose from 276.2 to 301.6 uA: 20 uA for the class-AB stage's own reference mirror and the rest for MB17.
+Against the same design with the summing, class-AB and bias cells as schematics with estimated wire loads (`signoff run signoff/dorail.toml --only spec` on commit 73c2654), extraction lowered the crossing at ss_hot from 13.78 to 13.07 MHz and the least phase margin of the five corners from 66.83 to 65.31 deg, and at the crossing ss_rc_low the phase margin read 54.35 deg (commit fd3990e), under the specification's 55 deg, against 56.34 deg with those three cells as schematics in `make crossings` on commit db5bbf9. Most of that is the fold nodes' capacitance inside the summing stage's devices. MB17 was then widened from W 80 to 86 um, so the nbias_ab stack and the output NMOS M40 carry 7.5% more current and the output pole rises; the crossing ss_rc_low reads 56.71 deg, and the trade against the other thin figures is kept in `doc/failures.md`. The crossing over the tone's range reads 23.24% at ss_hot (21.86% on the schematics) and 22.44% at ss_cold (24.08%), and the thd tone at ss_cold -62.07 dBc (-62.05 dBc). The quiescent current rose from 276.2 uA (release run of commit db5bbf9) to 301.6 uA: 20.8 uA for the class-AB stage's own reference mirror and 4.6 uA for MB17, while extraction itself left it unchanged.
 
-The thd tone's tail over mismatch is held by thd_mismatch_tail, 200 fixed-seed samples at ss_cold, where the input charge and the offset step across the knees are largest. With every cell extracted the 200 samples read -62.14 to -56.68 dBc (mean -60.83 dBc, sigma 1.15 dB), 1.68 dB inside the limit and so past the aim of 1.5 dB, which the release run of commit db5bbf9 had missed at -56.02 dBc. The op-amp's sizes are those of that run but for MB17, and the extracted netlists hold other devices in another order, so each sample draws other mismatch: on the schematics of commit 73c2654 the same sizes read -55.79 dBc at worst over 200 samples (mean -60.77 dBc, sigma 1.33 dB). The worst of one set of 200 moves by about 1 dB from one set of draws to another. The model puts the share of parts whose thd tone exceeds -55 dBc at ss_cold near 0.2% (7 of 4000 draws with the release run's parameters of commit db5bbf9), and near 0.05% at tt (2 of 4000).
+The thd tone's tail over mismatch is held by thd_mismatch_tail, 200 fixed-seed samples at ss_cold, where the input charge and the offset step across the knees are largest. With every cell extracted the 200 samples read -62.14 to -56.68 dBc (mean -60.83 dBc, sigma 1.15 dB), 1.68 dB inside the limit and so past the aim of 1.5 dB, which the release run of commit db5bbf9 had missed at -56.02 dBc. The op-amp's sizes are those of that run but for MB17, and the extracted netlists hold other devices in another order, so each sample draws other mismatch: on the schematics of commit 73c2654, with MB17 at W 80 um, the 200 samples read -55.79 dBc at worst (mean -60.77 dBc, sigma 1.33 dB). The worst of one set of 200 moves by about 1 dB from one set of draws to another. The model puts the share of parts whose thd tone exceeds -55 dBc at ss_cold near 0.2% (7 of 4000 draws with the release run's parameters of commit db5bbf9), and near 0.05% at tt (2 of 4000).
 
 ### Cutoff trim
 
