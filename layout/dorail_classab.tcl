@@ -96,7 +96,7 @@ set res_reach    4.16    ;# resistor centre to the outer edge of its end contact
 # ------------------------------------------------------------------------------
 
 # grid, rect, hstrap, vstrap, via, kind, tap_types, iota, add_track, unit_cell,
-# guard_ring and the gate-contact offsets
+# guard_ring, place_row, reach, pin and the gate-contact offsets
 source layout/draw.tcl
 
 proc place {cell x y} {
@@ -112,128 +112,10 @@ proc rise {x y} {
     via via3 $x $y
 }
 
-# span of each bus line
-proc reach {net y} {
-    global bus_low bus_high
-    if {![info exists bus_low($net)] || $y < $bus_low($net)}   { set bus_low($net) $y }
-    if {![info exists bus_high($net)] || $y > $bus_high($net)} { set bus_high($net) $y }
-}
-
 # kit MIM cell, from its origin
 proc plate_half_w {side} { return [expr {$side / 2.0 + 0.93}] }
 proc plate_half_h {side} { return [expr {$side / 2.0 + 0.2}] }
 proc top_left {side}     { return [expr {-$side / 2.0 - 0.73}] }
-
-# ------------------------------------------------------------------------------
-# Row of units
-# ------------------------------------------------------------------------------
-# The row's source and drain tracks start at y_floor, and its diffusions sit
-# above them. Source and drain columns drop in metal 1 to those tracks, gate
-# contacts rise to the tracks above the row. Taps is none, column (well taps
-# after each unit) or row (well taps over the gate contacts). Returns the
-# row's extent {x1 y1 x2 y2} with its tracks; a "|" records its x in wells.
-
-proc place_row {units x_left y_floor {taps none}} {
-    global device unit_gap group_gap tap_gap track_width track_pitch track_clear
-    global ring_margin ring_gap pad_low pad_high shift wells
-
-    set first [lsearch -not -regexp $units {^[-|]$}]
-    lassign $device([string trimright [lindex $units $first] *]) row_type
-    lassign [tap_types $row_type] tap contact
-
-    # nets of the row, in order of first use
-    set sd_nets {}
-    set gate_nets {}
-    foreach entry $units {
-        if {$entry in {- |}} continue
-        lassign $device([string trimright $entry *]) type w l nf drain gate source
-        foreach net [list $source $drain] {
-            if {$net ni $sd_nets} { lappend sd_nets $net }
-        }
-        if {$gate ni $gate_nets} { lappend gate_nets $gate }
-    }
-
-    set y_bottom [expr {$y_floor + $track_clear + [llength $sd_nets] * $track_pitch}]
-    set pad_top 0
-    foreach entry $units {
-        if {$entry in {- |}} continue
-        lassign $device([string trimright $entry *]) type w
-        set pad_top [expr {max($pad_top, $w + $pad_high([kind $type]))}]
-    }
-    set pad_top [expr {$y_bottom + $pad_top}]
-
-    foreach net $sd_nets index [iota [llength $sd_nets]] {
-        set sd_y($net) [expr {$y_bottom - $track_clear - $index * $track_pitch - $track_width / 2.0}]
-    }
-    foreach net $gate_nets index [iota [llength $gate_nets]] {
-        set gate_y($net) [expr {$pad_top + $track_clear + $index * $track_pitch + $track_width / 2.0}]
-    }
-
-    # units
-    set x $x_left
-    set wells {}
-    foreach entry $units {
-        if {$entry eq "-"} { set x [expr {$x + $group_gap}]; continue }
-        if {$entry eq "|"} {
-            set x [expr {$x - $unit_gap + $ring_margin}]
-            lappend wells $x
-            set x [expr {$x + $ring_gap + $ring_margin}]
-            continue
-        }
-        set name [string trimright $entry *]
-        set flipped [expr {$entry ne $name}]
-        lassign $device($name) type w l nf drain gate source
-        set pitch [expr {$l + 0.29}]
-        set half [expr {$nf * $pitch / 2.0 + 0.145}]
-        set x0 [expr {$x + $half}]
-        place [unit_cell $name] $x0 [expr {$y_bottom + $w / 2.0 + $shift([kind $type])}]
-
-        # source and drain columns
-        for {set column 0} {$column <= $nf} {incr column} {
-            set cx [expr {$x0 + ($column - $nf / 2.0) * $pitch}]
-            set net [expr {($column % 2 == 0) != $flipped ? $source : $drain}]
-            set ty $sd_y($net)
-            vstrap m1 $cx [expr {$ty - $track_width / 2.0}] [expr {$y_bottom + 0.1}] 0.23
-            via via1 $cx $ty 0.26 $track_width
-        }
-
-        # gate contacts
-        for {set finger 0} {$finger < $nf} {incr finger} {
-            set gx [expr {$x0 + ($finger - ($nf - 1) / 2.0) * $pitch}]
-            set ty $gate_y($gate)
-            vstrap m1 $gx [expr {$y_bottom + $w + $pad_low([kind $type])}] [expr {$ty + $track_width / 2.0}] 0.26
-            via via1 $gx $ty 0.26 $track_width
-        }
-
-        # The 40 um units are more than 15 um from the ring at their centre
-        # (LU.3), so a column of taps follows each of them.
-        if {$taps eq "column"} {
-            set tap_x [expr {$x0 + $half + $tap_gap / 2.0}]
-            vstrap $tap $tap_x $y_bottom [expr {$y_bottom + $w}] 0.41
-            box values [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um \
-                       [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um
-            sky130::draw_contact 0 [expr {$w - 0.4}] 0 0.08 0.17 $tap $contact li vert
-            set x [expr {$x0 + $half + $tap_gap}]
-        } else {
-            set x [expr {$x0 + $half + $unit_gap}]
-        }
-    }
-
-    # Long rows sit too far from the ring for LU.2 and LU.3, so taps run in the
-    # clear band above the gate contacts.
-    if {$taps eq "row"} {
-        set tap_y [expr {$pad_top + 0.5}]
-        hstrap $tap $x_left $x $tap_y 0.41
-        box values [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um \
-                   [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um
-        sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 $tap $contact li horz
-    }
-
-    foreach net $sd_nets   { add_track $net $sd_y($net) }
-    foreach net $gate_nets { add_track $net $gate_y($net) }
-    set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
-    return [list $x_left $y_floor $x $y_high]
-}
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -399,14 +281,6 @@ reach gn $stub_y
 # The inner nets are labelled too, so that benches can probe them in a
 # layout that does not match.
 set ports {vdd vss gp gn out iab pd pdb}
-
-proc pin {net layer x y} {
-    global ports
-    box values [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um \
-               [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
-    label $net c $layer
-    if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
-}
 
 foreach net $bus_nets {
     vstrap m3 $bus_x($net) [expr {$bus_low($net) - 1.2}] [expr {$bus_high($net) + 0.2}] $bus_width

@@ -76,116 +76,8 @@ set bus_width    0.4
 # ------------------------------------------------------------------------------
 
 # grid, rect, hstrap, vstrap, via, kind, tap_types, iota, add_track, unit_cell,
-# guard_ring and the gate-contact offsets
+# guard_ring, place_row, reach, pin and the gate-contact offsets
 source layout/draw.tcl
-
-# ------------------------------------------------------------------------------
-# Row of units
-# ------------------------------------------------------------------------------
-# The row's source and drain tracks start at y_floor, and its diffusions sit
-# above them. Source and drain columns drop in metal 1 to those tracks, gate
-# contacts rise to the tracks above the row. Taps is none, column (well taps
-# after each unit) or row (well taps over the gate contacts). Returns the
-# row's extent {x1 y1 x2 y2} with its tracks.
-
-proc place_row {units x_left y_floor {taps none}} {
-    global device unit_gap group_gap tap_gap track_width track_pitch track_clear
-    global pad_low pad_high shift
-
-    lassign $device([string trimright [lindex $units 0] *]) row_type
-    lassign [tap_types $row_type] tap contact
-
-    # nets of the row, in order of first use
-    set sd_nets {}
-    set gate_nets {}
-    foreach entry $units {
-        if {$entry eq "-"} continue
-        lassign $device([string trimright $entry *]) type w l nf drain gate source
-        foreach net [list $source $drain] {
-            if {$net ni $sd_nets} { lappend sd_nets $net }
-        }
-        if {$gate ni $gate_nets} { lappend gate_nets $gate }
-    }
-
-    set y_bottom [expr {$y_floor + $track_clear + [llength $sd_nets] * $track_pitch}]
-    set pad_top 0
-    foreach entry $units {
-        if {$entry eq "-"} continue
-        lassign $device([string trimright $entry *]) type w
-        set top [expr {$w + $pad_high([kind $type])}]
-        if {$top > $pad_top} { set pad_top $top }
-    }
-    set pad_top [expr {$y_bottom + $pad_top}]
-
-    foreach net $sd_nets index [iota [llength $sd_nets]] {
-        set sd_y($net) [expr {$y_bottom - $track_clear - $index * $track_pitch - $track_width / 2.0}]
-    }
-    foreach net $gate_nets index [iota [llength $gate_nets]] {
-        set gate_y($net) [expr {$pad_top + $track_clear + $index * $track_pitch + $track_width / 2.0}]
-    }
-
-    # units
-    set x $x_left
-    foreach entry $units {
-        if {$entry eq "-"} { set x [expr {$x + $group_gap}]; continue }
-        set name [string trimright $entry *]
-        set flipped [expr {$entry ne $name}]
-        lassign $device($name) type w l nf drain gate source
-        set pitch [expr {$l + 0.29}]
-        set half [expr {$nf * $pitch / 2.0 + 0.145}]
-        set x0 [expr {$x + $half}]
-        set y0 [expr {$y_bottom + $w / 2.0 + $shift([kind $type])}]
-
-        box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
-        getcell [unit_cell $name] child 0 0
-
-        # source and drain columns
-        for {set column 0} {$column <= $nf} {incr column} {
-            set cx [expr {$x0 + ($column - $nf / 2.0) * $pitch}]
-            set net [expr {($column % 2 == 0) != $flipped ? $source : $drain}]
-            set ty $sd_y($net)
-            vstrap m1 $cx [expr {$ty - $track_width / 2.0}] [expr {$y_bottom + 0.1}] 0.23
-            via via1 $cx $ty 0.26 $track_width
-        }
-
-        # gate contacts
-        for {set finger 0} {$finger < $nf} {incr finger} {
-            set gx [expr {$x0 + ($finger - ($nf - 1) / 2.0) * $pitch}]
-            set ty $gate_y($gate)
-            vstrap m1 $gx [expr {$y_bottom + $w + $pad_low([kind $type])}] [expr {$ty + $track_width / 2.0}] 0.26
-            via via1 $gx $ty 0.26 $track_width
-        }
-
-        # Tall p units are more than 15 um from the ring at their centre
-        # (LU.3), so a column of taps follows each of them.
-        if {$taps eq "column"} {
-            set tap_x [expr {$x0 + $half + $tap_gap / 2.0}]
-            vstrap $tap $tap_x $y_bottom [expr {$y_bottom + $w}] 0.41
-            box values [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um \
-                       [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um
-            sky130::draw_contact 0 [expr {$w - 0.4}] 0 0.08 0.17 $tap $contact li vert
-            set x [expr {$x0 + $half + $tap_gap}]
-        } else {
-            set x [expr {$x0 + $half + $unit_gap}]
-        }
-    }
-
-    set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
-
-    # NMOS rows sit too far from the ring for LU.2, so taps run in the clear
-    # band above the gate contacts.
-    if {$taps eq "row"} {
-        set tap_y [expr {$pad_top + 0.5}]
-        hstrap $tap $x_left $x $tap_y 0.41
-        box values [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um \
-                   [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um
-        sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 $tap $contact li horz
-    }
-
-    foreach net $sd_nets   { add_track $net $sd_y($net) }
-    foreach net $gate_nets { add_track $net $gate_y($net) }
-    return [list $x_left $y_floor $x $y_high]
-}
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -249,13 +141,11 @@ foreach net $bus_nets index [iota [llength $bus_nets]] {
 set bus_right [expr {$bus_left + [llength $bus_nets] * $bus_pitch}]
 
 foreach net $bus_nets {
-    set ys [dict get $tracks $net]
-    foreach y $ys {
+    foreach y [dict get $tracks $net] {
         hstrap m2 $ring_left [expr {$bus_x($net) + $bus_width / 2.0}] $y $track_width
         via via2 $bus_x($net) $y
+        reach $net $y
     }
-    set bus_low($net)  [tcl::mathfunc::min {*}$ys]
-    set bus_high($net) [tcl::mathfunc::max {*}$ys]
 }
 
 # ------------------------------------------------------------------------------
@@ -274,13 +164,12 @@ hstrap m3 [expr {$cap_left - 1.5}] [expr {$cap_left + 0.5}] $strap_y 0.6
 via via2 [expr {$cap_left - 1.1}] $strap_y
 hstrap m2 $bus_x(vss) [expr {$cap_left - 0.8}] $strap_y $track_width
 via via2 $bus_x(vss) $strap_y
-set bus_high(vss) [expr {max($bus_high(vss), $strap_y)}]
+reach vss $strap_y
 
 set zout_y [expr {$strap_y + 8.0}]
 hstrap m4 $bus_x(zout) [expr {$cap_left + 1.0}] $zout_y 1.0
 via via3 $bus_x(zout) $zout_y
-set bus_high(zout) [expr {max($bus_high(zout), $zout_y)}]
-set bus_low(zout)  [expr {min($bus_low(zout), $zout_y)}]
+reach zout $zout_y
 
 # ------------------------------------------------------------------------------
 # Bus lines and ports
@@ -291,11 +180,7 @@ set bus_low(zout)  [expr {min($bus_low(zout), $zout_y)}]
 set ports {vdd vss inp inn nfold_p nfold_m pfold_p pfold_m pbias_tail nbias_tail zout zgate pd}
 foreach net $bus_nets {
     vstrap m3 $bus_x($net) [expr {$bus_low($net) - 1.2}] [expr {$bus_high($net) + 0.2}] $bus_width
-    set y [expr {$bus_low($net) - 0.8}]
-    box values [grid [expr {$bus_x($net) - 0.2}]]um [grid [expr {$y - 0.2}]]um \
-               [grid [expr {$bus_x($net) + 0.2}]]um [grid [expr {$y + 0.2}]]um
-    label $net c m3
-    if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
+    pin $net m3 $bus_x($net) [expr {$bus_low($net) - 0.8}]
 }
 
 # ------------------------------------------------------------------------------

@@ -117,7 +117,7 @@ set stub_x        [expr {$plate_half_w - 1.03}]       ;# bottom plate stub, clea
 # ------------------------------------------------------------------------------
 
 # grid, rect, hstrap, vstrap, via, kind, tap_types, iota, add_track, unit_cell,
-# guard_ring and the gate-contact offsets
+# guard_ring, place_row, reach, pin and the gate-contact offsets
 source layout/draw.tcl
 
 # metal 2 to metal 4, on metal 3 of its minimum area
@@ -135,13 +135,6 @@ proc first_use {nets} {
     return $order
 }
 
-# span of each bus line
-proc reach {net y} {
-    global bus_low bus_high
-    if {![info exists bus_low($net)] || $y < $bus_low($net)}   { set bus_low($net) $y }
-    if {![info exists bus_high($net)] || $y > $bus_high($net)} { set bus_high($net) $y }
-}
-
 proc bus {nets x} {
     global bus_x bus_pitch
     foreach net $nets {
@@ -155,88 +148,6 @@ proc place {cell x y args} {
     getcell $cell {*}$args child 0 0
 }
 
-# ------------------------------------------------------------------------------
-# Row of units
-# ------------------------------------------------------------------------------
-# Source and drain tracks start at y_floor under the diffusions, gate tracks
-# lie over the gate contacts, and well taps run between. Returns the row's
-# extent {x1 y1 x2 y2} with its tracks.
-
-proc place_row {units x_left y_floor} {
-    global device unit_gap group_gap track_width track_pitch track_clear
-    global pad_low pad_high shift
-
-    lassign $device([lindex $units 0]) row_type
-    lassign [tap_types $row_type] tap contact
-
-    set sd_nets {}
-    set gate_nets {}
-    foreach name $units {
-        if {$name eq "-"} continue
-        lassign $device($name) type w l nf drain gate source
-        lappend sd_nets $source $drain
-        lappend gate_nets $gate
-    }
-    set sd_nets [first_use $sd_nets]
-    set gate_nets [first_use $gate_nets]
-
-    set y_bottom [expr {$y_floor + $track_clear + [llength $sd_nets] * $track_pitch}]
-    set pad_top 0
-    foreach name $units {
-        if {$name eq "-"} continue
-        lassign $device($name) type w
-        set pad_top [expr {max($pad_top, $w + $pad_high([kind $type]))}]
-    }
-    set pad_top [expr {$y_bottom + $pad_top}]
-
-    foreach net $sd_nets index [iota [llength $sd_nets]] {
-        set sd_y($net) [expr {$y_bottom - $track_clear - $index * $track_pitch - $track_width / 2.0}]
-    }
-    foreach net $gate_nets index [iota [llength $gate_nets]] {
-        set gate_y($net) [expr {$pad_top + $track_clear + $index * $track_pitch + $track_width / 2.0}]
-    }
-
-    # units
-    set x $x_left
-    foreach name $units {
-        if {$name eq "-"} { set x [expr {$x + $group_gap}]; continue }
-        lassign $device($name) type w l nf drain gate source
-        set pitch [expr {$l + 0.29}]
-        set half [expr {$nf * $pitch / 2.0 + 0.145}]
-        set x0 [expr {$x + $half}]
-        place [unit_cell $name] $x0 [expr {$y_bottom + $w / 2.0 + $shift([kind $type])}]
-
-        # source and drain columns
-        for {set column 0} {$column <= $nf} {incr column} {
-            set cx [expr {$x0 + ($column - $nf / 2.0) * $pitch}]
-            set ty $sd_y([expr {$column % 2 == 0 ? $source : $drain}])
-            vstrap m1 $cx [expr {$ty - $track_width / 2.0}] [expr {$y_bottom + 0.1}] 0.23
-            via via1 $cx $ty 0.26 $track_width
-        }
-
-        # gate contacts
-        for {set finger 0} {$finger < $nf} {incr finger} {
-            set gx [expr {$x0 + ($finger - ($nf - 1) / 2.0) * $pitch}]
-            set ty $gate_y($gate)
-            vstrap m1 $gx [expr {$y_bottom + $w + $pad_low([kind $type])}] [expr {$ty + $track_width / 2.0}] 0.26
-            via via1 $gx $ty 0.26 $track_width
-        }
-        set x [expr {$x0 + $half + $unit_gap}]
-    }
-
-    # well taps
-    set tap_y [expr {$pad_top + 0.5}]
-    hstrap $tap $x_left $x $tap_y 0.41
-    box values [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um \
-               [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um
-    sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 $tap $contact li horz
-
-    foreach net $sd_nets   { add_track $net $sd_y($net) }
-    foreach net $gate_nets { add_track $net $gate_y($net) }
-    set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
-    return [list $x_left $y_floor $x $y_high]
-}
-
 # rows of bits 0 to 4 upwards, to their right edge and top
 proc place_bits {row x_left y_floor} {
     global row_gap
@@ -245,7 +156,7 @@ proc place_bits {row x_left y_floor} {
     foreach bit {0 1 2 3 4} {
         set units {}
         foreach name $row { lappend units [expr {$name eq "-" ? "-" : "$name$bit"}] }
-        lassign [place_row $units $x_left $y] x_low y_low x_high y_high
+        lassign [place_row $units $x_left $y row] x_low y_low x_high y_high
         set right [expr {max($right, $x_high)}]
         set y [expr {$y_high + $row_gap}]
     }
@@ -482,14 +393,6 @@ foreach net [concat $left_nets $right_nets] {
 # ------------------------------------------------------------------------------
 
 set ports {vdd vss in inp out trim0 trim1 trim2 trim3 trim4}
-
-proc pin {net layer x y} {
-    global ports
-    box values [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um \
-               [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
-    label $net c $layer
-    if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
-}
 
 # pins, with labels on x, p1_* and p2_* for probes
 foreach net [concat $bus_left_nets $bus_right_nets] {

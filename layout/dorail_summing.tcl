@@ -66,125 +66,8 @@ set strap_cover  +10     ;# metal 1 over the lowest contacts of each source and 
 # ------------------------------------------------------------------------------
 
 # grid, rect, hstrap, vstrap, via, kind, tap_types, iota, add_track, unit_cell,
-# guard_ring and the gate-contact offsets
+# guard_ring, place_row, reach, pin and the gate-contact offsets
 source layout/draw.tcl
-
-# left end of each track, so that a signal track starts at its first via
-# and not at the ring
-set track_start [dict create]
-
-# ------------------------------------------------------------------------------
-# Row of units
-# ------------------------------------------------------------------------------
-# The row's source and drain tracks start at y_floor, and its diffusions sit
-# above them. Source and drain columns drop in metal 1 to those tracks, gate
-# contacts rise to the tracks above the row. Taps is none, column (well taps
-# after each unit) or row (well taps over the gate contacts). Returns the
-# row's extent {x1 y1 x2 y2} with its tracks.
-
-proc place_row {units x_left y_floor {taps none}} {
-    global device unit_gap group_gap tap_gap track_width track_pitch track_clear
-    global pad_low pad_high shift track_start
-
-    lassign $device([lindex $units 0]) row_type
-    lassign [tap_types $row_type] tap contact
-
-    # nets of the row, in order of first use
-    set sd_nets {}
-    set gate_nets {}
-    foreach name $units {
-        if {$name eq "-"} continue
-        lassign $device($name) type w l nf drain gate source
-        foreach net [list $source $drain] {
-            if {$net ni $sd_nets} { lappend sd_nets $net }
-        }
-        if {$gate ni $gate_nets} { lappend gate_nets $gate }
-    }
-
-    set y_bottom [expr {$y_floor + $track_clear + [llength $sd_nets] * $track_pitch}]
-    set pad_top 0
-    foreach name $units {
-        if {$name eq "-"} continue
-        lassign $device($name) type w
-        set pad_top [expr {max($pad_top, $w + $pad_high([kind $type]))}]
-    }
-    set pad_top [expr {$y_bottom + $pad_top}]
-
-    foreach net $sd_nets index [iota [llength $sd_nets]] {
-        set sd_y($net) [expr {$y_bottom - $track_clear - $index * $track_pitch - $track_width / 2.0}]
-    }
-    foreach net $gate_nets index [iota [llength $gate_nets]] {
-        set gate_y($net) [expr {$pad_top + $track_clear + $index * $track_pitch + $track_width / 2.0}]
-    }
-
-    # units
-    set x $x_left
-    foreach name $units {
-        if {$name eq "-"} { set x [expr {$x + $group_gap}]; continue }
-        lassign $device($name) type w l nf drain gate source
-        set pitch [expr {$l + 0.29}]
-        set half [expr {$nf * $pitch / 2.0 + 0.145}]
-        set x0 [expr {$x + $half}]
-        set y0 [expr {$y_bottom + $w / 2.0 + $shift([kind $type])}]
-
-        box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
-        getcell [unit_cell $name] child 0 0
-
-        # source and drain columns
-        for {set column 0} {$column <= $nf} {incr column} {
-            set cx [expr {$x0 + ($column - $nf / 2.0) * $pitch}]
-            set net [expr {$column % 2 == 0 ? $source : $drain}]
-            set ty $sd_y($net)
-            vstrap m1 $cx [expr {$ty - $track_width / 2.0}] [expr {$y_bottom + 0.1}] 0.23
-            via via1 $cx $ty 0.26 $track_width
-            if {![info exists first($net,sd)]} { set first($net,sd) [expr {$cx - 0.13}] }
-        }
-
-        # gate contacts
-        for {set finger 0} {$finger < $nf} {incr finger} {
-            set gx [expr {$x0 + ($finger - ($nf - 1) / 2.0) * $pitch}]
-            set ty $gate_y($gate)
-            vstrap m1 $gx [expr {$y_bottom + $w + $pad_low([kind $type])}] [expr {$ty + $track_width / 2.0}] 0.26
-            via via1 $gx $ty 0.26 $track_width
-            if {![info exists first($gate,gate)]} { set first($gate,gate) [expr {$gx - 0.13}] }
-        }
-
-        # The 40 um fingers of M41 lie more than 15 um from the ring at their
-        # centre (LU.3), so a column of taps follows them.
-        if {$taps eq "column"} {
-            set tap_x [expr {$x0 + $half + $tap_gap / 2.0}]
-            vstrap $tap $tap_x $y_bottom [expr {$y_bottom + $w}] 0.41
-            box values [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um \
-                       [grid $tap_x]um [grid [expr {$y_bottom + $w / 2.0}]]um
-            sky130::draw_contact 0 [expr {$w - 0.4}] 0 0.08 0.17 $tap $contact li vert
-            set x [expr {$x0 + $half + $tap_gap}]
-        } else {
-            set x [expr {$x0 + $half + $unit_gap}]
-        }
-    }
-
-    set y_high [expr {$pad_top + $track_clear + [llength $gate_nets] * $track_pitch}]
-
-    # Rows far from the ring break LU.2 or LU.3 (diffusion to its tap),
-    # so taps run in the clear band above the gate contacts.
-    if {$taps eq "row"} {
-        set tap_y [expr {$pad_top + 0.5}]
-        hstrap $tap $x_left $x $tap_y 0.41
-        box values [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um \
-                   [grid [expr {($x_left + $x) / 2.0}]]um [grid $tap_y]um
-        sky130::draw_contact [expr {$x - $x_left - 0.4}] 0 0 0.08 0.17 $tap $contact li horz
-    }
-
-    foreach net $sd_nets {
-        add_track $net $sd_y($net)
-        dict set track_start $net,$sd_y($net) $first($net,sd)
-    }
-    foreach net $gate_nets {
-        add_track $net $gate_y($net)
-        dict set track_start $net,$gate_y($net) $first($net,gate)
-    }
-    return [list $x_left $y_floor $x $y_high]
-}
 
 # width of a row as place_row draws it
 proc row_width {units taps} {
@@ -293,13 +176,11 @@ foreach net $bus_nets index [iota [llength $bus_nets]] {
 }
 
 foreach net $bus_nets {
-    set ys [dict get $tracks $net]
-    foreach y $ys {
+    foreach y [dict get $tracks $net] {
         hstrap m2 [dict get $track_start $net,$y] [expr {$bus_x($net) + $bus_width / 2.0}] $y $track_width
         via via2 $bus_x($net) $y
+        reach $net $y
     }
-    set bus_low($net)  [tcl::mathfunc::min {*}$ys]
-    set bus_high($net) [tcl::mathfunc::max {*}$ys]
 }
 
 # ------------------------------------------------------------------------------
@@ -310,11 +191,7 @@ foreach net $bus_nets {
 set ports {vdd vss nfold_p nfold_m pfold_p pfold_m gp gn pbias_casc nbias_casc pbias_fcs nbias_fcs}
 foreach net $bus_nets {
     vstrap m3 $bus_x($net) [expr {$bus_low($net) - 1.2}] [expr {$bus_high($net) + 0.2}] $bus_width
-    set y [expr {$bus_low($net) - 0.8}]
-    box values [grid [expr {$bus_x($net) - 0.2}]]um [grid [expr {$y - 0.2}]]um \
-               [grid [expr {$bus_x($net) + 0.2}]]um [grid [expr {$y + 0.2}]]um
-    label $net c m3
-    if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
+    pin $net m3 $bus_x($net) [expr {$bus_low($net) - 0.8}]
 }
 
 # ------------------------------------------------------------------------------

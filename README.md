@@ -28,7 +28,7 @@ The cells are listed in the table below.
 | `dorail_bias` | `design/dorail_bias.sch`, drawn by `layout/dorail_bias.tcl` | bias network from the 10 uA reference, the class-AB stage's reference, power-down switches |
 | `dorail_network` | `design/dorail_network.sch`, drawn by `layout/dorail_network.tcl` | R1 R2 (four 6.9 kohm res_high_po segments each), C1 C2 (cap_mim_m3_1 units of 8.6 um, 68 and 34 fixed, 2^(b+1) and 2^b switched by bit b), lvt trim switches, five inverters |
 
-The leaf schematics are the single source of each leaf cell and are edited in xschem. Each device that is not plain carries the reason for its size as a text beside it. The Makefile netlists them into `build/`. Every leaf cell is drawn by a Magic Tcl script of its own name under `layout/`, and `make layout` runs each. The scripts source `layout/draw.tcl`, which holds the painting, via, unit-cell and guard-ring primitives that they share; each block's placement, matching and wiring stay in its own script. The class-AB stage holds the lvt stacks that set its quiescent current, beside the output devices that they copy, and takes a 10 uA reference from the bias network in place of two bias voltages.
+The leaf schematics are the single source of each leaf cell and are edited in xschem. Each device that is not plain carries the reason for its size as a text beside it. The Makefile netlists them into `build/`. Every leaf cell is drawn by a Magic Tcl script of its own name under `layout/`, and `make layout` runs each. The scripts source `layout/draw.tcl`, which holds the painting, via, unit-cell and guard-ring primitives, the row placer `place_row` and the bus helpers `reach` and `pin` that they share; each block's unit table, placement, matching and wiring stay in its own script. The class-AB stage holds the lvt stacks that set its quiescent current, beside the output devices that they copy, and takes a 10 uA reference from the bias network in place of two bias voltages.
 
 ## 2 Results
 
