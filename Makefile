@@ -16,6 +16,8 @@ export PDK_ROOT
 
 SCHEMATICS      = $(sort $(wildcard design/*.sch))
 NETLISTS        = $(patsubst design/%.sch,build/%.spice,$(SCHEMATICS))
+OPAMP_NETLISTS  = $(addprefix build/,dorail_bias.spice dorail_input.spice dorail_summing.spice dorail_classab.spice)
+TOP_NETLISTS    = build/dorail_opamp.spice build/dorail.spice
 
 XSCHEM_FLAGS = -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
                --rcfile $(XSCHEMRC)
@@ -29,7 +31,7 @@ all: netlist
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(TOP_NETLISTS)
 
 # xschem exits 0 when a symbol cannot be found, so the netlist is searched for
 # its IS MISSING marker and for the .subckt line.
@@ -45,6 +47,17 @@ build/%.spice: design/%.sch $(SCHEMATICS) $(wildcard design/*.sym) | build $(HOM
 # The symbol sets the port order of a leaf netlist.
 $(NETLISTS): build/%.spice: design/%.sym
 
+# The op-amp and the filter as one file each, every subcircuit below them
+# included, for the configurations that list the cell drawn whole.
+
+build/dorail_opamp.spice: $(OPAMP_NETLISTS) design/dorail_opamp.spice
+	{ echo "* dorail_opamp.spice written by make netlist from the leaf netlists and design/dorail_opamp.spice"; \
+	  cat $(OPAMP_NETLISTS); sed '/^\.include/d' design/dorail_opamp.spice; } > $@
+
+build/dorail.spice: build/dorail_opamp.spice build/dorail_network.spice design/dorail.spice
+	{ echo "* dorail.spice written by make netlist from build/dorail_opamp.spice, the network and design/dorail.spice"; \
+	  sed 1d build/dorail_opamp.spice; cat build/dorail_network.spice; sed '/^\.include/d' design/dorail.spice; } > $@
+
 build:
 	mkdir -p $@
 
@@ -54,7 +67,7 @@ $(HOME)/.xschem:
 check-netlist:
 	@test -n "$(SCHEMATICS)" || { echo "check-netlist: no schematics under design/" >&2; exit 1; }
 	@status=0; \
-	for spice in $(NETLISTS); do \
+	for spice in $(NETLISTS) $(TOP_NETLISTS); do \
 	  cell=$$(basename $$spice .spice); \
 	  if [ ! -f $$spice ]; then \
 	    echo "check-netlist: $$spice is missing" >&2; status=1; \
@@ -102,7 +115,7 @@ MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_TCL  = $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
 LAYOUT_GDS  = $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_TCL))
 
-# Every block script under layout/ draws one leaf cell of the same name.
+# Every block script under layout/ draws one cell of the same name.
 layout: $(LAYOUT_GDS)
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first
@@ -110,8 +123,14 @@ layout: $(LAYOUT_GDS)
 build/layout/%.gds: layout/%.tcl layout/draw.tcl | build
 	@command -v $(MAGIC) >/dev/null || { echo "make: $(MAGIC) not found on PATH" >&2; exit 1; }
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout.log 2>&1
-	@test -s $@ || { tail -20 build/layout.log >&2; echo "make: $< wrote no $@" >&2; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log >&2; echo "make: $< wrote no $@" >&2; exit 1; }
+
+# The op-amp and the filter are placed over the leaf layouts that Magic reads
+# back from build/layout.
+OPAMP_LEAVES = $(addprefix build/layout/,dorail_bias.gds dorail_input.gds dorail_summing.gds dorail_classab.gds)
+build/layout/dorail_opamp.gds: $(OPAMP_LEAVES)
+build/layout/dorail.gds: build/layout/dorail_opamp.gds build/layout/dorail_network.gds
 
 # ------------------------------------------------------------------------------
 # Cleanup
