@@ -17,37 +17,11 @@ set gap(dorail_input)   0.6
 set gap(dorail_summing) 3.0
 set gap(dorail_classab) 3.0
 
+# The summing stage is mirrored so that its fold inputs face the input stage.
+set mirrored(dorail_summing) 1
+
 gds readonly true
 foreach leaf $leaves { gds read build/layout/$leaf.gds }
-
-# lower left corner of a cell's extent, in um
-proc corner {cell} {
-    load $cell
-    box values 0 0 0 0
-    select top cell
-    lassign [box values] x1 y1
-    return [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
-}
-
-proc extent {cell} {
-    load $cell
-    box values 0 0 0 0
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-}
-
-# every port's label centre, in the cell's own um
-proc read_labels {cell nets} {
-    global label
-    load $cell
-    box values 0 0 0 0
-    foreach net $nets {
-        findlabel $net
-        lassign [box values] x1 y1 x2 y2
-        set label($cell,$net) [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
-    }
-}
 
 read_labels dorail_bias    {vdd vss ibias pd pdb pbias_tail nbias_tail pbias_casc nbias_casc
                             pbias_fcs nbias_fcs iab}
@@ -66,9 +40,14 @@ set x 0.0
 foreach leaf $leaves {
     if {[info exists gap($leaf)]} { set x [expr {$x + $gap($leaf)}] }
     lassign [corner $leaf] x1 y1
-    set origin($leaf) [list [expr {$x - $x1}] [expr {-$y1}]]
+    set width [lindex [extent $leaf] 0]
+    if {[info exists mirrored($leaf)]} {
+        set origin($leaf) [list [expr {$x + $x1 + $width}] [expr {-$y1}]]
+    } else {
+        set origin($leaf) [list [expr {$x - $x1}] [expr {-$y1}]]
+    }
     set left($leaf) $x
-    set x [expr {$x + [lindex [extent $leaf] 0]}]
+    set x [expr {$x + $width}]
 }
 set right_edge $x
 set top_edge 0.0
@@ -82,55 +61,18 @@ snap internal
 foreach leaf $leaves {
     lassign $origin($leaf) ox oy
     box values [grid $ox]um [grid $oy]um [grid $ox]um [grid $oy]um
-    getcell $leaf child 0 0
+    if {[info exists mirrored($leaf)]} {
+        getcell $leaf child 0 0 h
+    } else {
+        getcell $leaf child 0 0
+    }
 }
-
-# a leaf's port in the row
-proc at {leaf net} {
-    global label origin
-    lassign $origin($leaf) ox oy
-    lassign $label($leaf,$net) lx ly
-    return [list [expr {$ox + $lx}] [expr {$oy + $ly}]]
-}
-proc x_of {leaf net} { return [lindex [at $leaf $net] 0] }
-proc y_of {leaf net} { return [lindex [at $leaf $net] 1] }
 
 # ------------------------------------------------------------------------------
 # Wires
 # ------------------------------------------------------------------------------
-# A wire runs through its points. Vertical legs are metal 3, so a leg that
-# starts on a port extends that port's bus line within its own column;
-# horizontal legs are metal 4. A via joins the legs at every corner.
-
-set wire_width 0.4
-
-proc wire {points} {
-    global wire_width
-    set half [expr {$wire_width / 2.0}]
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} break
-        if {abs($x2 - $x1) < 1e-6} {
-            rect m3 [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
-                    [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
-        } else {
-            rect m4 [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
-                    [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
-        }
-    }
-    # a via wherever a horizontal leg starts or ends
-    set count [expr {[llength $points] / 2}]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [lindex $points [expr {2 * $i}]]
-        set y [lindex $points [expr {2 * $i + 1}]]
-        set touches 0
-        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
-            if {$j < 0 || $j >= $count} continue
-            if {abs([lindex $points [expr {2 * $j + 1}]] - $y) < 1e-6 &&
-                abs([lindex $points [expr {2 * $j}]] - $x) > 1e-6} { set touches 1 }
-        }
-        if {$touches} { via via3 $x $y }
-    }
-}
+# Vertical legs are metal 3 and horizontal legs metal 4, as wire in
+# layout/draw.tcl draws them.
 
 # straight from one port to another at height y, each port's bus line
 # extended to y
@@ -152,13 +94,12 @@ proc join_through {from to channel_leaf offset y_from y_to} {
 # ------------------------------------------------------------------------------
 # Fold nets
 # ------------------------------------------------------------------------------
-# The N fold nets leave the input stage under its zener capacitor and climb
-# in the channel to the summing stage's inputs; the P fold nets drop below the
-# capacitor and run straight across. Each channel leg is 2 um from the other
-# to keep the pair's coupling down.
+# The fold nets leave the input stage below its zener capacitor and run
+# straight across to the summing stage's fold columns, which the N fold nets
+# climb inside the summing stage.
 
-join_through {dorail_input nfold_p} {dorail_summing nfold_p} dorail_summing 2.2 25.19 96.0
-join_through {dorail_input nfold_m} {dorail_summing nfold_m} dorail_summing 0.8 26.39 94.0
+join_ports   {dorail_input nfold_p} {dorail_summing nfold_p} 25.19
+join_ports   {dorail_input nfold_m} {dorail_summing nfold_m} 26.39
 join_ports   {dorail_input pfold_p} {dorail_summing pfold_p} 23.9
 join_ports   {dorail_input pfold_m} {dorail_summing pfold_m} 22.7
 
@@ -195,20 +136,27 @@ join_ports {dorail_input zout} {dorail_input zgate} 23.49
 # Rails
 # ------------------------------------------------------------------------------
 # Metal 5 over the row, at heights where every leaf's supply bus line runs.
-# Each leaf's line meets its rail through a column of metal 3 to 4 vias.
+# Each leaf's line meets its rail through a column of metal 3 to 4 vias. The
+# rails stop 2 um past the class-AB stage's columns, because over its Miller
+# capacitors they would add some 20 fF to gn and 10 fF to gp. A narrow link
+# carries vdd on to the right edge for the filter's network, along the rail's
+# top edge and clear of the capacitor CC and its straps.
 
 set rail(vss) {13.5 21.5 14.0 17.0}
 set rail(vdd) {78.0 86.0 79.0 84.0}
+set rail_end 2.0
 
 foreach net {vss vdd} {
     lassign $rail($net) low high stack_low stack_high
-    rect m5 0 $low $right_edge $high
+    rect m5 0 $low [expr {[x_of dorail_classab $net] + $rail_end}] $high
     foreach leaf $leaves {
         set x [x_of $leaf $net]
         rect via3 [expr {$x - 0.2}] $stack_low [expr {$x + 0.2}] $stack_high
         rect via4 [expr {$x - 0.8}] $stack_low [expr {$x + 0.8}] $stack_high
     }
 }
+lassign $rail(vdd) low high
+rect m5 [x_of dorail_classab vdd] [expr {$high - 1.1}] $right_edge [expr {$high + 0.5}]
 
 # ------------------------------------------------------------------------------
 # Ports

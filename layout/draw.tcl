@@ -3,8 +3,9 @@
 # ==============================================================================
 # Sourced by each layout/dorail_*.tcl from the project's root. It paints,
 # makes the kit's unit cells and rings, places rows of units, and keeps the
-# track list and the span of each bus line; each block's unit table, floor
-# plan, matching and wiring stay in its own script.
+# track list and the span of each bus line, and places cells over cells with
+# their wires; each block's unit table, floor plan, matching and wiring stay
+# in its own script.
 
 # Gate contact of a kit cell drawn with botc 0, from the top of its diffusion,
 # and the shift of its diffusion below the cell origin
@@ -216,4 +217,87 @@ proc pin {net layer x y} {
                [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
     label $net c $layer
     if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
+}
+
+# ------------------------------------------------------------------------------
+# Cells over cells
+# ------------------------------------------------------------------------------
+# The op-amp and the filter place cells that Magic reads back from their GDS.
+# Each placed cell's origin goes to origin(CELL), its port labels to
+# label(CELL,NET) and, if it is placed mirrored left to right, a 1 to
+# mirrored(CELL), so that at gives a port in the parent.
+
+# lower left corner of a cell's extent, in um
+proc corner {cell} {
+    load $cell
+    box values 0 0 0 0
+    select top cell
+    lassign [box values] x1 y1
+    return [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+}
+
+proc extent {cell} {
+    load $cell
+    box values 0 0 0 0
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+# every port's label centre, in the cell's own um
+proc read_labels {cell nets} {
+    global label
+    load $cell
+    box values 0 0 0 0
+    foreach net $nets {
+        findlabel $net
+        lassign [box values] x1 y1 x2 y2
+        set label($cell,$net) [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
+    }
+}
+
+# a placed cell's port in the parent, for a cell mirrored left to right
+# (mirrored(CELL) set) too
+proc at {cell net} {
+    global label origin mirrored
+    lassign $origin($cell) ox oy
+    lassign $label($cell,$net) lx ly
+    if {[info exists mirrored($cell)]} { set lx [expr {-$lx}] }
+    return [list [expr {$ox + $lx}] [expr {$oy + $ly}]]
+}
+proc x_of {cell net} { return [lindex [at $cell $net] 0] }
+proc y_of {cell net} { return [lindex [at $cell $net] 1] }
+
+# A wire runs through its points. Vertical legs are metal 3, so a leg that
+# starts on a port extends that port's bus line within its own column;
+# horizontal legs are metal 4. A via joins the legs wherever a horizontal leg
+# starts or ends.
+
+set wire_width 0.4
+
+proc wire {points} {
+    global wire_width
+    set half [expr {$wire_width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        if {abs($x2 - $x1) < 1e-6} {
+            rect m3 [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] \
+                    [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
+        } else {
+            rect m4 [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] \
+                    [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+        }
+    }
+    set count [expr {[llength $points] / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [lindex $points [expr {2 * $i}]]
+        set y [lindex $points [expr {2 * $i + 1}]]
+        set touches 0
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j < 0 || $j >= $count} continue
+            if {abs([lindex $points [expr {2 * $j + 1}]] - $y) < 1e-6 &&
+                abs([lindex $points [expr {2 * $j}]] - $x) > 1e-6} { set touches 1 }
+        }
+        if {$touches} { via via3 $x $y }
+    }
 }
