@@ -112,6 +112,7 @@ filter: bench-filter bench-thd bench-step
 
 MAGIC      ?= magic
 MAGICRC     = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICTECH   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 LAYOUT_TCL  = $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
 LAYOUT_GDS  = $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_TCL))
 
@@ -154,6 +155,42 @@ crossings: netlist layout $(VENV)/.installed
 	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
 	$(VENV)/bin/python crossings/run_crossings.py crossings/dorail_crossings.toml $(CROSSING_BENCHES) \
 	  --out build/crossings --signoff $(SIGNOFF)
+
+# ------------------------------------------------------------------------------
+# Wires between cells
+# ------------------------------------------------------------------------------
+
+# Outside CI. The benches that the wires between cells can move, on the drawn
+# macro and op-amp and on the filter built from its leaves, at the five corners
+# and the two crossings; tables into build/wires. Then the wires' own
+# capacitance and the rails' drop from the extractions.
+WIRE_CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_rc_low,ff_rc_high
+WIRE_CROSSINGS = ss_rc_low,ff_rc_high
+
+.PHONY: wires
+wires: netlist layout $(VENV)/.installed
+	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
+	$(VENV)/bin/python crossings/run_crossings.py crossings/dorail_macro_crossings.toml filter step startup \
+	  --corners $(WIRE_CORNERS) --out build/wires/macro --signoff $(SIGNOFF)
+	$(VENV)/bin/python crossings/run_crossings.py crossings/dorail_crossings.toml filter step startup \
+	  --corners $(WIRE_CORNERS) --out build/wires/leaves --signoff $(SIGNOFF)
+	$(VENV)/bin/python crossings/run_crossings.py crossings/dorail_opamp_crossings.toml opamp_loop \
+	  --corners $(WIRE_CROSSINGS) --out build/wires/opamp --signoff $(SIGNOFF)
+	$(VENV)/bin/python crossings/run_crossings.py crossings/dorail_crossings.toml loop \
+	  --corners $(WIRE_CROSSINGS) --out build/wires/opamp_leaves --signoff $(SIGNOFF)
+	$(MAKE) wire-caps
+
+# The extractions that signoff's own match writes, of each cell alone.
+.PHONY: wire-caps
+wire-caps: netlist layout $(VENV)/.installed
+	for config in dorail_bias dorail_input dorail_summing dorail_classab dorail_network dorail_opamp dorail_macro; do \
+	  $(SIGNOFF) extract signoff/$$config.toml >build/extract_$$config.log 2>&1 \
+	    || { tail -5 build/extract_$$config.log >&2; exit 1; }; \
+	done
+	$(VENV)/bin/python tools/wire_cap.py dorail_opamp nfold_p nfold_m pfold_p pfold_m gp gn inp inn out \
+	  --schematic build/dorail_opamp.spice
+	$(VENV)/bin/python tools/wire_cap.py dorail inp out in --schematic build/dorail.spice
+	$(PYTHON_EXE) tools/rail_drop.py build/layout/dorail_opamp.gds --tech $(MAGICTECH)
 
 # ------------------------------------------------------------------------------
 # Datasheet plots

@@ -43,6 +43,14 @@ def every_spec(tree):
     return specs
 
 
+def every_corner(tree):
+    config, parts = tree
+    names = [corner["name"] for corner in config.get("corner", [])]
+    for part in parts:
+        names += every_corner(part)
+    return names
+
+
 def crossing_rows(tree):
     # A row limited to named corners (tt alone, say) is not judged at a crossing.
     return {spec["name"]: spec["figure"] for spec in every_spec(tree) if "corners" not in spec}
@@ -54,7 +62,8 @@ def crossing_rows(tree):
 
 def simulate(signoff, config, bench, crossing, out):
     folder = out / "runs" / f"{bench}.{crossing}"
-    command = [signoff, "sim", str(config), bench, "--corner", crossing, "-j", "1", "--out", str(folder)]
+    command = [signoff, "sim", str(config), bench, "--corner", crossing, "--samples", "0", "-j", "1",
+               "--out", str(folder)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60 * MINUTES)
         text, code = done.stdout + done.stderr, done.returncode
@@ -118,7 +127,8 @@ def table(config, crossings, benches, results, rows, drawn):
 
     lines = [f"# Crossings of {Path(config).stem}", "",
              f"Configuration `{config}`, each bench run alone at each crossing with "
-             f"`signoff sim {config} BENCH --corner CROSSING`. A row's verdict is the one signoff printed.", "",
+             f"`signoff sim {config} BENCH --corner CORNER --samples 0`. A row's verdict is the one signoff "
+             "printed.", "",
              "| bench | figure | row | " + " | ".join(crossings) + " |",
              "|---|---|---|" + "---|" * len(crossings)]
 
@@ -158,10 +168,18 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--signoff", default="signoff", help="sign-off command")
     parser.add_argument("--jobs", type=int, default=JOBS, help="signoff sim runs at once")
+    parser.add_argument("--corners", help="comma-separated corners of the configuration or its includes, "
+                                          "in place of its own")
     args = parser.parse_args(argv)
 
     tree = load(args.config)
     crossings = [corner["name"] for corner in tree[0].get("corner", [])]
+    if args.corners:
+        crossings = args.corners.split(",")
+        unknown = [name for name in crossings if name not in every_corner(tree)]
+        if unknown:
+            print(f"error: {args.config} has no corner {', '.join(unknown)}", file=sys.stderr)
+            return 1
     if not crossings:
         print(f"error: {args.config} names no corner of its own", file=sys.stderr)
         return 1

@@ -330,3 +330,53 @@ Drawing the summing stage, the class-AB stage and the bias network, and running 
      - medium
      - ``make filter`` runs its benches at nominal matching, the swing bench sweeps in 20 mV steps (its figure lies at the sweep's ends and did not change), the thd deck factors with KLU (the same THD to 1e-4 dB in eight samples), and ``.ci/run`` runs the configurations at once.
      - ``.ci/run`` on a clean clone with an empty HOME (1557 s on commit 674308d)
+
+7 Review after every leaf cell was drawn
+========================================
+
+The findings V1 to V4 came from the clean-clone CI run of commit 0932adb, from decks run apart from the project on the same clone and from the kit's Magic technology file. S1 to S3 came from a review of the plan's section on the wide channel and the fully differential version, worked by hand and with a nodal model. Figures below come from the runs that each line names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The filter's distortion grows with the tone's frequency, because the op-amp's input capacitance (84 to 386 fF over common mode) works against the network: at 1.2 Vpp the model gives -51.0 dBc at 100 kHz (tt) and -49.4 dBc (ss_cold), and a sum product of two tones at 380 kHz reads -46.9 dBc at ss_cold.
+     - medium
+     - The fully differential version holds the op-amp's inputs at a fixed common mode. The single-ended filter's distortion at 100 kHz is reported on the datasheet.
+     - model_thd_100khz (reported) of ``signoff/dorail.toml``; the fully differential version's THD at 100 kHz, not yet built
+   * - V2
+     - The loop is sized for the ADC's 2 pF. With 20 kohm and a larger load the phase margin at tt falls under 55 deg near 5 pF, so a charge-reservoir capacitor at the ADC input would lose the loop.
+     - medium
+     - The datasheet gives the phase margin against load capacitance from 1 to 20 pF at tt and at the worst corner, and the largest load that keeps 55 deg.
+     - ``make load-margin`` (datasheet section "Phase margin against load")
+   * - V3
+     - Magic's technology file counts metal 4 over metal 3 across each MIM's area beside the device, though the top plate screens the bottom plate, so the extraction of ``dorail_classab`` adds about 5% to CC, CM1 and CM2.
+     - low
+     - The extraction stays as Magic gives it. The README's section on extraction gives what it adds to each capacitor and what that does to the crossing and the margin, from one MIM extracted alone.
+     - ``make mim-alone``; README section "Extraction of the op-amp"
+   * - V4
+     - gm variation at the skew crossings is closer to its limit than at the five corners: 17.17% at fs, 1.62 V, 105 C, against 16.17% at ss_hot.
+     - low
+     - None now; the stretch aim of 10% stands as a stretch row.
+     - gm_variation at every corner; ``make crossings`` (``doc/crossings.md``)
+   * - S1
+     - The fully differential summing stage has no mirror to absorb the common-mode part of the fold currents. With a source moved from 0.9 V to 0.1 V the inputs cross the lower knee, each branch's fold current shifts by about 27.5 uA, the output common mode moves by about 70 mV against a 10 mV row, and the class-AB control's current halves the output pole.
+     - high
+     - The first cut takes sources within 0.15 V of ``vcm``, with rows for the output common mode and the output devices' quiescent current at both ends of that range; the whole range needs the pairs' common-mode fold current kept out of the branches, a later step.
+     - first-cut rows of ``signoff/dorail_fd.toml``, not yet built
+   * - S2
+     - The CMFB's sense resistors, about 50 fF each with a sense pair of about 60 fF, put a pole near 7 MHz below the common-mode loop's crossing of 8 MHz or more, which alone takes about 49 deg.
+     - high
+     - Each sense resistor bypassed by a MIM of about four times the sense node's capacitance, counted in the differential loop's output pole, and the common-mode loop's margin measured at both ends of the input range.
+     - common-mode loop margin row of ``signoff/dorail_fd.toml``, not yet built
+   * - S3
+     - The code found in the 500 kHz mode puts the wide cutoff 2.1 to 3.6% below twice the 500 kHz one, 952 to 966 kHz at ss_cold, because the op-amp's input capacitance and the held units' bottom plates do not halve with the network.
+     - medium
+     - The trim search finds a code in each mode and the controller keeps both; the wide cutoff is judged at its own code, and the held code's cutoff is reported.
+     - cutoff_wide_trimmed of the wide-channel mode, not yet built

@@ -9,6 +9,10 @@ source layout/draw.tcl
 # ------------------------------------------------------------------------------
 # Both come in read-only from the GDS that their own scripts wrote, so Magic
 # writes them back unchanged.
+# Magic warns that kit cells such as sky130_fd_pr__nfet_01v8_P23XDU already
+# exist when a second file holds them. The generator names a device cell
+# after its parameters, and cells of one name were found the same in every
+# leaf, so the first copy serves.
 
 gds readonly true
 gds read build/layout/dorail_opamp.gds

@@ -24,17 +24,19 @@ A switched unit of C1 carries signal on both plates, so it is joined to out by a
 
 ## 2 Pins
 
-The pins of the cell `dorail` are listed below.
+The pins of the cell `dorail` are listed below. The macro is 392.62 um wide and 322.49 um high (0.1266 mm2), and each position is the centre of the pin's label from the macro's lower left corner, as `build/layout/dorail.lef` gives the pin.
 
-| pin | direction | function |
-|---|---|---|
-| vdd | supply | 1.62 V to 1.98 V |
-| vss | supply | ground |
-| in | input | filter input, driven from the mixer through about 1 kohm |
-| out | output | filter output, drives the ADC's 2 pF sampling capacitor |
-| ibias | input | bias reference, 10 uA sourced into the pin by a PMOS mirror of the radio's bias generator |
-| pd | input | power-down, active high, static CMOS level from the radio's controller |
-| trim0 to trim4 | input | cutoff trim code, trim0 the least significant bit, static CMOS levels from the radio's controller; code 13 gives 500 kHz at tt |
+| pin | direction | edge | layer | position (um) | function |
+|---|---|---|---|---|---|
+| vdd | supply | left | met5, 8 um | 0.80, 259.93 | 1.62 V to 1.98 V |
+| vss | supply | left | met5, 8 um | 0.80, 195.43 | ground |
+| in | input | right | met4 | 392.42, 173.93 | filter input, driven from the mixer through about 1 kohm |
+| out | output | bottom | met3 | 335.79, 0.20 | filter output, drives the ADC's 2 pF sampling capacitor |
+| ibias | input | left | met4 | 0.20, 152.93 | bias reference, 10 uA sourced into the pin by a PMOS mirror of the radio's bias generator |
+| pd | input | left | met4 | 0.20, 162.93 | power-down, active high, static CMOS level from the radio's controller |
+| trim0 to trim4 | input | right | met4 | 392.42, 65.20 to 89.20, 6 um apart | cutoff trim code, trim0 the least significant bit and lowest, static CMOS levels from the radio's controller; code 13 gives 500 kHz at tt |
+
+The supply pins are the left ends of the op-amp's rails. The whole op-amp current enters there, and the drop along the rails to the farthest supply column is 0.96 mV at 500 uA (section 8).
 
 ## 3 Operating conditions
 

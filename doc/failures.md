@@ -152,3 +152,15 @@ Magic's rules found LU.3 in the top mirror and top cascode rows of the summing s
 ## 32 A dead filter that settled from a supply ramp
 
 The first bias_startup deck took a dead op-amp for a started one: with pd held high the output followed the input through C1 to within 15.7 mV, and the supply current matched an operating point that was powered down as well, so the deck printed a settling time of 3.2 us. The deck now also requires that the bias network sinks the 10 uA reference within 10%. The same deck had left vdd out of its saved vectors, so the ramps were set from an empty operating-point value and the current check failed on a live filter; vdd is saved.
+
+## 33 Bias lines of the op-amp too close to the zener capacitor's contact
+
+In the first `dorail_opamp` the lines nbias_casc and nbias_fcs crossed the input stage in metal 4 at 57.1 and 58.3 um, 0.17 um from the top of the zener capacitor's metal 4 contact at 56.635 um, against metal 4 spacing. They moved up by 0.1 um, to 57.2 and 58.4 um, and DRC was clean.
+
+## 34 Rails over the class-AB stage's Miller capacitors
+
+The op-amp's metal 5 rails first ran the whole row, over CM2 (vss rail) and CC (vdd rail), and the extraction gave the wires between cells 32.4 fF on gn and 24.1 fF on gp against the plan's 20 fF, most of it from the rail to the capacitors' metal 4 plates. The rails now stop 2 um past the class-AB stage's supply columns, and the filter's vdd goes on to the right edge through a 1.6 um link along the rail's top edge, clear of CC and its straps; gp and gn fell to 14.0 and 12.8 fF.
+
+## 35 Fold nets over the plan's 10 fF
+
+With the summing stage placed as drawn, its fold columns stand at its far side, and the N fold nets ran 170 um from the input stage and the P fold nets 121 um, with 17.4 to 22.0 fF of wire capacitance each. A wider channel with the legs spread gave 17.6 to 19.6 fF. The summing stage is now placed mirrored, so its fold columns face the input stage, and the four nets read 10.9 to 17.8 fF. The N fold nets still climb 70 um to the summing stage's fold inputs, and Magic's fringe term for metal 3 and 4 is about 75 aF per um of line, so they cannot come under 10 fF without moving those ports inside the summing cell (records opamp_fold_wires A to C under `doc/attempts`).
