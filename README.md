@@ -20,15 +20,15 @@ The cells are listed in the table below.
 
 | cell | source | contents |
 |---|---|---|
-| `dorail` | `design/dorail.spice` | filter network and op-amp, pins vdd vss in out ibias pd trim0 to trim4 |
-| `dorail_opamp` | `design/dorail_opamp.spice` | the four leaf cells of the op-amp, zener loop closed |
+| `dorail` | `design/dorail.spice`, drawn by `layout/dorail.tcl` | filter network and op-amp, pins vdd vss in out ibias pd trim0 to trim4 on the macro's edge, LEF |
+| `dorail_opamp` | `design/dorail_opamp.spice`, drawn by `layout/dorail_opamp.tcl` | the four leaf cells of the op-amp in one row, zener loop closed, metal 5 rails |
 | `dorail_input` | `design/dorail_input.sch`, drawn by `layout/dorail_input.tcl` | N and P lvt pairs, tail source and sink array, regulated-inverter zener |
 | `dorail_summing` | `design/dorail_summing.sch`, drawn by `layout/dorail_summing.tcl` | two cascoded mirrors and the split floating current source, its NMOS half cascoded |
 | `dorail_classab` | `design/dorail_classab.sch`, drawn by `layout/dorail_classab.tcl` | class-AB control, output devices and the lvt bias stacks that copy them, fed from a 10 uA reference, Miller capacitors, gate tie and nulling resistor |
 | `dorail_bias` | `design/dorail_bias.sch`, drawn by `layout/dorail_bias.tcl` | bias network from the 10 uA reference, the class-AB stage's reference, power-down switches |
 | `dorail_network` | `design/dorail_network.sch`, drawn by `layout/dorail_network.tcl` | R1 R2 (four 6.9 kohm res_high_po segments each), C1 C2 (cap_mim_m3_1 units of 8.6 um, 68 and 34 fixed, 2^(b+1) and 2^b switched by bit b), lvt trim switches, five inverters |
 
-The leaf schematics are the single source of each leaf cell and are edited in xschem. Each device that is not plain carries the reason for its size as a text beside it. The Makefile netlists them into `build/`. Every leaf cell is drawn by a Magic Tcl script of its own name under `layout/`, and `make layout` runs each. The scripts source `layout/draw.tcl`, which holds the painting, via, unit-cell and guard-ring primitives, the row placer `place_row` and the bus helpers `reach` and `pin` that they share; each block's unit table, placement, matching and wiring stay in its own script. The class-AB stage holds the lvt stacks that set its quiescent current, beside the output devices that they copy, and takes a 10 uA reference from the bias network in place of two bias voltages.
+The leaf schematics are the single source of each leaf cell and are edited in xschem. Each device that is not plain carries the reason for its size as a text beside it. The Makefile netlists them into `build/`. Every leaf cell is drawn by a Magic Tcl script of its own name under `layout/`, and `make layout` runs each. The scripts source `layout/draw.tcl`, which holds the painting, via, unit-cell and guard-ring primitives, the row placer `place_row` and the bus helpers `reach` and `pin` that they share; each block's unit table, placement, matching and wiring stay in its own script. The op-amp and the filter are drawn as cells over the leaves by `layout/dorail_opamp.tcl` and `layout/dorail.tcl`, which read the leaf GDS back, place it unchanged and draw only the wires between cells, the rails and the pins, with the placement helpers and the two-layer `wire` of `layout/draw.tcl`. Their schematics for LVS and simulation, `build/dorail_opamp.spice` and `build/dorail.spice`, are written by `make netlist` from the leaf netlists and the two hand-written files under `design/`. The class-AB stage holds the lvt stacks that set its quiescent current, beside the output devices that they copy, and takes a 10 uA reference from the bias network in place of two bias voltages.
 
 ## 2 Results
 
@@ -129,6 +129,46 @@ Each cell's bench builds the op-amp or the filter around the extracted cell from
 ![dorail_bias layout](doc/dorail_bias_layout.png)
 
 ![dorail_network layout](doc/dorail_network_layout.png)
+
+### The op-amp and the filter drawn whole
+
+`dorail_opamp` places the four leaf layouts in one row, bias, input, summing and class-AB, with the summing stage mirrored so that its fold columns face the input stage. `dorail` places the op-amp with the network right-aligned below it, joins `inp`, `out` and the network's supplies across a 5 um band between them, and takes the pins to the macro's edge. The figures below come from Magic's extraction of each cell with `make wire-caps` (`signoff extract` on each configuration, then `tools/wire_cap.py` and `tools/rail_drop.py`) on commit 40bb0c9. A net's wire capacitance is its capacitance in the parent's extraction less what the extractions of the cells alone give the ports on it. The supply drop takes the whole 500 uA at the farthest supply column of each rail, through the rail of metal 5 and the column's via3 and via4 cuts at the resistances of Magic's technology file.
+
+| quantity | budget of the plan | drawn |
+|---|---|---|
+| macro area | 0.13 mm2 or less | 0.1266 mm2 (392.62 x 322.49 um) |
+| op-amp area | | 0.0562 mm2 (389.02 x 144.57 um) |
+| nfold_p, nfold_m | 10 fF or less each | 17.83 fF, 15.38 fF |
+| pfold_p, pfold_m | 10 fF or less each | 11.62 fF, 10.93 fF |
+| gp, gn | 20 fF or less each | 17.13 fF, 15.88 fF |
+| inp outside the network | 30 fF or less | 8.75 fF (6.10 fF in the op-amp, 2.65 fF in the macro) |
+| out, in the op-amp and the macro | | 1.40 fF, 18.68 fF |
+| supply drop at 500 uA | 1 mV or less | 0.96 mV (vss), 0.83 mV (vdd) |
+
+The two layouts are shown below, made by `tools/layout_png.py` from the GDS that `make layout` writes.
+
+![dorail_opamp layout](doc/dorail_opamp_layout.png)
+
+![dorail layout](doc/dorail_layout.png)
+
+The four fold nets miss the plan's 10 fF, and `signoff/pending` holds them as opamp_fold_wires. The N fold nets must climb 70 um from the input stage's pads to the foot of the summing stage's fold columns, and Magic's fringe term gives about 75 aF for each um of metal 3 or 4, so their shortest route carries about 9.4 fF before any coupling. Three layouts were tried, and the records opamp_fold_wires A to C under `doc/attempts` keep them. The first drawing also ran the rails over the class-AB stage's Miller capacitors, which put 32.4 fF on gn and 24.1 fF on gp (`doc/failures.md`).
+
+What the wires between cells move was measured once, outside CI, with `make wires` on commit 40bb0c9: the filter, step and start-up benches on the extracted macro and on the filter built from its extracted leaves (`signoff/dorail.toml`), and the op-amp's follower loop on the extracted `dorail_opamp` and on the op-amp built from its leaves, at the five corners and the crossings ss_rc_low and ff_rc_high. The table below sets them side by side.
+
+| figure | view | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| cutoff at the default code | leaves | 500.12 kHz | 403.09 kHz | 376.05 kHz | 676.64 kHz | 629.97 kHz | 684.07 kHz | 370.58 kHz |
+| | macro | 500.16 kHz | 403.11 kHz | 376.08 kHz | 676.70 kHz | 630.04 kHz | 684.13 kHz | 370.60 kHz |
+| step overshoot | leaves | 4.428% | 4.277% | 4.464% | 4.370% | 4.479% | 4.339% | 4.437% |
+| | macro | 4.432% | 4.279% | 4.467% | 4.374% | 4.484% | 4.343% | 4.440% |
+| start-up time | leaves | 2.918 us | 3.562 us | 3.589 us | 2.381 us | 2.188 us | 2.398 us | 3.340 us |
+| | macro | 2.925 us | 3.569 us | 3.593 us | 2.383 us | 2.192 us | 2.403 us | 3.348 us |
+| follower phase margin | leaves | | | | | | 56.71 deg | 78.26 deg |
+| | drawn op-amp | | | | | | 55.88 deg | 77.69 deg |
+| follower crossing | leaves | | | | | | 29.43 MHz | 12.34 MHz |
+| | drawn op-amp | | | | | | 29.25 MHz | 12.27 MHz |
+
+The macro's wires move the filter's figures by less than 0.02% in cutoff and 0.01 points of overshoot, because the largest of them, the 18.7 fF on out, sits on a node that the op-amp drives and beside the ADC's 2 pF. The op-amp's wires cost 0.83 deg of phase margin at ss_rc_low, where the Miller capacitors are smallest and the fold poles nearest the crossing, and leave 55.88 deg against the 55 deg limit; the fold nets' wire capacitance adds to the fold nodes' 61 to 89 fF of device capacitance. No row misses, so no wire was moved after these runs.
 
 ### Input capacitance over common mode
 

@@ -238,6 +238,24 @@ In `dorail_bias` the mirrors are unit arrays: MB1, MB2, MB30, MB4 and MB8 are 10
 
 ![dorail_bias layout](dorail_bias_layout.png)
 
+`dorail_opamp` places the four leaf layouts in one row, bias, input, summing and class-AB, read back unchanged from the GDS that their scripts write. The summing stage is mirrored left to right, so its fold columns face the input stage's fold outputs and the four fold nets run straight across. The nets between cells are straight wires, metal 3 along a cell's own bus lines and metal 4 across, and the bias lines cross the input stage above or below its zener capacitor. Two rails of metal 5, 8 um wide, run along the row at heights where every leaf's supply bus line runs, and each leaf meets them through a column of via3 and via4 cuts. The rails stop 2 um past the class-AB stage's supply columns, clear of its Miller capacitors, and a 1.6 um link carries vdd on along the top edge of the vdd rail to the cell's right edge. The cell is 389.02 um by 144.57 um.
+
+![dorail_opamp layout](dorail_opamp_layout.png)
+
+`dorail` places the op-amp with the network right-aligned below it, so that the network's inp line lies under the input stage's input pins. inp rises straight from that line to the op-amp, and one track in the 5 um band between the two cells joins the network's out line to the op-amp's output and inverting input. A metal 5 strap takes the network's vss up to the vss rail, and a strap right of the op-amp takes its vdd to the vdd link. The pins stand on the macro's edge as section 2 gives them, and Magic writes the LEF with each pin on its metal and an obstruction over the rest of each layer.
+
+![dorail layout](dorail_layout.png)
+
+The wires that the two cells add carry the capacitance below, from Magic's extraction of each cell less the extractions of the cells inside it (`make wire-caps` on commit 40bb0c9). The supply drop takes the whole 500 uA at the farthest supply column of each rail.
+
+| net or figure | drawn | budget |
+|---|---|---|
+| nfold_p, nfold_m | 17.83 fF, 15.38 fF | 10 fF each |
+| pfold_p, pfold_m | 11.62 fF, 10.93 fF | 10 fF each |
+| gp, gn | 17.13 fF, 15.88 fF | 20 fF each |
+| inp outside the network | 8.75 fF | 30 fF |
+| supply drop at 500 uA, vss and vdd | 0.96 mV, 0.83 mV | 1 mV |
+
 Each drawn cell has a configuration of its own, of kind analog, that judges its DRC, its LVS and one row on that cell alone, with the other cells as schematics. The run of `.ci/run` on a clean clone of commit 674308d of 2026-12-25 gave the results below.
 
 | check | dorail_input | dorail_summing | dorail_classab | dorail_bias | dorail_network |
