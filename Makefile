@@ -58,7 +58,7 @@ build/dorail.spice: build/dorail_opamp.spice build/dorail_network.spice design/d
 	{ echo "* dorail.spice written by make netlist from build/dorail_opamp.spice, the network and design/dorail.spice"; \
 	  sed 1d build/dorail_opamp.spice; cat build/dorail_network.spice; sed '/^\.include/d' design/dorail.spice; } > $@
 
-build:
+build build/layout:
 	mkdir -p $@
 
 $(HOME)/.xschem:
@@ -120,7 +120,7 @@ layout: $(LAYOUT_GDS)
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first
 # and its absence is the failure.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl | build
+build/layout/%.gds: layout/%.tcl layout/draw.tcl | build/layout
 	@command -v $(MAGIC) >/dev/null || { echo "make: $(MAGIC) not found on PATH" >&2; exit 1; }
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
