@@ -168,3 +168,17 @@ plots: $(VENV)/.installed layout
 	for gds in $(LAYOUT_GDS); do \
 	  $(PYTHON_EXE) tools/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# MIM capacitors extracted alone
+# ------------------------------------------------------------------------------
+
+# Outside CI. Each class-AB MIM drawn alone with the kit's generator and
+# extracted flat, against the device's own value, into build/mim_alone/table.txt.
+.PHONY: mim-alone
+mim-alone: | build
+	@command -v $(MAGIC) >/dev/null || { echo "make: $(MAGIC) not found on PATH" >&2; exit 1; }
+	rm -rf build/mim_alone
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tools/mim_alone.tcl </dev/null >build/mim_alone.log 2>&1
+	@test -s build/mim_alone/table.txt || { tail -20 build/mim_alone.log >&2; echo "make: tools/mim_alone.tcl wrote no table" >&2; exit 1; }
+	cat build/mim_alone/table.txt

@@ -98,6 +98,16 @@ Against the same design with the summing, class-AB and bias cells as schematics 
 
 The thd tone's tail over mismatch is held by thd_mismatch_tail, 200 fixed-seed samples at ss_cold, where the input charge and the offset step across the knees are largest. With every cell extracted the 200 samples read -62.14 to -56.68 dBc (mean -60.83 dBc, sigma 1.15 dB), 1.68 dB inside the limit and so past the aim of 1.5 dB, which the release run of commit db5bbf9 had missed at -56.02 dBc. The op-amp's sizes are those of that run but for MB17, and the extracted netlists hold other devices in another order, so each sample draws other mismatch: on the schematics of commit 73c2654, with MB17 at W 80 um, the 200 samples read -55.79 dBc at worst (mean -60.77 dBc, sigma 1.33 dB). The worst of one set of 200 moves by about 1 dB from one set of draws to another. The model puts the share of parts whose thd tone exceeds -55 dBc at ss_cold near 0.2% (7 of 4000 draws with the release run's parameters of commit db5bbf9), and near 0.05% at tt (2 of 4000).
 
+The sky130A technology file of Magic counts metal 4 over metal 3 (84 aF/um2, its default overlap of allm4 over allm3) across the whole area of a cap_mim_m3_1, beside the device itself, although in silicon the MIM's top plate lies between the two and screens the bottom plate from metal 4. Each MIM capacitor of the class-AB stage was drawn alone with the kit's generator at the size of its layout script and extracted flat, as the sign-off extracts a cell (`make mim-alone`). The extra capacitance between its plates is given below against the device's value at typical capacitance.
+
+| capacitor | side | device, typical | extra between the plates | share |
+|---|---|---|---|---|
+| CC, gp to gn | 22 um | 982.5 fF | 43.1 fF | 4.4% |
+| CM1, gp to mill | 17.5 um | 624.0 fF | 27.7 fF | 4.4% |
+| CM2, gn to mill | 25.75 um | 1343.1 fF | 58.6 fF | 4.4% |
+
+In the extraction of `dorail_classab` the same net pairs carry 60.4 fF (gp to gn), 28.9 fF (gp to mill) and 60.0 fF (gn to mill) beside the devices, so nearly all of it is this second count and the rest is wiring. Every transistor figure therefore sees CC, CM1 and CM2 about 5% larger than they are in silicon: 4.4% at typical capacitance and 5.0% at the corners with capacitors low. CM1 and CM2 set the crossing, which for that reason reads up to about 5% low against silicon, and the phase margin reads a little high, because the silicon's loop crosses nearer its output pole. The extraction is kept as Magic gives it. The rows on the crossing err on the safe side, while the least phase margin, at the crossing ss_rc_low, has a little less room in silicon than it shows.
+
 ### Cutoff trim
 
 The trim bench `trim` steps the 32 codes at the corner of the run, finds the code whose cutoff lies nearest 500 kHz, and runs the thd tone at that code. At the five corners it found codes 13 (tt), 4 (ss_cold), 1 (ss_hot), 31 (ff_cold) and 26 (ff_hot), and the trimmed cutoff lies within 493.6 to 500.1 kHz, against 376.1 to 676.6 kHz at the default code. ff_cold takes the top code and ss_hot the code above the bottom one, so the range of 0.72 to 1.38 of the nominal capacitance is used nearly whole at the corners, and whole at two crossings (`doc/crossings.md`). A code found at 27 C and held drifts to 473.1 kHz at ss_hot and 512.4 kHz at ff_cold, about 5% either way, so the radio finds the code at the temperature of use (datasheet section "Cutoff trim"). The cutoff of every code at the five corners is shown below, drawn by `tools/datasheet_plots.py` from the trim bench's logs of the same run; the grey band is the cutoff_trimmed limit.
