@@ -170,6 +170,32 @@ plots: $(VENV)/.installed layout
 	done
 
 # ------------------------------------------------------------------------------
+# Phase margin against load
+# ------------------------------------------------------------------------------
+
+# Outside CI. The follower's loop at loads of 1 to 20 pF with 20 kohm, on the
+# extracted leaf cells, at the five corners and the crossing ss_rc_low, into
+# build/load_margin/table.md and doc/load_margin.png. Each run takes about
+# 6 minutes on one core, and make -j2 load-margin runs two at a time.
+LOAD_CONFIG  = datasheet/dorail_load_margin.toml
+LOAD_CORNERS = tt ss_cold ss_hot ff_cold ff_hot ss_rc_low
+LOAD_RUNS    = $(patsubst %,build/load_margin/%.log,$(LOAD_CORNERS))
+
+.PHONY: load-margin
+load-margin: $(LOAD_RUNS)
+	$(VENV)/bin/python tools/load_margin_plot.py --extra ss_rc_low
+
+# signoff sim prints the figures, and the run folder keeps each deck's data.
+build/load_margin/%.log: netlist layout $(VENV)/.installed
+	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
+	mkdir -p build/load_margin
+	rm -f $@
+	{ echo "$(SIGNOFF) sim $(LOAD_CONFIG) load_margin --corner $* -j 1 --out build/load_margin/$*"; \
+	  $(SIGNOFF) sim $(LOAD_CONFIG) load_margin --corner $* -j 1 --out build/load_margin/$*; } >$@.part 2>&1 \
+	  || { tail -20 $@.part >&2; echo "make: load_margin at $* failed" >&2; exit 1; }
+	mv $@.part $@
+
+# ------------------------------------------------------------------------------
 # MIM capacitors extracted alone
 # ------------------------------------------------------------------------------
 
