@@ -66,7 +66,7 @@ def limit(curve):
 
 def limit_text(curve):
     value, every = limit(curve)
-    return f"more than {value:g} pF" if every else f"{value:.1f} pF"
+    return f"more than {value:g} pF" if every else f"{value:.3g} pF"
 
 
 # ------------------------------------------------------------------------------
@@ -89,9 +89,11 @@ def write_table(curves, worst, extra, path):
 def draw(curves, worst, extra, path):
     figure, axes = plt.subplots(figsize=SIZE)
     styles = {"tt": "-o", worst: "-s"}
+    labels = {"tt": "tt", worst: f"{worst}, worst corner"}
     for name in ["tt", worst] + extra:
         loads, margins = zip(*curves[name])
-        axes.plot(loads, margins, styles.get(name, "--^"), markersize=3.5, label=name)
+        axes.plot(loads, margins, styles.get(name, "--^"), markersize=3.5,
+                  label=labels.get(name, f"{name}, crossing"))
     axes.axhline(MARGIN, color="grey", linewidth=0.9, linestyle=":")
     axes.text(loads[-1], MARGIN + 0.8, f"{MARGIN:g} deg", ha="right", va="bottom", fontsize=8, color="grey")
     axes.set_xscale("log")

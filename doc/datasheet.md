@@ -53,7 +53,7 @@ The five corners of sign-off are tt (1.8 V, 27 C), ss_cold and ss_hot (slow devi
 
 ## 4 Electrical characteristics
 
-The table below gives every row of the sign-off configuration, the specification's and the project's own, with its least, typical and greatest value over the five corners. The values come from the run of `.ci/run` of 2026-12-25 on a clean clone of commit 674308d, and the table is typed out from that run's `values.csv` by `tools/datasheet_table.py`. The last column says whether a figure comes from the model or from the transistors, where every leaf cell is its netlist extracted from its layout. Every row but the trim rows holds the default code 13; the trim rows hold the code that the trim search finds at each corner (section 6). A row stated at one corner has that corner alone, and a stretch or reported row gates nothing. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner, thd_mismatch gives at each corner the worst of its 30 samples, and thd_mismatch_tail the worst of 200 samples at ss_cold. The draws follow the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`).
+The table below gives every row of the sign-off configuration, the specification's and the project's own, with its least, typical and greatest value over the five corners. The values come from the run of `.ci/run` of 2026-12-25 on a clean clone of commit 674308d, and the table is typed out from that run's `values.csv` by `tools/datasheet_table.py`. The last column says whether a figure comes from the model or from the transistors, where every leaf cell is its netlist extracted from its layout. Every row but the trim rows holds the default code 13; the trim rows hold the code that the trim search finds at each corner (section 7). A row stated at one corner has that corner alone, and a stretch or reported row gates nothing. Offsets are the sigma of 30 fixed-seed mismatch samples at each corner, thd_mismatch gives at each corner the worst of its 30 samples, and thd_mismatch_tail the worst of 200 samples at ss_cold. The draws follow the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`).
 
 | row | condition | limit | min | typ (tt) | max | corners of min, max | unit | from |
 |---|---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The table below gives every row of the sign-off configuration, the specification
 | psrr_100k | filter supply rejection at 100 kHz; reported, not bound | reported | 52.98 | 55.52 | 58 | ss_hot, ff_cold | dB | extracted layout |
 | psrr_1m | filter supply rejection at 1 MHz; reported, not bound | reported | 36.3 | 37.9 | 39.37 | ss_hot, ff_cold | dB | extracted layout |
 
-Every row meets its limit except ugf_spread, the project's own bound on the spread of the crossing over the whole common-mode range, which section 9 describes, and the stretch row gm_variation_stretch. The thd tone holds the specification's limit in each of 30 mismatch samples at every corner, by 2.6 dB at ss_hot, its worst sample, and in each of 200 samples at ss_cold, by 1.7 dB. The model's worst THD over 200 mismatch draws holds it at every corner, by 0.3 dB at ss_cold, and the model puts the share of parts above -55 dBc at ss_cold near 0.2% (7 of 4000 draws).
+Every row meets its limit except ugf_spread, the project's own bound on the spread of the crossing over the whole common-mode range, which section 10 describes, and the stretch row gm_variation_stretch. The thd tone holds the specification's limit in each of 30 mismatch samples at every corner, by 2.6 dB at ss_hot, its worst sample, and in each of 200 samples at ss_cold, by 1.7 dB. The model's worst THD over 200 mismatch draws holds it at every corner, by 0.3 dB at ss_cold, and the model puts the share of parts above -55 dBc at ss_cold near 0.2% (7 of 4000 draws).
 
 ## 5 Typical curves
 
@@ -163,7 +163,30 @@ The model's THD against tone amplitude and frequency at tt, from the tables `mod
 
 The distortion is set by the op-amp's input charge, which changes most where one input pair hands over to the other, so it rises steeply once the tone reaches the knees near 0.55 V and 1.5 V (about 0.7 Vpp), and with frequency as the charging current grows.
 
-## 6 Cutoff trim
+## 6 Phase margin against load
+
+The table below gives the follower's least phase margin over common mode 0.1 V to VDD - 0.1 V against the load capacitance at out, with 20 kohm to VDD/2 beside it, at tt, at the worst of the five corners and at the crossing ss_rc_low, with the largest load that keeps the specification's 55 deg at each, from the extracted leaf layouts in the runs of `make -j2 load-margin` (`signoff sim datasheet/dorail_load_margin.toml load_margin --corner CORNER`) of 2026-12-25 on commit 8ff2832.
+
+| load | tt | worst corner (ff_cold) | ss_rc_low (crossing) |
+|---|---|---|---|
+| 1 pF | 78.1 deg | 73.6 deg | 63.8 deg |
+| 2 pF | 70.8 deg | 65.6 deg | 54.8 deg |
+| 3 pF | 64.5 deg | 58.9 deg | 47.9 deg |
+| 4 pF | 59.2 deg | 53.5 deg | 42.8 deg |
+| 5 pF | 54.9 deg | 49.2 deg | 39.0 deg |
+| 6 pF | 51.3 deg | 45.8 deg | 36.1 deg |
+| 8 pF | 45.7 deg | 40.5 deg | 31.7 deg |
+| 10 pF | 41.6 deg | 36.7 deg | 28.7 deg |
+| 12 pF | 38.4 deg | 33.8 deg | 26.3 deg |
+| 15 pF | 34.8 deg | 30.6 deg | 23.7 deg |
+| 20 pF | 30.6 deg | 26.7 deg | 20.6 deg |
+| largest load for 55 deg | 4.97 pF | 3.72 pF | 1.98 pF |
+
+The loop is compensated for the ADC's 2 pF. The largest load for 55 deg lies between 3.72 pF (ff_cold) and 6.12 pF (ss_hot) at the five corners, so a load above 3.7 pF, such as a charge-reservoir capacitor at the ADC's input, leaves less than 55 deg at some corner. The load of this bench is an ideal capacitor and keeps its value at every corner. The loop bench behind the phase_margin row of section 4 loads the follower with a MIM capacitor of 2 pF at tt, which shrinks to about 1.8 pF with the capacitors low, so at the crossing ss_rc_low it reads 56.71 deg (dorail crossings, section 4, "Results") while a fixed 2 pF leaves 54.8 deg. Magic counts the metal 4 over each Miller capacitor a second time (dorail README, section 2, "Extraction of the op-amp"), so every margin here reads a little high against silicon. The same runs are drawn below.
+
+![phase margin against load](load_margin.png)
+
+## 7 Cutoff trim
 
 The resistors and capacitors of the network spread with process and temperature, so the cutoff at the default code 13 runs from 376.1 kHz (ss_hot) to 676.6 kHz (ff_cold). The radio's controller sets the pins trim0 to trim4 to the code that puts the cutoff nearest 500 kHz. The cutoff falls as the code rises, by about 2.6% of the cutoff per code, and every code keeps the Butterworth shape, since C1 and C2 grow together (passband peaking at most 0.0024 dB at the codes found).
 
@@ -191,7 +214,7 @@ A held code drifts because the resistance of res_high_po rises with temperature:
 
 The trim switches are lvt devices (section 1). Their least ratio of a unit's reactance at 500 kHz to the on-switch's resistance over the swing is 70.3 at ss_cold, at an output of 0.9 V, and 111 or more at the other corners, so the switches add no shape of their own to the response. The trim pins are static. Every bench ties its code from the start of the run, so the settling of the output after a code changes is not simulated; the controller changes the code only between readings and waits at least 50 us, the quiet lead-in that the trim bench gives its thd tone, before the next reading.
 
-## 7 Power-down
+## 8 Power-down
 
 With `pd` high every branch of the op-amp is off: the reference path opens, gp is pulled to VDD, gn to VSS and the zener's output to the low tail, so the output floats. The figures below come from the benches startup, pd_output and pd_pulse in the same run of `.ci/run` on commit 674308d, at the five corners.
 
@@ -212,7 +235,7 @@ The output is high-impedance at 27 C and below. At 105 C the lvt output PMOS M39
 
 When `pd` falls, the output recovers within the wake-up time. Shortly after `pd` falls it spikes by up to 0.39 V (ff_cold and ff_hot). At tt the tail bias was seen to settle after gp and gn are released. The ADC must not sample during the wake-up time.
 
-## 8 Layout
+## 9 Layout
 
 Every leaf cell of the filter is drawn by a Magic Tcl script of its own name under `layout/`, with the kit's device generators, and every row of the sign-off runs on the netlists that Magic extracts from these layouts (capacitance only). Each picture below is made by `tools/layout_png.py` from the GDS that `make layout` writes.
 
@@ -250,7 +273,7 @@ Each drawn cell has a configuration of its own, of kind analog, that judges its 
 
 The op-amp's four cells take 50585 um2, and the filter with its network 93659 um2, before the cells are placed side by side.
 
-## 9 Limits still open
+## 10 Limits still open
 
 The limit below is not met by the present design. It stands on the pending list of the sign-off configuration, with its figure from the run of `.ci/run` of 2026-12-25 on commit 674308d (every cell extracted).
 
