@@ -58,7 +58,7 @@ build/dorail.spice: build/dorail_opamp.spice build/dorail_network.spice design/d
 	{ echo "* dorail.spice written by make netlist from build/dorail_opamp.spice, the network and design/dorail.spice"; \
 	  sed 1d build/dorail_opamp.spice; cat build/dorail_network.spice; sed '/^\.include/d' design/dorail.spice; } > $@
 
-build:
+build build/layout:
 	mkdir -p $@
 
 $(HOME)/.xschem:
@@ -121,7 +121,7 @@ layout: $(LAYOUT_GDS)
 
 # Magic exits 0 after a Tcl error in the script, so the GDS is removed first
 # and its absence is the failure.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl | build
+build/layout/%.gds: layout/%.tcl layout/draw.tcl | build/layout
 	@command -v $(MAGIC) >/dev/null || { echo "make: $(MAGIC) not found on PATH" >&2; exit 1; }
 	rm -f $@
 	mkdir -p build/layout
@@ -206,3 +206,43 @@ plots: $(VENV)/.installed layout
 	for gds in $(LAYOUT_GDS); do \
 	  $(PYTHON_EXE) tools/layout_png.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Phase margin against load
+# ------------------------------------------------------------------------------
+
+# Outside CI. The follower's loop at loads of 1 to 20 pF with 20 kohm, on the
+# extracted leaf cells, at the five corners and the crossing ss_rc_low, into
+# build/load_margin/table.md and doc/load_margin.png. Each run takes about
+# 6 minutes on one core, and make -j2 load-margin runs two at a time.
+LOAD_CONFIG  = datasheet/dorail_load_margin.toml
+LOAD_CORNERS = tt ss_cold ss_hot ff_cold ff_hot ss_rc_low
+LOAD_RUNS    = $(patsubst %,build/load_margin/%.log,$(LOAD_CORNERS))
+
+.PHONY: load-margin
+load-margin: $(LOAD_RUNS)
+	$(VENV)/bin/python tools/load_margin_plot.py --extra ss_rc_low
+
+# signoff sim prints the figures, and the run folder keeps each deck's data.
+build/load_margin/%.log: netlist layout $(VENV)/.installed
+	@command -v $(SIGNOFF) >/dev/null || { echo "make: $(SIGNOFF) not found on PATH" >&2; exit 1; }
+	mkdir -p build/load_margin
+	rm -f $@
+	{ echo "$(SIGNOFF) sim $(LOAD_CONFIG) load_margin --corner $* -j 1 --out build/load_margin/$*"; \
+	  $(SIGNOFF) sim $(LOAD_CONFIG) load_margin --corner $* -j 1 --out build/load_margin/$*; } >$@.part 2>&1 \
+	  || { tail -20 $@.part >&2; echo "make: load_margin at $* failed" >&2; exit 1; }
+	mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# MIM capacitors extracted alone
+# ------------------------------------------------------------------------------
+
+# Outside CI. Each class-AB MIM drawn alone with the kit's generator and
+# extracted flat, against the device's own value, into build/mim_alone/table.txt.
+.PHONY: mim-alone
+mim-alone: | build
+	@command -v $(MAGIC) >/dev/null || { echo "make: $(MAGIC) not found on PATH" >&2; exit 1; }
+	rm -rf build/mim_alone
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tools/mim_alone.tcl </dev/null >build/mim_alone.log 2>&1
+	@test -s build/mim_alone/table.txt || { tail -20 build/mim_alone.log >&2; echo "make: tools/mim_alone.tcl wrote no table" >&2; exit 1; }
+	cat build/mim_alone/table.txt
