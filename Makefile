@@ -124,7 +124,6 @@ layout: $(LAYOUT_GDS)
 build/layout/%.gds: layout/%.tcl layout/draw.tcl | build/layout
 	@command -v $(MAGIC) >/dev/null || { echo "make: $(MAGIC) not found on PATH" >&2; exit 1; }
 	rm -f $@
-	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log >&2; echo "make: $< wrote no $@" >&2; exit 1; }
 

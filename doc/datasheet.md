@@ -36,7 +36,7 @@ The pins of the cell `dorail` are listed below. The macro is 392.62 um wide and 
 | pd | input | left | met4 | 0.20, 162.93 | power-down, active high, static CMOS level from the radio's controller |
 | trim0 to trim4 | input | right | met4 | 392.42, 65.20 to 89.20, 6 um apart | cutoff trim code, trim0 the least significant bit and lowest, static CMOS levels from the radio's controller; code 13 gives 500 kHz at tt |
 
-The supply pins are the left ends of the op-amp's rails. The whole op-amp current enters there, and the drop along the rails to the farthest supply column is 0.96 mV at 500 uA (section 8).
+The supply pins are the left ends of the op-amp's rails. The whole op-amp current enters there, and the drop along the rails to the farthest supply column is 0.96 mV at 500 uA (section 9).
 
 ## 3 Operating conditions
 
