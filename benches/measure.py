@@ -119,3 +119,20 @@ def run_deck(folder, deck):
         detail = faults[0] if faults else f"exit status {done.returncode}"
         raise MeasureError(f"{deck} failed: {detail} (see {log} and {notes.name})")
     return text
+
+
+# ------------------------------------------------------------------------------
+# Deck bodies
+# ------------------------------------------------------------------------------
+# A deck that signoff runs may include a shared body, which signoff inlines.
+# A command bench that writes its own deck from it inlines the body here,
+# without the body's .end, so that its line edits reach the body's lines.
+
+def inline_body(text, root):
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/benches/"):
+            body = Path(words[1].replace("$ROOT", str(root))).read_text()
+            kept = "".join(part for part in body.splitlines(keepends=True) if part.strip().lower() != ".end")
+            text = text.replace(line, kept)
+    return text

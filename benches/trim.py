@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from measure import BIAS_REFERENCE, MeasureError, command_environment, read_columns, report, run_deck
+from measure import BIAS_REFERENCE, MeasureError, command_environment, inline_body, read_columns, report, run_deck
 from thd import harmonic_distortion
 
 ROOT         = Path(__file__).resolve().parents[1]
@@ -149,7 +149,7 @@ def switch_deck(header, netlist, vdd):
 
 
 def thd_deck(header, netlist, code, vdd):
-    text = THD_DECK.read_text()
+    text = inline_body(THD_DECK.read_text(), ROOT)
     include = ".include $ROOT/design/dorail.spice\n"
     tied = ".include $ROOT/benches/default_code.sp\n"
     tone = "vin     src     0       sin({vdd/2} 0.6 20k)\n"

@@ -353,12 +353,12 @@ The findings V1 to V4 came from the clean-clone CI run of commit 0932adb, from d
    * - V2
      - The loop is sized for the ADC's 2 pF. With 20 kohm and a larger load the phase margin at tt falls under 55 deg near 5 pF, so a charge-reservoir capacitor at the ADC input would lose the loop.
      - medium
-     - The datasheet gives the phase margin against load capacitance from 1 to 20 pF at tt and at the worst corner, and the largest load that keeps 55 deg.
+     - The datasheet gives the phase margin against load capacitance from 1 to 20 pF at tt and at the worst corner, and the largest load that keeps 55 deg: 4.97 pF at tt, 3.72 pF at ff_cold, the worst of the five corners, and 1.98 pF at the crossing ss_rc_low with an ideal load (runs of ``make load-margin`` on commit 8ff2832, extracted leaf layouts).
      - ``make load-margin`` (datasheet section "Phase margin against load")
    * - V3
      - Magic's technology file counts metal 4 over metal 3 across each MIM's area beside the device, though the top plate screens the bottom plate, so the extraction of ``dorail_classab`` adds about 5% to CC, CM1 and CM2.
      - low
-     - The extraction stays as Magic gives it. The README's section on extraction gives what it adds to each capacitor and what that does to the crossing and the margin, from one MIM extracted alone.
+     - The extraction stays as Magic gives it. The README's section on extraction gives what it adds to each capacitor, 4.4% at typical capacitance (43.1 fF beside CC's 982.5 fF), and what that does to the crossing and the margin, from each MIM extracted alone. The pending row classab_mim_coupling_read is answered and removed.
      - ``make mim-alone``; README section "Extraction of the op-amp"
    * - V4
      - gm variation at the skew crossings is closer to its limit than at the five corners: 17.17% at fs, 1.62 V, 105 C, against 16.17% at ss_hot.

@@ -15,7 +15,8 @@ import dorail_model as model
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import BIAS_REFERENCE, MeasureError, command_environment, read_columns, run_deck   # noqa: E402
+from measure import (BIAS_REFERENCE, MeasureError, command_environment, inline_body,   # noqa: E402
+                     read_columns, run_deck)
 from thd import harmonic_distortion                  # noqa: E402
 
 THD_DECK          = ROOT / "benches" / "thd.sp"
@@ -388,7 +389,7 @@ def write_decks(folder, header, netlist, vdd, devices):
 
 
 def write_thd_deck(folder, header, netlist):
-    text = THD_DECK.read_text()
+    text = inline_body(THD_DECK.read_text(), ROOT)
     if THD_INCLUDE not in text:
         raise BenchError(f"{THD_DECK.name} no longer holds the line {THD_INCLUDE!r}")
     text = text.replace(THD_INCLUDE, f".include {header}\n.include {netlist}\n.include {ROOT}/design/dorail.spice")

@@ -164,3 +164,7 @@ The op-amp's metal 5 rails first ran the whole row, over CM2 (vss rail) and CC (
 ## 35 Fold nets over the plan's 10 fF
 
 With the summing stage placed as drawn, its fold columns stand at its far side, and the N fold nets ran 170 um from the input stage and the P fold nets 121 um, with 17.4 to 22.0 fF of wire capacitance each. A wider channel with the legs spread gave 17.6 to 19.6 fF. The summing stage is now placed mirrored, so its fold columns face the input stage, and the four nets read 10.9 to 17.8 fF. The N fold nets still climb 70 um to the summing stage's fold inputs, and Magic's fringe term for metal 3 and 4 is about 75 aF per um of line, so they cannot come under 10 fF without moving those ports inside the summing cell (records opamp_fold_wires A to C under `doc/attempts`).
+
+## 36 The trim and model benches lost the thd deck's lines
+
+The thd deck was split into `benches/macro_thd.sp`, which the macro's configuration runs on the extracted macro, and `benches/thd.sp`, which includes the filter built from its leaves and then that body. signoff inlines the body, but the trim and model benches write their own decks from `thd.sp` by editing its lines, and in the first clean-clone CI run after the split (commit 64048be) the trim bench stopped with "thd.sp no longer holds the line '.include $ROOT/benches/default_code.sp'" and the model's THD deck could not read $ROOT. Both now inline the body first (`inline_body` in `benches/measure.py`), and at tt they read the figures of before: cutoff_trimmed 500.12 kHz, thd_trimmed -65.20 dBc, model_thd -64.71 dBc.
