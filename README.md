@@ -16,6 +16,20 @@ The filter network and the op-amp form the unity-gain Sallen-Key section shown b
                 ibias, pd --> dorail_bias --> bias gates of the three stages
 ```
 
+The macro is drawn as below, with its pins on the edges named.
+
+```
+        +-----------------------------------------------------------+
+ vdd  --| dorail_opamp: bias | input | summing (mirrored) | class-AB |
+ vss  --|    metal 5 rails vss and vdd along the row                 |
+        |---------------- band: inp, out, supply straps -------------|-- in
+ pd   --|                       | dorail_network                     |
+ ibias--|     (empty)           |  capacitor array, resistors,       |-- trim0..trim4
+        |                       |  trim switches                     |
+        +-----------------------------------------------------------+
+                                                        out
+```
+
 The cells are listed in the table below.
 
 | cell | source | contents |
@@ -32,7 +46,7 @@ The leaf schematics are the single source of each leaf cell and are edited in xs
 
 ## 2 Results
 
-The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run of `.ci/run` on a clean clone of commit 674308d on 2026-12-25, whose `build/signoff/dorail/spec/values.csv` holds every row at every corner. Every transistor figure comes from the netlists that Magic extracts from the five drawn leaf cells (capacitance only, no wire resistance). Every deck that does not trim ties the default code 13. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
+The figures below come from the sign-off configuration `signoff/dorail.toml`, in the run of `.ci/run` on a clean clone of commit 674308d on 2026-12-25, whose `build/signoff/dorail/spec/values.csv` holds every row at every corner. The run of `.ci/run` on commit 67ec7c0, after the op-amp and the filter were drawn whole, gave every row of that configuration the same figure to the digits shown. Every transistor figure comes from the netlists that Magic extracts from the five drawn leaf cells (capacitance only, no wire resistance). Every deck that does not trim ties the default code 13. Figures of the model say so. Offsets are the sigma of 30 fixed-seed mismatch samples. The draws of a sample go to the devices in the order of the netlist, so a change that adds or moves devices draws other samples (`doc/failures.md`). The worst corner is the one that gives the figure nearest its limit. Rows still missed are listed in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest value.
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
@@ -163,6 +177,15 @@ The two layouts are shown below, made by `tools/layout_png.py` from the GDS that
 
 The four fold nets miss the plan's 10 fF, and `signoff/pending` holds them as opamp_fold_wires. The N fold nets must climb 70 um from the input stage's pads to the foot of the summing stage's fold columns, and Magic's fringe term gives about 75 aF for each um of metal 3 or 4, so their shortest route carries about 9.4 fF before any coupling. Three layouts were tried, and the records opamp_fold_wires A to C under `doc/attempts` keep them. The first drawing also ran the rails over the class-AB stage's Miller capacitors, which put 32.4 fF on gn and 24.1 fF on gp (`doc/failures.md`).
 
+Each of the two cells has a configuration of its own, `signoff/dorail_opamp.toml` and `signoff/dorail_macro.toml`, whose locked row is judged on the cell's whole extraction. In the run of `.ci/run` on a clean clone of commit 67ec7c0, each gave zero DRC errors, an LVS match, its row at the five corners and its layout fault caught by lvs, the macro's LEF passed the lef check, and each ended SIGNOFF PASS. The same row of `signoff/dorail.toml`, on the filter built from its extracted leaves, is set beside it from the same run. The op-amp's wires cost 0.7 to 0.8 deg of phase margin at the five corners, and the macro's leave the thd tone within 0.1 dB.
+
+| row | limit | view | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| opamp_phase_margin | 55 deg or more | drawn op-amp | 69.98 deg | 66.98 deg | 72.17 deg | 66.47 deg | 68.90 deg |
+| phase_margin | 55 deg or more | leaves, `signoff/dorail.toml` | 70.79 deg | 67.81 deg | 72.92 deg | 67.31 deg | 69.58 deg |
+| macro_thd | -55 dBc or less | drawn macro | -65.20 dBc | -62.06 dBc | -63.19 dBc | -68.36 dBc | -70.81 dBc |
+| thd | -55 dBc or less | leaves, `signoff/dorail.toml` | -65.20 dBc | -62.07 dBc | -63.19 dBc | -68.35 dBc | -70.71 dBc |
+
 What the wires between cells move was measured once, outside CI, with `make wires` on commit 40bb0c9: the filter, step and start-up benches on the extracted macro and on the filter built from its extracted leaves (`signoff/dorail.toml`), and the op-amp's follower loop on the extracted `dorail_opamp` and on the op-amp built from its leaves, at the five corners and the crossings ss_rc_low and ff_rc_high. The table below sets them side by side.
 
 | figure | view | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_rc_low | ff_rc_high |
@@ -214,7 +237,7 @@ The input charge sets the THD at nominal matching, and the model agrees with the
 
 ### Sign-off runs
 
-`.ci/run` ran `signoff run` on each configuration on a clean clone of commit 674308d on 2026-12-25, with an empty HOME, after the README's two commands. The last lines were:
+`.ci/run` ran `signoff run` on each configuration on a clean clone of commit 67ec7c0 on 2026-12-25, with an empty HOME, after the README's two commands. The last lines were:
 
 | configuration | last line | open items |
 |---|---|---|
@@ -223,9 +246,11 @@ The input charge sets the THD at nominal matching, and the model agrees with the
 | `signoff/dorail_classab.toml` | SIGNOFF PASS | none |
 | `signoff/dorail_bias.toml` | SIGNOFF PASS | none |
 | `signoff/dorail_network.toml` | SIGNOFF PASS | none |
+| `signoff/dorail_opamp.toml` | SIGNOFF PASS | none |
+| `signoff/dorail_macro.toml` | SIGNOFF PASS | none |
 | `signoff/dorail.toml` | SIGNOFF OPEN (not signed off) | row ugf_spread, fault p_pair_long_model |
 
-In the run of `signoff/dorail.toml`, 36 of its 37 spec rows passed, and four of its five planted faults were caught: the trim fault (cutoff_trimmed 560.2 kHz at tt), the extra replica unit (gm_variation 45.4% at ss_cold), the long P pair at thd_margin (-56.73 dBc at ss_cold) and the N pair with its finger width typed as the total width at model_thd_mismatch_worst (-44.85 dBc at ss_cold against -55.29 dBc without it). Both open items stand on `signoff/pending`. The locked limits carry ugf_spread as out of reach (124.8% at ff_hot in this run, with four attempt records under `doc/attempts`). The fault entry p_pair_long_model, the P pair drawn twice as long, is a listed miss: the model's THD row no longer catches it since the network's impedance was halved (-56.71 dBc at ss_cold with it, under the -55 dBc limit), while thd_margin does. No `--release` run was made on this commit. The release bars let a row stay open only when the locked limits carry it as out of reach, so the listed miss would hold such a run at SIGNOFF FAIL, as it held the release run of commit db5bbf9. Only a last line of SIGNOFF PASS is signed off, so the five drawn cells are signed off, and `dorail` as a whole is not yet.
+In the run of `signoff/dorail.toml`, 36 of its 37 spec rows passed, and four of its five planted faults were caught: the trim fault, the extra replica unit, the long P pair at thd_margin and the N pair with its finger width typed as the total width at model_thd_mismatch_worst. Both open items stand on `signoff/pending`. The locked limits carry ugf_spread as out of reach (124.8% at ff_hot in this run, with four attempt records under `doc/attempts`). The fault entry p_pair_long_model, the P pair drawn twice as long, is a listed miss: the model's THD row no longer catches it since the network's impedance was halved (-56.71 dBc at ss_cold with it, under the -55 dBc limit, in the run of commit 674308d), while thd_margin does. No `--release` run was made on this commit. The release bars let a row stay open only when the locked limits carry it as out of reach, so the listed miss would hold such a run at SIGNOFF FAIL, as it held the release run of commit db5bbf9. Only a last line of SIGNOFF PASS is signed off, so the five drawn leaf cells, the drawn op-amp and the drawn macro are signed off, and `dorail` as a whole is not yet. The pending list also holds the plan's fold-wire budget (opamp_fold_wires) and the summing stage's aim of 75 mV, which gate nothing in the sign-off.
 
 ## 3 Headroom at ss_cold
 
@@ -256,8 +281,8 @@ make filter
 make test
 ```
 
-CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and layout, and runs `signoff run` on each configuration in `signoff/`, all at once, each into its own log that it prints whole once the run has ended, then prints `signoff/pending`. The run of commit 674308d took 1557 s on 8 cores.
+CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and layout, and runs `signoff run` on each configuration in `signoff/`, all at once, each into its own log that it prints whole once the run has ended, then prints `signoff/pending`. The drawn blocks' runs take the cores that the filter's run leaves idle, at a lower priority. The run of commit 67ec7c0 took 1660 s on 8 cores.
 
 ## 5 Documents
 
-The datasheet is `doc/datasheet.md`, with its curves drawn by `make plots` from the folders of a sign-off run. The review tables of the plan, of the first landing and of the later reviews are in `doc/design_review.rst`, the design failures met so far, each with its cause and fix, are in `doc/failures.md`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.
+The datasheet is `doc/datasheet.md`, with its curves drawn by `make plots` from the folders of a sign-off run and its phase margin against load by `make load-margin`. `make wires` runs the benches that the wires between cells can move, and `make wire-caps` and `make mim-alone` the extraction figures of the README; none of them runs in CI. The review tables of the plan, of the first landing and of the later reviews are in `doc/design_review.rst`, the design failures met so far, each with its cause and fix, are in `doc/failures.md`, and the runs at the crossings of the specification's ranges are in `doc/crossings.md`.

@@ -291,7 +291,19 @@ Each drawn cell has a configuration of its own, of kind analog, that judges its 
 | planted layout fault, caught by LVS | one drain contact of an M3 finger left out | the first M32 unit's gate on the dummies' vdd track in place of ptop | MB13's well ring on the gp track in place of pab | MB20's gate on pdb in place of pd | one trim unit's hold-switch drain on the neighbouring unit |
 | verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-The op-amp's four cells take 50585 um2, and the filter with its network 93659 um2, before the cells are placed side by side.
+The op-amp's four cells take 50585 um2, and the filter with its network 93659 um2, before the cells are placed side by side. Drawn whole, the op-amp takes 56239 um2 and the macro 126616 um2.
+
+The two cells over the leaves have configurations of their own as well, each with one row on its whole extraction, with the leaf cells and the wires between them extracted together. The same run of `.ci/run` on commit 67ec7c0 gave the results below.
+
+| check | dorail_opamp | dorail |
+|---|---|---|
+| DRC, KLayout deck of the kit and Magic's rules | 0 errors | 0 errors |
+| LVS, Netgen | match | match |
+| LEF, the sign-off's lef check | | passed (size, each pin on its own metal, all metal under a pin or an obstruction) |
+| area | 56239 um2 | 126616 um2 |
+| own row of the cell | opamp_phase_margin, follower over common mode 0.1 V to VDD - 0.1 V with 2 pF and 20 kohm, 55 deg or more: 66.47 deg (ff_cold) to 72.17 deg (ss_hot), 69.98 deg at tt | macro_thd, 1.2 Vpp 20 kHz from 1 kohm into 2 pF, -55 dBc or less: -62.06 dBc (ss_cold) to -70.81 dBc (ff_hot), -65.20 dBc at tt |
+| planted layout fault, caught by LVS | the N fold nets crossed between the input and the summing stages | the op-amp's inputs swapped at the macro |
+| verdict | SIGNOFF PASS | SIGNOFF PASS |
 
 ## 10 Limits still open
 
@@ -300,6 +312,8 @@ The limit below is not met by the present design. It stands on the pending list 
 | limit | figure | where | reason |
 |---|---|---|---|
 | ugf_spread, the crossing's spread over the whole common-mode range, 25% or less (project's own, kept in the locked limits) | 124.8% at ff_hot, 78.8% at tt, 29.0% at ss_cold | every corner | In the last 50 mV before either rail the output device that sources the 20 kohm load runs in triode, so the Miller loop loses gain and the crossing falls. Over the tone's range, VDD/2 - 0.6 V to VDD/2 + 0.6 V, the spread is 15.4 to 23.2% (row ugf_spread_tone). Four attempts on the output device, its bias copy and the Miller capacitors are recorded, and the sign-off reads the row as out of reach. |
+
+The plan's budget of 10 fF of wire capacitance on each fold net of the drawn op-amp is not met either: nfold_p carries 17.83 fF, nfold_m 15.38 fF, pfold_p 11.62 fF and pfold_m 10.93 fF (section 9). The N fold nets' shortest route between the input stage's pads and the summing stage's fold columns is about 125 um, which carries about 9.4 fF of fringe alone, so the budget needs those ports moved inside the summing cell. The pending list holds it as opamp_fold_wires, and the drawn op-amp's phase margin, 66.47 deg at worst over the five corners and 55.88 deg at the crossing ss_rc_low, includes it.
 
 The stretch row gm_variation_stretch, which gates nothing, is also missed (16.17% against 10% at ss_hot). The summing stage aims at 75 mV of margin on M31 to M38 and reaches 55.7 mV at ss_cold (its row's limit is 50 mV). The planted fault that draws the P pair twice as long is caught by thd_margin but no longer by the model's THD row, so that entry stands on the pending list as a listed miss.
 
