@@ -30,7 +30,7 @@ read_labels dorail_network {vdd vss in inp out trim0 trim1 trim2 trim3 trim4}
 
 set band 5.0
 
-lassign [extent dorail_opamp]   opamp_width opamp_height
+lassign [extent dorail_opamp]   opamp_width -
 lassign [extent dorail_network] network_width network_height
 lassign [corner dorail_opamp]   opamp_x1 opamp_y1
 lassign [corner dorail_network] network_x1 network_y1
@@ -38,7 +38,6 @@ lassign [corner dorail_network] network_x1 network_y1
 set origin(dorail_network) [list [expr {$opamp_width - $network_width - $network_x1}] [expr {-$network_y1}]]
 set band_low $network_height
 set origin(dorail_opamp) [list [expr {-$opamp_x1}] [expr {$band_low + $band - $opamp_y1}]]
-set band_high [expr {$band_low + $band}]
 
 # band tracks from the network's top
 set in_y    [expr {$band_low + 1.0}]
@@ -48,11 +47,7 @@ set stack_y [expr {$band_low + 3.6}]
 load dorail
 box values 0 0 0 0
 snap internal
-foreach cell {dorail_opamp dorail_network} {
-    lassign $origin($cell) ox oy
-    box values [grid $ox]um [grid $oy]um [grid $ox]um [grid $oy]um
-    getcell $cell child 0 0
-}
+foreach cell {dorail_opamp dorail_network} { place_cell $cell }
 
 # ------------------------------------------------------------------------------
 # Supply straps
@@ -64,6 +59,7 @@ foreach cell {dorail_opamp dorail_network} {
 # The network draws no supply current, so the link's width costs no drop.
 
 set strap_width 2.0
+set rail_half   4.0     ;# half the width of the op-amp's rails
 set vdd_strap_x [expr {$opamp_width + 1.6 + $strap_width / 2.0}]
 set right_edge  [expr {$vdd_strap_x + $strap_width / 2.0}]
 
@@ -72,10 +68,8 @@ proc stack {x y} {
     via via4 $x $y 1.6 1.6
 }
 
-set vss_rail_low  [expr {[y_of dorail_opamp vss] - 4.0}]
-set vss_rail_high [expr {[y_of dorail_opamp vss] + 4.0}]
-set vdd_rail_low  [expr {[y_of dorail_opamp vdd] - 4.0}]
-set vdd_rail_high [expr {[y_of dorail_opamp vdd] + 4.0}]
+set vss_rail_high [expr {[y_of dorail_opamp vss] + $rail_half}]
+set vdd_rail_high [expr {[y_of dorail_opamp vdd] + $rail_half}]
 
 lassign [at dorail_network vss] x y
 wire [list $x $y $x $stack_y]
@@ -110,9 +104,7 @@ foreach {cell net} {dorail_opamp inn dorail_network out dorail_opamp out} {
     wire [list $x $y $x $out_y]
     lappend out_points $x
 }
-set out_left  [tcl::mathfunc::min {*}$out_points]
-set out_right [tcl::mathfunc::max {*}$out_points]
-wire [list $out_left $out_y $out_right $out_y]
+hstrap m4 [tcl::mathfunc::min {*}$out_points] [tcl::mathfunc::max {*}$out_points] $out_y 0.4
 foreach x $out_points { via via3 $x $out_y }
 
 # The network's in line is metal 2 up to its pin, so a via2 takes it to
@@ -139,7 +131,7 @@ proc direction {class use} {
 # rails, painted here too so that the pin owns its metal
 foreach {net use} {vdd power vss ground} {
     set y [y_of dorail_opamp $net]
-    rect m5 0 [expr {$y - 4.0}] 1.6 [expr {$y + 4.0}]
+    rect m5 0 [expr {$y - $rail_half}] 1.6 [expr {$y + $rail_half}]
     pin $net m5 0.8 $y
     direction inout $use
 }

@@ -54,23 +54,11 @@ foreach leaf $leaves {
     set x [expr {$x + $width}]
 }
 set right_edge $x
-set top_edge 0.0
-foreach leaf $leaves {
-    set top_edge [expr {max($top_edge, [lindex [extent $leaf] 1])}]
-}
 
 load dorail_opamp
 box values 0 0 0 0
 snap internal
-foreach leaf $leaves {
-    lassign $origin($leaf) ox oy
-    box values [grid $ox]um [grid $oy]um [grid $ox]um [grid $oy]um
-    if {[info exists mirrored($leaf)]} {
-        getcell $leaf child 0 0 h
-    } else {
-        getcell $leaf child 0 0
-    }
-}
+foreach leaf $leaves { place_cell $leaf }
 
 # ------------------------------------------------------------------------------
 # Wires

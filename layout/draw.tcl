@@ -268,6 +268,19 @@ proc at {cell net} {
 proc x_of {cell net} { return [lindex [at $cell $net] 0] }
 proc y_of {cell net} { return [lindex [at $cell $net] 1] }
 
+# a cell placed at its origin in the loaded parent, mirrored where
+# mirrored(CELL) is set
+proc place_cell {cell} {
+    global origin mirrored
+    lassign $origin($cell) ox oy
+    box values [grid $ox]um [grid $oy]um [grid $ox]um [grid $oy]um
+    if {[info exists mirrored($cell)]} {
+        getcell $cell child 0 0 h
+    } else {
+        getcell $cell child 0 0
+    }
+}
+
 # A wire runs through its points. Vertical legs are metal 3, so a leg that
 # starts on a port extends that port's bus line within its own column;
 # horizontal legs are metal 4. A via joins the legs wherever a horizontal leg
