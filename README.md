@@ -112,7 +112,7 @@ Against the same design with the summing, class-AB and bias cells as schematics 
 
 The thd tone's tail over mismatch is held by thd_mismatch_tail, 200 fixed-seed samples at ss_cold, where the input charge and the offset step across the knees are largest. With every cell extracted the 200 samples read -62.14 to -56.68 dBc (mean -60.83 dBc, sigma 1.15 dB), 1.68 dB inside the limit and so past the aim of 1.5 dB, which the release run of commit db5bbf9 had missed at -56.02 dBc. The op-amp's sizes are those of that run but for MB17, and the extracted netlists hold other devices in another order, so each sample draws other mismatch: on the schematics of commit 73c2654, with MB17 at W 80 um, the 200 samples read -55.79 dBc at worst (mean -60.77 dBc, sigma 1.33 dB). The worst of one set of 200 moves by about 1 dB from one set of draws to another. The model puts the share of parts whose thd tone exceeds -55 dBc at ss_cold near 0.2% (7 of 4000 draws with the release run's parameters of commit db5bbf9), and near 0.05% at tt (2 of 4000).
 
-The sky130A technology file of Magic counts metal 4 over metal 3 (84 aF/um2, its default overlap of allm4 over allm3) across the whole area of a cap_mim_m3_1, beside the device itself, although in silicon the MIM's top plate lies between the two and screens the bottom plate from metal 4. Each MIM capacitor of the class-AB stage was drawn alone with the kit's generator at the size of its layout script and extracted flat, as the sign-off extracts a cell (`make mim-alone`). The extra capacitance between its plates is given below against the device's value at typical capacitance.
+The sky130A technology file of Magic counts metal 4 over metal 3 (84 aF/um2, its default overlap of allm4 over allm3) across the whole area of a cap_mim_m3_1, beside the device itself, although in silicon the MIM's top plate lies between the two and screens the bottom plate from metal 4. Each MIM capacitor of the class-AB stage was drawn alone with the kit's generator at the size of its layout script and extracted flat, as the sign-off extracts a cell (run of `make mim-alone` on commit 118e113, extracted layout). The extra capacitance between its plates is given below against the device's value at typical capacitance.
 
 | capacitor | side | device, typical | extra between the plates | share |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ The sky130A technology file of Magic counts metal 4 over metal 3 (84 aF/um2, its
 | CM1, gp to mill | 17.5 um | 624.0 fF | 27.7 fF | 4.4% |
 | CM2, gn to mill | 25.75 um | 1343.1 fF | 58.6 fF | 4.4% |
 
-In the extraction of `dorail_classab` the same net pairs carry 60.4 fF (gp to gn), 28.9 fF (gp to mill) and 60.0 fF (gn to mill) beside the devices, so nearly all of it is this second count and the rest is wiring. Every transistor figure therefore sees CC, CM1 and CM2 about 5% larger than they are in silicon: 4.4% at typical capacitance and 5.0% at the corners with capacitors low. CM1 and CM2 set the crossing, which for that reason reads up to about 5% low against silicon, and the phase margin reads a little high, because the silicon's loop crosses nearer its output pole. The extraction is kept as Magic gives it. The rows on the crossing err on the safe side, while the least phase margin, at the crossing ss_rc_low, has a little less room in silicon than it shows.
+In the extraction of `dorail_classab` (`signoff extract signoff/dorail_classab.toml` on the same commit) the same net pairs carry 60.4 fF (gp to gn), 28.9 fF (gp to mill) and 60.0 fF (gn to mill) beside the devices, so nearly all of it is this second count and the rest is wiring. Every transistor figure therefore sees CC, CM1 and CM2 about 5% larger than they are in silicon: 4.4% at typical capacitance and 5.0% at the corners with capacitors low. CM1 and CM2 set the crossing, which for that reason reads up to about 5% low against silicon, and the phase margin reads a little high, because the silicon's loop crosses nearer its output pole. The extraction is kept as Magic gives it. The rows on the crossing err on the safe side, while the least phase margin, at the crossing ss_rc_low, has a little less room in silicon than it shows.
 
 ### Cutoff trim
 

@@ -313,7 +313,7 @@ The limit below is not met by the present design. It stands on the pending list 
 |---|---|---|---|
 | ugf_spread, the crossing's spread over the whole common-mode range, 25% or less (project's own, kept in the locked limits) | 124.8% at ff_hot, 78.8% at tt, 29.0% at ss_cold | every corner | In the last 50 mV before either rail the output device that sources the 20 kohm load runs in triode, so the Miller loop loses gain and the crossing falls. Over the tone's range, VDD/2 - 0.6 V to VDD/2 + 0.6 V, the spread is 15.4 to 23.2% (row ugf_spread_tone). Four attempts on the output device, its bias copy and the Miller capacitors are recorded, and the sign-off reads the row as out of reach. |
 
-The plan's budget of 10 fF of wire capacitance on each fold net of the drawn op-amp is not met either: nfold_p carries 17.83 fF, nfold_m 15.38 fF, pfold_p 11.62 fF and pfold_m 10.93 fF (section 9). The N fold nets' shortest route between the input stage's pads and the summing stage's fold columns is about 125 um, which carries about 9.4 fF of fringe alone, so the budget needs those ports moved inside the summing cell. The pending list holds it as opamp_fold_wires, and the drawn op-amp's phase margin, 66.47 deg at worst over the five corners and 55.88 deg at the crossing ss_rc_low, includes it.
+The plan's budget of 10 fF of wire capacitance on each fold net of the drawn op-amp is not met either: nfold_p carries 17.83 fF, nfold_m 15.38 fF, pfold_p 11.62 fF and pfold_m 10.93 fF (section 9). The N fold nets' shortest route between the input stage's pads and the summing stage's fold columns is about 125 um, which carries about 9.4 fF of fringe alone, so the budget needs those ports moved inside the summing cell. The pending list holds it as opamp_fold_wires, and the drawn op-amp's phase margin on its extraction, 66.47 deg at worst over the five corners (run of `.ci/run` on commit 67ec7c0) and 55.88 deg at the crossing ss_rc_low (`make wires` on commit 40bb0c9), includes it.
 
 The stretch row gm_variation_stretch, which gates nothing, is also missed (16.17% against 10% at ss_hot). The summing stage aims at 75 mV of margin on M31 to M38 and reaches 55.7 mV at ss_cold (its row's limit is 50 mV). The planted fault that draws the P pair twice as long is caught by thd_margin but no longer by the model's THD row, so that entry stands on the pending list as a listed miss.
 

@@ -168,3 +168,7 @@ With the summing stage placed as drawn, its fold columns stand at its far side, 
 ## 36 The trim and model benches lost the thd deck's lines
 
 The thd deck was split into `benches/macro_thd.sp`, which the macro's configuration runs on the extracted macro, and `benches/thd.sp`, which includes the filter built from its leaves and then that body. signoff inlines the body, but the trim and model benches write their own decks from `thd.sp` by editing its lines, and in the first clean-clone CI run after the split (commit 64048be) the trim bench stopped with "thd.sp no longer holds the line '.include $ROOT/benches/default_code.sp'" and the model's THD deck could not read $ROOT. Both now inline the body first (`inline_body` in `benches/measure.py`), and at tt they read the figures of before: cutoff_trimmed 500.12 kHz, thd_trimmed -65.20 dBc, model_thd -64.71 dBc.
+
+## 37 Load-margin deck out of memory
+
+The first load-margin run at tt was stopped at about 11.6 GB, because ngspice kept every one of its 715 AC sweeps of the extracted netlist in memory. The deck now saves only out and inp and drops each sweep once it is written, and a run stays near 290 MB with the same figures.
