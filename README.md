@@ -281,7 +281,7 @@ make filter
 make test
 ```
 
-CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and layout, and runs `signoff run` on each configuration in `signoff/`, all at once, each into its own log that it prints whole once the run has ended, then prints `signoff/pending`. The drawn blocks' runs take the cores that the filter's run leaves idle, at a lower priority. The run of commit 67ec7c0 took 1660 s on 8 cores.
+CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and layout, and runs `signoff run` on each configuration in `signoff/`, all at once, each into its own log that it prints whole once the run has ended, then prints `signoff/pending`. The drawn blocks' runs take the cores that the filter's run leaves idle, at a lower priority. The runs of commits 67ec7c0 and bb745d0, with the same benches, took 1660 s and 1882 s on 8 cores, of which the run of `signoff/dorail.toml` alone took 1579 s and 1791 s, so on this machine the whole lies near its aim of 30 minutes.
 
 ## 5 Documents
 
