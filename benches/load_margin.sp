@@ -5,12 +5,12 @@
 * ------------------------------------------------------------------------------
 * Circuit
 * ------------------------------------------------------------------------------
-* The loop is opened for AC as in the loop bench: cfb holds inn at AC ground,
-* so T = v(out) / v(inp) is the loop gain with the stimulus at inp.
+* The loop is broken where out meets inn and taken by double injection, as in
+* the loop bench.
 .include $ROOT/design/dorail_opamp.spice
 xamp    vdd 0 inp inn out ibias pd                                  dorail_opamp
-lfb     out     inn     1meg
-cfb     inn     0       1
+vinj    inn     out     dc 0    ac 0
+iinj    0       out     dc 0    ac 0
 
 * ------------------------------------------------------------------------------
 * Load: listed capacitance and 20 kohm to mid-supply
@@ -31,7 +31,7 @@ vref    vref    0       {vdd}
 iref    nref    0       10u
 xmr1    nref nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
 xmr2    ibias nref vref vref sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2
-vin     src     0       dc {vdd/2} ac 1
+vin     src     0       dc {vdd/2}
 rs      src     inp     1k
 
 * ------------------------------------------------------------------------------
@@ -50,7 +50,7 @@ set appendwrite
 
 * Each AC sweep is dropped once written, because several hundred sweeps of the
 * extracted netlist kept whole fill about 12 GB.
-save out inp
+save vdd out inn i(vinj)
 
 * every load, then every 25 mV of common mode, 0.1 V to VDD - 0.1 V
 foreach cload $loads
@@ -62,9 +62,23 @@ foreach cload $loads
       let vcm_next = $vcm_top
     end
     alter vin dc = $&vcm_next
+
+    * voltage in series, then current into out
+    alter @vinj[acmag] = 1
+    alter @iinj[acmag] = 0
     ac dec 20 1k 1g
-    let t = v(out) / v(inp)
+    let tv = -v(out) / v(inn)
+    set voltage_plot = $curplot
+    alter @vinj[acmag] = 0
+    alter @iinj[acmag] = 1
+    ac dec 20 1k 1g
+    let into_inn = -i(vinj)
+    let ti = (1 - into_inn) / into_inn
+
+    let tv = {$voltage_plot}.tv
+    let t  = (tv * ti - 1) / (tv + ti + 2)
     wrdata loop.dat t
+    destroy $voltage_plot
     destroy $curplot
     let next = $step + 1
     set step = "$&next"
