@@ -11,26 +11,26 @@ T {Class-AB control} 300 450 0 0 0.6 0.6 {}
 T {own well on gp, I_F/2} 330 335 0 0 0.25 0.25 {}
 T {I_F/2} 730 335 0 0 0.25 0.25 {}
 T {Miller compensation} 900 450 0 0 0.6 0.6 {}
-T {0.6 pF, larger with CM2 for margin} 1120 215 0 0 0.25 0.25 {}
-T {1.35 pF, raised with CM1} 1100 348 0 0 0.25 0.25 {}
+T {0.66 pF, larger with CM2 for margin} 1120 215 0 0 0.25 0.25 {}
+T {1.43 pF, raised with CM1} 1100 348 0 0 0.25 0.25 {}
 T {nulling, near 1 / gm of M39 M40} 1240 330 0 0 0.25 0.25 {}
 T {1.0 pF, ties gp to gn at the crossing,} 790 405 0 0 0.25 0.25 {}
 T {so either pair drives CM1 + CM2} 790 420 0 0 0.25 0.25 {}
 T {more spreads the crossing at ss_hot} 790 435 0 0 0.25 0.25 {}
 T {Output devices} 1520 40 0 0 0.6 0.6 {}
-T {5 x MB12, L 1 um for V_SG above 0.3 V at ff_hot} 1530 235 0 0 0.25 0.25 {}
-T {5 x MB15, saturated at 0.1 V} 1530 435 0 0 0.25 0.25 {}
+T {7.5 x MB12, L 0.5 um for less charge on gp} 1530 235 0 0 0.25 0.25 {}
+T {6.67 x MB15, saturated at 0.1 V} 1530 435 0 0 0.25 0.25 {}
 T {Class-AB bias copies} -250 700 0 0 0.6 0.6 {}
 T {takes the 10 uA reference} 50 900 0 0 0.25 0.25 {}
 T {of the bias network} 50 915 0 0 0.25 0.25 {}
 T {copy of MB31} 350 900 0 0 0.25 0.25 {}
 T {copies the bias network's MB1} 350 1390 0 0 0.25 0.25 {}
-T {M39 / 5 at 10 uA} 650 950 0 0 0.25 0.25 {}
+T {M39 / 7.5 at 10 uA} 650 950 0 0 0.25 0.25 {}
 T {copy of M43, own well} 650 1110 0 0 0.25 0.25 {}
 T {copy of M44} 990 1270 0 0 0.25 0.25 {}
 T {W 86, 7.5% over MB31: more M40 current} 990 960 0 0 0.25 0.25 {}
 T {for the phase margin at ss, RC low} 990 975 0 0 0.25 0.25 {}
-T {M40 / 5 at 10 uA, for 80 uA with its CLM} 990 1410 0 0 0.25 0.25 {}
+T {M40 / 6.67 at 10 uA} 990 1410 0 0 0.25 0.25 {}
 T {Power-down} 1160 700 0 0 0.6 0.6 {}
 T {keeps MB17 MB32 off} 1250 950 0 0 0.25 0.25 {}
 N -300 0 0 0 {lab=vdd}
@@ -181,14 +181,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l3 lab=nbias_ab}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 910 300 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 230 0 0 {name=CM1 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 370 2 0 {name=CM2 model=cap_mim_m3_1 W=25.75 L=25.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 230 0 0 {name=CM1 model=cap_mim_m3_1 W=18.35 L=18.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 370 2 0 {name=CM2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 1120 300 0 0 {name=l5 sig_type=std_logic lab=mill}
 C {sky130_fd_pr/res_high_po.sym} 1200 300 1 0 {name=RZ W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 250 0 1 {name=l6 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 200 0 0 {name=M39
-W=150
-L=1
+W=82.5
+L=0.5
 nf=15
 mult=1
 model=pfet_01v8_lvt
@@ -231,9 +231,9 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 200 1380 0 0 {name=l14 lab=vss}
 C {devices/lab_wire.sym} 300 1200 0 1 {name=l15 sig_type=std_logic lab=nabref}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 920 0 0 {name=MB12
-W=30
-L=1
-nf=3
+W=11
+L=0.5
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -274,9 +274,9 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1240 0 1 {name=l22 lab=vss}
 C {devices/lab_wire.sym} 980 1310 0 1 {name=l23 sig_type=std_logic lab=nab}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 1380 0 0 {name=MB15
-W=16
+W=12
 L=0.5
-nf=4
+nf=3
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}

@@ -7,22 +7,14 @@
 # ------------------------------------------------------------------------------
 # Rows read left to right, "-" leaves a gap and "|" the room for two wells. A
 # trailing * turns a unit's source to the right. The bias copies MB15 and MB12
-# have one unit for every five of M40 and M39, spread along the same row, so
-# that the quiescent current follows gradients across the output array. Each
-# power-down switch sits at the end of the row whose gates it pulls.
+# have one unit for every 6.67 of M40 and every 7.5 of M39, spread along the
+# same row, so that the quiescent current follows gradients across the output
+# array. Each power-down switch sits at the end of the row whose gates it pulls.
 
-set m40_half {M40 M40 MB15 M40 M40 M40 M40 M40 MB15 M40 M40 M40}
-set m39_row  {DP M39 M39 M39 MB12 M39 M39 M39 M39 M39 MB12*
-              M39* M39* M39* M39* MB12* M39* M39* M39* DP*}
-
-proc mirrored {dummy half} {
-    set row [list $dummy {*}$half]
-    foreach unit [lreverse $half] { lappend row ${unit}* }
-    lappend row ${dummy}*
-    return $row
-}
-
-set output_n_row [mirrored DN $m40_half]
+set output_n_row {DN M40 M40 M40 MB15 M40 M40 M40 M40 M40 M40 M40 MB15
+                  M40* M40* M40* M40* M40* M40* M40* MB15* M40* M40* M40* DN*}
+set m39_row      {DP M39 M39 M39 MB12 M39 M39 M39 M39 M39
+                  M39* M39* M39* M39* MB12* M39* M39* M39* DP*}
 set control_n_row {MB23 M46 - M44 MB16 - MB33 MB14* MB14 MB33*}
 set control_p_row {M43 | MB13}
 set output_p_row [concat $m39_row - M45 MB27 MB34]
@@ -37,9 +29,9 @@ set mirror_p_row {MB17 MB32 MB31 MB31* MB32* MB17*}
 # MB17's unit is 43 um wide, 7.5% over MB31's, for more M40 current and the
 # phase margin that extraction takes at ss devices with RC low.
 array set device {
-    M39   {pfet_01v8_lvt  10  1     1  out       gp        vdd}
-    MB12  {pfet_01v8_lvt  10  1     1  pab       pab       vdd}
-    DP    {pfet_01v8_lvt  10  1     1  vdd       vdd       vdd}
+    M39   {pfet_01v8_lvt  5.5 0.5   1  out       gp        vdd}
+    MB12  {pfet_01v8_lvt  5.5 0.5   1  pab       pab       vdd}
+    DP    {pfet_01v8_lvt  5.5 0.5   1  vdd       vdd       vdd}
     M45   {pfet_01v8      1   0.15  1  gp        pdb       vdd}
     MB27  {pfet_01v8      1   0.15  1  pbias_ab  pdb       vdd}
     MB34  {pfet_01v8      1   0.15  1  iab       pdb       vdd}
@@ -61,8 +53,8 @@ array set device {
 
 # Miller and crossing capacitors, bottom to top: side, top plate, bottom plate
 set cap_column {
-    CM2  25.75  gn  mill
-    CM1  17.5   gp  mill
+    CM2  27     gn  mill
+    CM1  18.35  gp  mill
     CC   22     gp  gn
 }
 
@@ -140,8 +132,9 @@ set ring_left [expr {$x_left - $ring_margin}]
 # output NMOS and the lower half of the control in one substrate ring on vss
 set nmos_low 0.0
 set extent [place_row $output_n_row $x_left [expr {$nmos_low + $ring_margin}] row]
-set extent [place_row $control_n_row $x_left [expr {[lindex $extent 3] + $row_gap}] row]
 set right_edge [lindex $extent 2]
+set extent [place_row $control_n_row $x_left [expr {[lindex $extent 3] + $row_gap}] row]
+set right_edge [expr {max($right_edge, [lindex $extent 2])}]
 set nmos_high [expr {[lindex $extent 3] + $ring_margin}]
 
 # M43 in a well on gp beside its copy MB13 in a well on pab, between the
@@ -206,8 +199,9 @@ foreach net $bus_nets {
 # into the plates on mill, its bottom end and its ring reach their bus lines
 # in metal 4 over the other lines.
 
-set column_right [expr {$bus_right + $block_gap + 2 * [plate_half_w 25.75]}]
-set res_x [expr {$column_right - [plate_half_w 17.5]}]
+foreach {name side top bottom} $cap_column { set cap_side($name) $side }
+set column_right [expr {$bus_right + $block_gap + 2 * [plate_half_w $cap_side(CM2)]}]
+set res_x [expr {$column_right - [plate_half_w $cap_side(CM1)]}]
 set res_y [expr {$res_reach + $ring_margin}]
 place $resistor $res_x $res_y
 
