@@ -172,3 +172,11 @@ The thd deck was split into `benches/macro_thd.sp`, which the macro's configurat
 ## 37 Load-margin deck out of memory
 
 The first load-margin run at tt was stopped at about 11.6 GB, because ngspice kept every one of its 715 AC sweeps of the extracted netlist in memory. The deck now saves only out and inp and drops each sweep once it is written, and a run stays near 290 MB with the same figures.
+
+## 38 The loop bench measured another loop
+
+The loop benches closed the follower for DC through 1 MH, held inn at AC ground through 1 F and drove inp, so they read the op-amp's gain from inp with inn still. The inn devices M2 and M4 feed the diode sides of the summing mirrors, and near the crossing the tails are held by their own capacitance, so in the follower each input drives its own side and the whole loop passes through the mirror poles; the input stage's 0.48 pF on out was left out too. With the loop broken where out meets inn and taken by double injection (commit 08a0d31), the phase margin with every leaf extracted read 50.87 deg at ff_cold (common mode 1.5 V) against 67.31 deg before, and 49.79 deg on the drawn op-amp.
+
+Trials ran `signoff sim signoff/dorail.toml loop iq headroom thd --schematic` at the five corners and the loop at the crossings on copies of the design. On the schematics the unchanged op-amp read 54.84 deg at ff_cold and 45.54 deg at ss_rc_low, and its crossing spread over the tone's range by 25.2% at ss_cold. The output PMOS M39 at L 1 um put most of gp's capacitance on the output pole. A larger nulling resistor or gate tie did not help. M39 at L 0.5 um with its copy MB12 beside it and the stacks MB14 and MB17 at 1.5 times their current gave 70.56 deg at ff_cold, but the translinear loop multiplies M39's current by 2.25 that way, and the quiescent current read 392.5 uA at tt with the crossing's spread over the tone's range at 30.7% at ss_hot.
+
+The fix keeps the stacks' 10 uA and raises the ratios of the output devices to their copies: M39 is 82.5/0.5 um over MB12 at 11/0.5 um (7.5 to 1), M40 80/0.5 um over MB15 at 12/0.5 um (6.67 to 1). With M39 at 75 um and no other change the schematics read 57.43 deg at ss_rc_low, so CM1 and CM2 also grow by 10% in area (62.50 deg). CM1 alone grown by 20% spread the crossing over the tone's range by 27.6% at ss_hot. Wider M39 fingers raise the crossing near the upper rail at ss_hot and spread it over the tone's range at ff_cold, and narrower ones do the reverse; 5.5 um fingers leave both inside their limits.
