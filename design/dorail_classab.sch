@@ -18,7 +18,7 @@ T {1.0 pF, ties gp to gn at the crossing,} 790 405 0 0 0.25 0.25 {}
 T {so either pair drives CM1 + CM2} 790 420 0 0 0.25 0.25 {}
 T {more spreads the crossing at ss_hot} 790 435 0 0 0.25 0.25 {}
 T {Output devices} 1520 40 0 0 0.6 0.6 {}
-T {7.5 x MB12, L 0.5 um for less charge on gp} 1530 235 0 0 0.25 0.25 {}
+T {7.5 x MB12, L 0.7 um: light gp, V_SG for M34 hot} 1530 235 0 0 0.25 0.25 {}
 T {6.67 x MB15, saturated at 0.1 V} 1530 435 0 0 0.25 0.25 {}
 T {Class-AB bias copies} -250 700 0 0 0.6 0.6 {}
 T {takes the 10 uA reference} 50 900 0 0 0.25 0.25 {}
@@ -187,8 +187,8 @@ C {devices/lab_wire.sym} 1120 300 0 0 {name=l5 sig_type=std_logic lab=mill}
 C {sky130_fd_pr/res_high_po.sym} 1200 300 1 0 {name=RZ W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 250 0 1 {name=l6 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 200 0 0 {name=M39
-W=82.5
-L=0.5
+W=115.5
+L=0.7
 nf=15
 mult=1
 model=pfet_01v8_lvt
@@ -231,8 +231,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 200 1380 0 0 {name=l14 lab=vss}
 C {devices/lab_wire.sym} 300 1200 0 1 {name=l15 sig_type=std_logic lab=nabref}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 920 0 0 {name=MB12
-W=11
-L=0.5
+W=15.4
+L=0.7
 nf=2
 mult=1
 model=pfet_01v8_lvt

@@ -29,9 +29,9 @@ set mirror_p_row {MB17 MB32 MB31 MB31* MB32* MB17*}
 # MB17's unit is 43 um wide, 7.5% over MB31's, for more M40 current and the
 # phase margin that extraction takes at ss devices with RC low.
 array set device {
-    M39   {pfet_01v8_lvt  5.5 0.5   1  out       gp        vdd}
-    MB12  {pfet_01v8_lvt  5.5 0.5   1  pab       pab       vdd}
-    DP    {pfet_01v8_lvt  5.5 0.5   1  vdd       vdd       vdd}
+    M39   {pfet_01v8_lvt  7.7 0.7   1  out       gp        vdd}
+    MB12  {pfet_01v8_lvt  7.7 0.7   1  pab       pab       vdd}
+    DP    {pfet_01v8_lvt  7.7 0.7   1  vdd       vdd       vdd}
     M45   {pfet_01v8      1   0.15  1  gp        pdb       vdd}
     MB27  {pfet_01v8      1   0.15  1  pbias_ab  pdb       vdd}
     MB34  {pfet_01v8      1   0.15  1  iab       pdb       vdd}
