@@ -212,8 +212,9 @@ plots: $(VENV)/.installed layout
 
 # Outside CI. The follower's loop at loads of 1 to 20 pF with 20 kohm, on the
 # extracted leaf cells, at the five corners and the crossing ss_rc_low, into
-# build/load_margin/table.md and doc/load_margin.png. Each run takes about
-# 6 minutes on one core, and make -j2 load-margin runs two at a time.
+# build/load_margin/table.md and doc/load_margin.png. Each run took about
+# 50 minutes on one core of a shared machine, and make -j6 load-margin runs
+# all six at once.
 LOAD_CONFIG  = datasheet/dorail_load_margin.toml
 LOAD_CORNERS = tt ss_cold ss_hot ff_cold ff_hot ss_rc_low
 LOAD_RUNS    = $(patsubst %,build/load_margin/%.log,$(LOAD_CORNERS))

@@ -42,7 +42,7 @@ set num_threads=1
 set loads = ( 1e-12 2e-12 3e-12 4e-12 5e-12 6e-12 8e-12 10e-12 12e-12 15e-12 20e-12 )
 op
 let supply = v(vdd)
-let count  = ceil((supply - 0.2) / 0.025 - 1e-6) + 1
+let count  = ceil((supply - 0.2) / 0.05 - 1e-6) + 1
 let vcm_top = supply - 0.1
 set count  = "$&count"
 set vcm_top = "$&vcm_top"
@@ -52,12 +52,12 @@ set appendwrite
 * extracted netlist kept whole fill about 12 GB.
 save vdd out inn i(vinj)
 
-* every load, then every 25 mV of common mode, 0.1 V to VDD - 0.1 V
+* every load, then every 50 mV of common mode, 0.1 V to VDD - 0.1 V
 foreach cload $loads
   alter cl = $cload
   set step = 0
   repeat $count
-    let vcm_next = 0.1 + 0.025 * $step
+    let vcm_next = 0.1 + 0.05 * $step
     if vcm_next > $vcm_top
       let vcm_next = $vcm_top
     end
@@ -93,9 +93,9 @@ end
 * the common modes in sweep order, once
 setplot new
 let sweep    = vector($count)
-let vcm_list = 0.1 + 0.025 * sweep
+let vcm_list = 0.1 + 0.05 * sweep
 let vcm_list = vcm_list - (vcm_list gt $vcm_top) * (vcm_list - $vcm_top)
-setscale sweep = 0.1 + 0.025 * vector($count)
+setscale sweep = 0.1 + 0.05 * vector($count)
 wrdata loopcm.dat vcm_list
 .endc
 .end
