@@ -334,7 +334,7 @@ Drawing the summing stage, the class-AB stage and the bias network, and running 
 7 Review after every leaf cell was drawn
 ========================================
 
-The findings V1 to V4 came from the clean-clone CI run of commit 0932adb, from decks run apart from the project on the same clone and from the kit's Magic technology file. S1 to S3 came from a review of the plan's section on the wide channel and the fully differential version, worked by hand and with a nodal model. Figures below come from the runs that each line names.
+The findings V1 to V4 came from the clean-clone CI run of commit 0932adb, from decks run apart from the project on the same clone and from the kit's Magic technology file. V5 came from a check of the loop benches against the follower's own loop. S1 to S3 came from a review of the plan's section on the wide channel and the fully differential version, worked by hand and with a nodal model. Figures below come from the runs that each line names.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,7 @@ The findings V1 to V4 came from the clean-clone CI run of commit 0932adb, from d
    * - V2
      - The loop is sized for the ADC's 2 pF. With 20 kohm and a larger load the phase margin at tt falls under 55 deg near 5 pF, so a charge-reservoir capacitor at the ADC input would lose the loop.
      - medium
-     - The datasheet gives the phase margin against load capacitance from 1 to 20 pF at tt and at the worst corner, and the largest load that keeps 55 deg: 4.97 pF at tt, 3.72 pF at ff_cold, the worst of the five corners, and 1.98 pF at the crossing ss_rc_low with an ideal load (runs of ``make load-margin`` on commit 8ff2832, extracted leaf layouts).
+     - The datasheet gives the phase margin against load capacitance from 1 to 20 pF at tt and at the worst corner, and the largest load that keeps 55 deg: 6.34 pF at tt, 3.82 pF at ff_cold, the worst of the five corners, and 2.02 pF at the crossing ss_rc_low with an ideal load (runs of ``make load-margin`` on commit ddbe9e7, extracted leaf layouts, the follower's loop taken at inn).
      - ``make load-margin`` (datasheet section "Phase margin against load")
    * - V3
      - Magic's technology file counts metal 4 over metal 3 across each MIM's area beside the device, though the top plate screens the bottom plate, so the extraction of ``dorail_classab`` adds about 5% to CC, CM1 and CM2.
@@ -365,6 +365,11 @@ The findings V1 to V4 came from the clean-clone CI run of commit 0932adb, from d
      - low
      - None now; the stretch aim of 10% stands as a stretch row.
      - gm_variation at every corner; ``make crossings`` (``doc/crossings.md``)
+   * - V5
+     - The loop benches drove inp with inn held, missing the mirror path and inn's load on out: 49.8 deg at ff_cold.
+     - high
+     - Double injection at inn; M39 at L 0.5 um, output ratios raised, CM1 and CM2 10% larger.
+     - phase_margin, opamp_phase_margin
    * - S1
      - The fully differential summing stage has no mirror to absorb the common-mode part of the fold currents. With a source moved from 0.9 V to 0.1 V the inputs cross the lower knee, each branch's fold current shifts by about 27.5 uA, the output common mode moves by about 70 mV against a 10 mV row, and the class-AB control's current halves the output pole.
      - high

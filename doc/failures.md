@@ -179,4 +179,6 @@ The loop benches closed the follower for DC through 1 MH, held inn at AC ground 
 
 Trials ran `signoff sim signoff/dorail.toml loop iq headroom thd --schematic` at the five corners and the loop at the crossings on copies of the design. On the schematics the unchanged op-amp read 54.84 deg at ff_cold and 45.54 deg at ss_rc_low, and its crossing spread over the tone's range by 25.2% at ss_cold. The output PMOS M39 at L 1 um put most of gp's capacitance on the output pole. A larger nulling resistor or gate tie did not help. M39 at L 0.5 um with its copy MB12 beside it and the stacks MB14 and MB17 at 1.5 times their current gave 70.56 deg at ff_cold, but the translinear loop multiplies M39's current by 2.25 that way, and the quiescent current read 392.5 uA at tt with the crossing's spread over the tone's range at 30.7% at ss_hot.
 
-The fix keeps the stacks' 10 uA and raises the ratios of the output devices to their copies: M39 is 82.5/0.5 um over MB12 at 11/0.5 um (7.5 to 1), M40 80/0.5 um over MB15 at 12/0.5 um (6.67 to 1). With M39 at 75 um and no other change the schematics read 57.43 deg at ss_rc_low, so CM1 and CM2 also grow by 10% in area (62.50 deg). CM1 alone grown by 20% spread the crossing over the tone's range by 27.6% at ss_hot. Wider M39 fingers raise the crossing near the upper rail at ss_hot and spread it over the tone's range at ff_cold, and narrower ones do the reverse; 5.5 um fingers leave both inside their limits.
+The fix keeps the stacks' 10 uA and raises the ratios of the output devices to their copies, M39 to MB12 at 7.5 and M40 to MB15 at 6.67 (M40 80/0.5 um over MB15 at 12/0.5 um), and CM1 and CM2 grow by 10% in area. With M39 at 75/0.5 um and no other change the schematics read 57.43 deg at ss_rc_low, and with the capacitors grown 62.50 deg. CM1 alone grown by 20% spread the crossing over the tone's range by 27.6% at ss_hot. Wider M39 fingers raise the crossing near the upper rail at ss_hot and spread it over the tone's range at ff_cold, and narrower ones do the reverse.
+
+M39 at 82.5/0.5 um went through every configuration (commit ea80800) with 66.90 deg at ff_cold and 58.48 deg at the crossing ss_rc_low, but the crossings then read 15.7 mV of margin on the summing cascode M34 at common mode 0.1 V at fs devices, 1.8 V, 105 C, and 49.4 mV at ff devices, 1.62 V, 105 C, against 50 mV. At the output's low end M39 runs at its least current, and the shorter channel lowered its V_SG, so gp rose toward M34's source (design review L2). M39 is now 115.5/0.7 um and MB12 15.4/0.7 um, in units of 7.7 um. On the schematics that gives 60.2 mV at fs_hot and 62.2 mV at the other two, and 60.3 deg at ss_rc_low, and with every cell extracted the crossings read 58.4 mV at fs_hot and 56.25 deg at ss_rc_low (55.24 deg on the drawn op-amp, `make wires`); L 0.6 um gave 44.2 mV at fs_hot, and L 0.6 um at W/L 137.5 met the margin but left the crossing at ss_hot 12.96 MHz on the schematics. A nulling resistor of L 5 um added 2.2 deg at ss_rc_low in a plain ngspice follower deck on the extracted netlists with the class-AB sizes edited in, but spread the crossing over the tone's range beyond 25% at ss_hot and ss_cold.

@@ -74,7 +74,7 @@ offset(v) = systematic(v) + (gm_N(v) dV_N + gm_P(v) dV_P + gm_35(v) dV_35 + gm_3
 
 with gm_N and gm_P the pairs' gm from the fold currents, and gm_35 and gm_31 the gm of the mirrors' output-side devices M36 and M32 over common mode. A mirror's step is a current error of gm times the step at the output of the fold, referred through the input gm like any other. Each mirror carries its floating source's 20 uA plus the fold current of the pair that feeds it, so its current, and its share, changes by a factor of two to two and a half over the tone's range: at ss_cold the bottom mirror's share falls from 1.19 mV at VDD/2 - 0.6 V to 0.55 mV at VDD/2 + 0.6 V and the top mirror's rises from 0.80 to 1.95 mV. Across the tone's range the offset therefore steps with a sigma of 2.15 mV at ss_cold, of which the N pair gives 1.20 mV, the P pair 1.21 mV, the bottom mirror 0.64 mV and the top mirror 1.15 mV. The zener's replicas M15 and M16 are single copies of an N and a P input device, so their mismatch moves the zener voltage and splits gm between the pairs by gm/Id of the N device times the replicas' step, opposite for the two pairs. The draws take a fixed seed.
 
-The model's THD over mismatch is set beside the transistors' below at ss_cold, the corner where the tail is widest, for three sizings of the summing mirrors. The transistor figures are the 200 fixed-seed samples of the thd tone and the model's are its 200 draws. The released sizing comes from the release run on commit db5bbf9 (the row thd_mismatch_tail and the model bench), the sizing with both mirrors at twice their area from the release run on commit 9a42244, and the sizing before from the runs `signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200` and `signoff sim signoff/dorail.toml model --corner ss_cold` on commit a19894b with the model of commit 38a3843. The last two lines come from the run of `.ci/run` on a clean clone of commit 674308d, with every cell extracted; the other transistor figures have the input stage and the network extracted and the other cells schematic. The extracted netlists hold their devices in another order, so their 200 samples draw other mismatch.
+The model's THD over mismatch is set beside the transistors' below at ss_cold, the corner where the tail is widest, for three sizings of the summing mirrors. The transistor figures are the 200 fixed-seed samples of the thd tone and the model's are its 200 draws. The released sizing comes from the release run on commit db5bbf9 (the row thd_mismatch_tail and the model bench), the sizing with both mirrors at twice their area from the release run on commit 9a42244, and the sizing before from the runs `signoff sim signoff/dorail.toml thd --corner ss_cold --samples 200` and `signoff sim signoff/dorail.toml model --corner ss_cold` on commit a19894b with the model of commit 38a3843. The last two lines come from the run of `.ci/run` on a clean clone of commit d0aa72e, with every cell extracted and the class-AB output devices at their present ratios; the other transistor figures have the input stage and the network extracted and the other cells schematic. The extracted netlists hold their devices in another order, so their 200 samples draw other mismatch.
 
 | THD of the thd tone over mismatch at ss_cold | mean | sigma | worst of 200 |
 |---|---|---|---|
@@ -84,8 +84,8 @@ The model's THD over mismatch is set beside the transistors' below at ss_cold, t
 | model, the same sizing | -61.03 dBc | 1.27 dB | -55.77 dBc |
 | transistors, bottom W 96 L 0.5 um, top W 192 L 0.5 um | -60.84 dBc | 1.30 dB | -55.74 dBc |
 | model, the same sizing | -60.81 dBc | 1.51 dB | -55.06 dBc |
-| transistors, released sizing with every cell extracted and MB17 at W 86 um | -60.83 dBc | 1.15 dB | -56.68 dBc |
-| model, the same design | -60.88 dBc | 1.44 dB | -55.29 dBc |
+| transistors, released sizing with every cell extracted | -60.82 dBc | 1.15 dB | -56.67 dBc |
+| model, the same design | -60.88 dBc | 1.44 dB | -55.28 dBc |
 
 The means agree within 0.03 dB and the sigmas within 0.21 dB, the model's the wider, and the model orders the three sizings as the transistors do. The worst of 200 is a single extreme, and the model's draws and the transistors' samples are not the same numbers: with seeds 1 to 10 the model's worst of 200 on the released sizing at ss_cold spans -53.48 to -56.01 dBc (mean -55.11 dBc), and the transistors' -56.02 dBc lies at its edge. The model's worst lies 0.7 to 1.1 dB above the transistors' on the three sizings, so its tail is slightly pessimistic; what it leaves out is listed in section 5. Over 4000 draws with the release run's parameters the model puts 7 draws above -55 dBc at ss_cold (0.18%) and 2 at tt (0.05%).
 
