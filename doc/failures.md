@@ -182,3 +182,7 @@ Trials ran `signoff sim signoff/dorail.toml loop iq headroom thd --schematic` at
 The fix keeps the stacks' 10 uA and raises the ratios of the output devices to their copies, M39 to MB12 at 7.5 and M40 to MB15 at 6.67 (M40 80/0.5 um over MB15 at 12/0.5 um), and CM1 and CM2 grow by 10% in area. With M39 at 75/0.5 um and no other change the schematics read 57.43 deg at ss_rc_low, and with the capacitors grown 62.50 deg. CM1 alone grown by 20% spread the crossing over the tone's range by 27.6% at ss_hot. Wider M39 fingers raise the crossing near the upper rail at ss_hot and spread it over the tone's range at ff_cold, and narrower ones do the reverse.
 
 M39 at 82.5/0.5 um went through every configuration (commit ea80800) with 66.90 deg at ff_cold and 58.48 deg at the crossing ss_rc_low, but the crossings then read 15.7 mV of margin on the summing cascode M34 at common mode 0.1 V at fs devices, 1.8 V, 105 C, and 49.4 mV at ff devices, 1.62 V, 105 C, against 50 mV. At the output's low end M39 runs at its least current, and the shorter channel lowered its V_SG, so gp rose toward M34's source (design review L2). M39 is now 115.5/0.7 um and MB12 15.4/0.7 um, in units of 7.7 um. On the schematics that gives 60.2 mV at fs_hot and 62.2 mV at the other two, and 60.3 deg at ss_rc_low, and with every cell extracted the crossings read 58.4 mV at fs_hot and 56.25 deg at ss_rc_low (55.24 deg on the drawn op-amp, `make wires`); L 0.6 um gave 44.2 mV at fs_hot, and L 0.6 um at W/L 137.5 met the margin but left the crossing at ss_hot 12.96 MHz on the schematics. A nulling resistor of L 5 um added 2.2 deg at ss_rc_low in a plain ngspice follower deck on the extracted netlists with the class-AB sizes edited in, but spread the crossing over the tone's range beyond 25% at ss_hot and ss_cold.
+
+## 39 Load-margin runs past the time-out
+
+With the loop taken by double injection, each load and common mode costs two AC sweeps, and the six runs of `make -j6 load-margin` at 25 mV steps stopped at signoff's 30-minute time-out on a shared machine, with about 460 of their 803 sweeps written at tt. The deck now steps the common mode every 50 mV, and its bench in `datasheet/dorail_load_margin.toml` allows 120 minutes; the six runs on commit ddbe9e7 then finished in about 50 minutes each.
