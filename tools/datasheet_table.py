@@ -12,6 +12,11 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
+# The about texts of these rows stand in the locked limits, which do not name
+# the input's level; the filter bench holds the input at VDD/2, and the cutoff
+# moves once the common mode nears the top rail (datasheet section 7).
+CONDITION_ADDED = {"cutoff_typical": "input at VDD/2", "cutoff": "input at VDD/2"}
+
 
 # ------------------------------------------------------------------------------
 # Reading
@@ -69,6 +74,10 @@ def source(row):
     return "model" if row["figure"].startswith("model.") else "extracted layout"
 
 
+def condition(row):
+    return ", ".join(part for part in [row.get("about", ""), CONDITION_ADDED.get(row["name"])] if part)
+
+
 def number(value):
     return "" if value is None else f"{value:.4g}"
 
@@ -79,12 +88,12 @@ def table(rows, values):
     for row in rows:
         measured = {corner: worst(row, samples) for corner, samples in values.get(row["name"], {}).items()}
         if not measured:
-            lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | | | | "
+            lines.append(f"| {row['name']} | {condition(row)} | {limit_text(row)} | | | | "
                          f"not measured in this run | {row.get('unit', '')} | {source(row)} |")
             continue
         least = min(measured, key=measured.get)
         most = max(measured, key=measured.get)
-        lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | {number(measured[least])} | "
+        lines.append(f"| {row['name']} | {condition(row)} | {limit_text(row)} | {number(measured[least])} | "
                      f"{number(measured.get('tt'))} | {number(measured[most])} | {least}, {most} | "
                      f"{row.get('unit', '')} | {source(row)} |")
     return "\n".join(lines)

@@ -1,6 +1,6 @@
 # dorail
 
-dorail is a second-order Sallen-Key low-pass filter with a Butterworth response and a cutoff of 500 kHz, built on SKY130 to drive the SAR ADC of a sub-GHz receiver. It runs from 1.62 V to 1.98 V and from -40 C to 105 C. Its unity-gain op-amp has rail-to-rail complementary input pairs, and an electronic zener made from a regulated CMOS inverter clamps the sum of their gate-source voltages, so the input transconductance stays flat while the common mode follows the signal. A folded summing stage with two cascoded mirrors drives a class-AB output stage with Miller compensation, whose two gates a capacitor ties together at the loop's crossing. A 5-bit code on the pins `trim0` to `trim4` switches binary-weighted units of both network capacitors together, so the radio's controller can set the cutoff to 500 kHz at power-up, and a pin `pd` turns the whole circuit off. dorail has no digital logic: the trim pins and `pd` are static pins driven by the radio's controller, and the only gates are five inverters that make each trim bit's complement, so no logic bench or flow is built.
+dorail is a second-order Sallen-Key low-pass filter with a Butterworth response and a cutoff of 500 kHz, built on SKY130 to drive the SAR ADC of a sub-GHz receiver. It runs from 1.62 V to 1.98 V and from -40 C to 105 C. Its unity-gain op-amp has rail-to-rail complementary input pairs, and an electronic zener made from a regulated CMOS inverter clamps the sum of their gate-source voltages, so the input transconductance stays within the specification's 20% while the common mode follows the signal. A folded summing stage with two cascoded mirrors drives a class-AB output stage with Miller compensation, whose two gates a capacitor ties together at the loop's crossing. A 5-bit code on the pins `trim0` to `trim4` switches binary-weighted units of both network capacitors together, so the radio's controller can set the cutoff to 500 kHz at power-up, and a pin `pd` turns the whole circuit off. dorail has no digital logic: the trim pins and `pd` are static pins driven by the radio's controller, and the only gates are five inverters that make each trim bit's complement, so no logic bench or flow is built.
 
 ## 1 Block diagram
 
@@ -50,8 +50,8 @@ The figures below come from the sign-off configuration `signoff/dorail.toml`, in
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| cutoff_typical | 475 to 525 kHz | 500.2 kHz | | yes |
-| cutoff, at the default code | 350 to 720 kHz | 500.2 kHz | 376.1 kHz (ss_hot), 676.7 kHz (ff_cold) | yes |
+| cutoff_typical, input at VDD/2 | 475 to 525 kHz | 500.2 kHz | | yes |
+| cutoff, at the default code, input at VDD/2 | 350 to 720 kHz | 500.2 kHz | 376.1 kHz (ss_hot), 676.7 kHz (ff_cold) | yes |
 | gm_variation | 20% or less | 11.58% | 16.17% (ss_hot) | yes |
 | unity_gain_frequency | 12 MHz or more | 18.14 MHz | 12.72 MHz (ss_hot) | yes |
 | phase_margin | 55 deg or more | 70.83 deg | 64.84 deg (ff_cold) | yes |
@@ -72,12 +72,12 @@ The project keeps rows of its own beside those of the specification. They hold t
 
 | row | limit | tt | worst corner | met |
 |---|---|---|---|---|
-| cutoff_trimmed, at the code found at the corner | 485 to 515 kHz | 500.2 kHz (code 13) | 493.7 kHz (ss_cold) | yes |
+| cutoff_trimmed, at the code found at the corner, input at VDD/2 | 485 to 515 kHz | 500.2 kHz (code 13) | 493.7 kHz (ss_cold) | yes |
 | thd_trimmed, at that code after 50 us of quiet input | -55 dBc or less | -65.20 dBc | -62.06 dBc (ss_cold) | yes |
 | trim_peaking | 0.3 dB or less | below 0.001 dB | 0.0044 dB (ss_hot) | yes |
 | trim_switch_margin | 10 or more | 209.3 | 70.3 (ss_cold) | yes |
-| cutoff_held, the code found at 27 C held at the corner | reported | 500.2 kHz | 473.2 kHz (ss_hot) to 512.3 kHz (ff_cold) | |
-| cutoff_default_code | reported | 500.2 kHz | 376.1 kHz (ss_hot) to 676.7 kHz (ff_cold) | |
+| cutoff_held, the code found at 27 C held at the corner, input at VDD/2 | reported | 500.2 kHz | 473.2 kHz (ss_hot) to 512.3 kHz (ff_cold) | |
+| cutoff_default_code, input at VDD/2 | reported | 500.2 kHz | 376.1 kHz (ss_hot) to 676.7 kHz (ff_cold) | |
 | thd_mismatch, each of 30 samples | -55 dBc or less | | -57.61 dBc (ss_hot) | yes |
 | thd_mismatch_tail (ss_cold only), each of 200 samples | -55 dBc or less | | -62.13 to -56.67 dBc | yes |
 | thd_margin | -58 dBc or less | -65.20 dBc | -62.05 dBc (ss_cold) | yes |
@@ -124,7 +124,7 @@ In the extraction of `dorail_classab` (`signoff extract signoff/dorail_classab.t
 
 ### Cutoff trim
 
-The trim bench `trim` steps the 32 codes at the corner of the run, finds the code whose cutoff lies nearest 500 kHz, and runs the thd tone at that code. At the five corners it found codes 13 (tt), 4 (ss_cold), 1 (ss_hot), 31 (ff_cold) and 26 (ff_hot), and the trimmed cutoff lies within 493.7 to 500.2 kHz, against 376.1 to 676.7 kHz at the default code. ff_cold takes the top code and ss_hot the code above the bottom one, so the range of 0.72 to 1.38 of the nominal capacitance is used nearly whole at the corners, and whole at three crossings (`doc/crossings.md`). A code found at 27 C and held drifts to 473.2 kHz at ss_hot and 512.3 kHz at ff_cold, about 5% either way, so the radio finds the code at the temperature of use (datasheet section "Cutoff trim"). The cutoff of every code at the five corners is shown below, drawn by `tools/datasheet_plots.py` from the trim bench's logs of the same run; the grey band is the cutoff_trimmed limit.
+The trim bench `trim` steps the 32 codes at the corner of the run, finds the code whose cutoff lies nearest 500 kHz, and runs the thd tone at that code. At the five corners it found codes 13 (tt), 4 (ss_cold), 1 (ss_hot), 31 (ff_cold) and 26 (ff_hot), and with the input at VDD/2 the trimmed cutoff lies within 493.7 to 500.2 kHz, against 376.1 to 676.7 kHz at the default code. ff_cold takes the top code and ss_hot the code above the bottom one, so the range of 0.72 to 1.38 of the nominal capacitance is used nearly whole at the corners, and whole at three crossings (`doc/crossings.md`). A code found at 27 C and held drifts to 473.2 kHz at ss_hot and 512.3 kHz at ff_cold, about 5% either way, so the radio finds the code at the temperature of use (datasheet section "Cutoff trim"). The cutoff of every code at the five corners is shown below, drawn by `tools/datasheet_plots.py` from the trim bench's logs of the same run; the grey band is the cutoff_trimmed limit.
 
 ![cutoff over trim code](doc/dorail_trim.png)
 

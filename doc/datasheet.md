@@ -4,7 +4,7 @@ Rail-to-rail 500 kHz Butterworth low-pass filter for a SAR ADC input, SKY130
 
 ## 1 Description
 
-dorail is a unity-gain Sallen-Key second-order low-pass filter with a Butterworth response and a cutoff of 500 kHz. It drives the I or Q input of the SAR ADC in the receive path of a low-power sub-GHz radio. Its op-amp has complementary lvt input pairs whose summed transconductance is held flat over the whole common-mode range by a regulated CMOS-inverter zener, so the unity-gain frequency, the filter shape and the distortion do not move as the signal swings from rail to rail. A folded summing stage with two cascoded mirrors and a split floating current source, whose two halves copy one reference branch, drives a class-AB output stage with Miller compensation, and a capacitor ties the two output gates together at the loop's crossing. A 5-bit trim code on static pins sets the cutoff to within 3% of 500 kHz at any corner, once the radio's controller has found the code at power-up. A power-down pin turns every branch off, and the filter wakes up within a few microseconds.
+dorail is a unity-gain Sallen-Key second-order low-pass filter with a Butterworth response and a cutoff of 500 kHz. It drives the I or Q input of the SAR ADC in the receive path of a low-power sub-GHz radio. Its op-amp has complementary lvt input pairs whose summed transconductance a regulated CMOS-inverter zener holds within the specification's 20% over the common-mode range, 0.1 V to VDD - 0.1 V. A folded summing stage with two cascoded mirrors and a split floating current source, whose two halves copy one reference branch, drives a class-AB output stage with Miller compensation, and a capacitor ties the two output gates together at the loop's crossing. A 5-bit trim code on static pins sets the cutoff to within 3% of 500 kHz at any corner with the input's common mode at VDD/2, once the radio's controller has found the code at power-up. A power-down pin turns every branch off, and the filter wakes up within a few microseconds.
 
 The block diagram below shows the filter network around the op-amp.
 
@@ -40,7 +40,7 @@ The supply pins are the left ends of the op-amp's rails. The whole op-amp curren
 
 ## 3 Operating conditions
 
-Every figure of this datasheet holds over the conditions below unless a row names fewer.
+Every figure of this datasheet holds over the conditions below unless a row names fewer. The cutoff and trim rows hold with the input at VDD/2, where they are measured (section 7).
 
 | quantity | min | typ | max | unit |
 |---|---|---|---|---|
@@ -69,20 +69,20 @@ The table below gives every row of the sign-off configuration, the specification
 | quiescent_current | all supply current with the bias reference, taken from a transient | 500 uA or less | 330.9 | 330.9 | 330.9 | tt, tt | uA | extracted layout |
 | rail_gap_stretch | follower output distance from the nearer rail at either end, 10 kohm load | 50 mV or less (stretch) | 4.627 | 5.871 | 7.487 | ff_cold, ss_hot | mV | extracted layout |
 | zener_loop_phase_margin | regulation loop of the zener at common mode VDD/2, where both pairs conduct | 45 deg or more | 68.43 | 68.86 | 71.62 | ff_cold, ss_cold | deg | extracted layout |
-| cutoff_typical | whole filter from a 1 kohm source into the ADC load | 475 to 525 kHz | 500.2 | 500.2 | 500.2 | tt, tt | kHz | extracted layout |
-| cutoff | whole filter from a 1 kohm source into the ADC load, untrimmed RC | 350 to 720 kHz | 376.1 | 500.2 | 676.7 | ss_hot, ff_cold | kHz | extracted layout |
+| cutoff_typical | whole filter from a 1 kohm source into the ADC load, input at VDD/2 | 475 to 525 kHz | 500.2 | 500.2 | 500.2 | tt, tt | kHz | extracted layout |
+| cutoff | whole filter from a 1 kohm source into the ADC load, untrimmed RC, input at VDD/2 | 350 to 720 kHz | 376.1 | 500.2 | 676.7 | ss_hot, ff_cold | kHz | extracted layout |
 | thd | filter, 1.2 Vpp 20 kHz tone at VDD/2 from a 1 kohm source, nominal matching | -55 dBc or less | -70.71 | -65.2 | -62.05 | ff_hot, ss_cold | dBc | extracted layout |
 | step_overshoot | filter response to a 100 mV step at VDD/2; an ideal Butterworth gives 4.3% | 10 % or less | 4.313 | 4.474 | 4.535 | ss_cold, ff_hot | % | extracted layout |
 | startup_time | pd falling to the output within 10 mV of its final value, input held at VDD/2 | 20 us or less | 1.635 | 2.919 | 3.585 | ff_hot, ss_hot | us | extracted layout |
 | output_noise | filter output noise from .noise, 1 kHz to 500 kHz; reported, not bound | reported | 46.5 | 59.97 | 73.56 | ff_cold, ss_hot | uVrms | extracted layout |
 | model_thd_agreement | absolute difference of model and transistor THD for the thd tone | 3 dB or less | 0.4816 | 0.4816 | 0.4816 | tt, tt | dB | model against extracted layout |
 | ugf_spread | (max - min) / min of the unity-gain frequency over common mode 0.1 V to VDD - 0.1 V | 25 % or less | 31.04 | 76.02 | 103.7 | ss_cold, ff_hot | % | extracted layout |
-| cutoff_trimmed | cutoff at the code nearest 500 kHz, found at the corner | 485 to 515 kHz | 493.7 | 500.2 | 500.2 | ss_cold, tt | kHz | extracted layout |
+| cutoff_trimmed | cutoff at the code nearest 500 kHz, found at the corner, input at VDD/2 | 485 to 515 kHz | 493.7 | 500.2 | 500.2 | ss_cold, tt | kHz | extracted layout |
 | thd_trimmed | the thd tone at the found code after 50 us of quiet input | -55 dBc or less | -70.7 | -65.2 | -62.06 | ff_hot, ss_cold | dBc | extracted layout |
 | trim_peaking | passband peak over the gain at 1 kHz, at the found code | 0.3 dB or less | 0 | 0.0003871 | 0.00437 | ff_cold, ss_hot | dB | extracted layout |
 | trim_switch_margin | least ratio of a unit's reactance at 500 kHz to its on-switch's resistance, plates from 0.1 V to VDD - 0.1 V | 10 or more | 70.26 | 209.3 | 390.2 | ss_cold, ff_cold |  | extracted layout |
-| cutoff_held | cutoff at the corner with the code found at 27 C held; reported, not bound | reported | 473.2 | 500.2 | 512.3 | ss_hot, ff_cold | kHz | extracted layout |
-| cutoff_default_code | cutoff at the default code 13; reported, the cutoff rows hold it | reported | 376.1 | 500.2 | 676.7 | ss_hot, ff_cold | kHz | extracted layout |
+| cutoff_held | cutoff at the corner with the code found at 27 C held, input at VDD/2; reported, not bound | reported | 473.2 | 500.2 | 512.3 | ss_hot, ff_cold | kHz | extracted layout |
+| cutoff_default_code | cutoff at the default code 13, input at VDD/2; reported, the cutoff rows hold it | reported | 376.1 | 500.2 | 676.7 | ss_hot, ff_cold | kHz | extracted layout |
 | power_down_recovery | pd falling after 5 us high at the thd tone's trough to the output within 10 mV of an undisturbed filter's | 20 us or less | 1.3 | 1.512 | 2.021 | ff_cold, ss_cold | us | extracted layout |
 | power_down_leakage | largest output current into a source holding it at 0.1 V, VDD/2 or VDD - 0.1 V with pd high; reported, not bound | reported | 0.1464 | 1.352 | 1103 | ss_cold, ff_hot | nA | extracted layout |
 | power_down_drift | floating output's faster mean drift, 5 to 15 us or 1 to 10 ms after pd rises from VDD/2; reported, not bound | reported | -0.04694 | 0.02788 | 28.61 | ff_cold, ff_hot | mV/us | extracted layout |
@@ -190,7 +190,7 @@ The loop is compensated for the ADC's 2 pF. The largest load for 55 deg lies bet
 
 ## 7 Cutoff trim
 
-The resistors and capacitors of the network spread with process and temperature, so the cutoff at the default code 13 runs from 376.1 kHz (ss_hot) to 676.7 kHz (ff_cold). The radio's controller sets the pins trim0 to trim4 to the code that puts the cutoff nearest 500 kHz. The cutoff falls as the code rises, by about 2.6% of the cutoff per code, and every code keeps the Butterworth shape, since C1 and C2 grow together (passband peaking at most 0.0044 dB at the codes found).
+The resistors and capacitors of the network spread with process and temperature, so the cutoff at the default code 13 runs from 376.1 kHz (ss_hot) to 676.7 kHz (ff_cold). The radio's controller sets the pins trim0 to trim4 to the code that puts the cutoff nearest 500 kHz. The cutoff falls as the code rises, by about 2.6% of the cutoff per code, and every code keeps the Butterworth shape, since C1 and C2 grow together (passband peaking at most 0.0044 dB at the codes found). With the input's common mode at VDD - 0.2 V or above, the cutoff at the code found at VDD/2 falls below 485 kHz at every corner, since the op-amp's input capacitance, which lies across C2, grows once the P pair turns off, and most at 105 C, where the off PMOS of C1's transmission gates leak: at VDD - 0.1 V it reads 461.0 kHz at ff_hot and 473.4 to 482.0 kHz at the other corners, while at 0.1 V it stays at 492.6 kHz or more (the filter bench at each corner's found code with the input's level moved, every leaf extracted, run once outside CI on commit cb09b4b).
 
 The code is found at power-up, and again whenever the die has warmed or cooled since, at the temperature and supply of use, as follows.
 
@@ -214,7 +214,7 @@ A held code drifts because the resistance of res_high_po rises with temperature:
 
 ![cutoff over trim code](dorail_trim.png)
 
-The trim switches are lvt devices (section 1). Their least ratio of a unit's reactance at 500 kHz to the on-switch's resistance over the swing is 70.3 at ss_cold, at an output of 0.9 V, and 111 or more at the other corners, so the switches add no shape of their own to the response. The trim pins are static. Every bench ties its code from the start of the run, so the settling of the output after a code changes is not simulated; the controller changes the code only between readings and waits at least 50 us, the quiet lead-in that the trim bench gives its thd tone, before the next reading.
+The trim switches are lvt devices (section 1). Their least ratio of a unit's reactance at 500 kHz to the on-switch's resistance over the swing is 70.3 at ss_cold, at an output of 0.9 V, and 111 or more at the other corners, so the on switches add no shape of their own to the response. The trim pins are static. Every bench ties its code from the start of the run, so the settling of the output after a code changes is not simulated; the controller changes the code only between readings and waits at least 50 us, the quiet lead-in that the trim bench gives its thd tone, before the next reading.
 
 ## 8 Power-down
 
