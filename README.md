@@ -281,7 +281,7 @@ make filter
 make test
 ```
 
-CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and layout, and runs `signoff run` on each configuration in `signoff/`, all at once, each into its own log that it prints whole once the run has ended, then prints `signoff/pending`. The drawn blocks' runs take the cores that the filter's run leaves idle, at a lower priority. The loop benches take the follower's loop with two AC sweeps at each common mode, and the run of commit d0aa72e took 2070 s on 8 cores, of which the checks of `signoff/dorail.toml` took 1966 s, against its aim of 30 minutes. In that run the drawn op-amp's loop bench, at the lower priority, took up to 1240 s for one corner against signoff's time-out of 30 minutes.
+CI runs `.ci/run`, which installs what the image lacks, runs these two commands in their order on its clean clone, builds every netlist and layout, and runs `signoff run` on each configuration in `signoff/`, all at once, each into its own log that it prints whole once the run has ended, then prints `signoff/pending`. The drawn blocks' runs take the cores that the filter's run leaves idle, at a lower priority. The loop benches take the follower's loop with two AC sweeps at each common mode, and the run of commit d0aa72e took 2070 s on 8 cores, of which the checks of `signoff/dorail.toml` took 1966 s, against its aim of 30 minutes. In that run the drawn op-amp's loop bench, at the lower priority, took up to 1240 s for one corner against signoff's time-out of 30 minutes. The clean-clone run of commit 011bda6, which changes only documents, gave the same figure in every row and took 2577 s, with up to 1456 s for one corner of that loop bench (ff_cold).
 
 ## 5 Documents
 
