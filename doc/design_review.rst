@@ -373,8 +373,8 @@ The findings V1 to V4 came from the clean-clone CI run of commit 0932adb, from d
    * - V6
      - Cutoff and trim rows hold at input VDD/2 only; at VDD - 0.1 V the found code gives 461.0 kHz at ff_hot.
      - low
-     - None to the circuit, no row missed; datasheet names the input's level.
-     - filter bench, input moved, outside CI
+     - None, no row missed; datasheet names the input's level.
+     - filter bench, input moved, extracted, cb09b4b, outside CI
    * - S1
      - The fully differential summing stage has no mirror to absorb the common-mode part of the fold currents. With a source moved from 0.9 V to 0.1 V the inputs cross the lower knee, each branch's fold current shifts by about 27.5 uA, the output common mode moves by about 70 mV against a 10 mV row, and the class-AB control's current halves the output pole.
      - high
