@@ -250,7 +250,7 @@ The input charge sets the THD at nominal matching, and the model agrees with the
 | `signoff/dorail_macro.toml` | SIGNOFF PASS | none |
 | `signoff/dorail.toml` | SIGNOFF OPEN (not signed off) | row ugf_spread, fault p_pair_long_model |
 
-In the run of `signoff/dorail.toml`, 36 of its 37 spec rows passed, and four of its five planted faults were caught: the trim fault, the extra replica unit, the long P pair at thd_margin and the N pair with its finger width typed as the total width at model_thd_mismatch_worst. Both open items stand on `signoff/pending`. The locked limits carry ugf_spread as out of reach (103.7% at ff_hot in this run, with four attempt records under `doc/attempts`). The fault entry p_pair_long_model, the P pair drawn twice as long, is a listed miss: the model's THD row no longer catches it since the network's impedance was halved (-56.77 dBc at ss_cold with it, under the -55 dBc limit), while thd_margin does (-56.79 dBc). No `--release` run was made on this commit. The release bars let a row stay open only when the locked limits carry it as out of reach, so the listed miss would hold such a run at SIGNOFF FAIL, as it held the release run of commit db5bbf9. Only a last line of SIGNOFF PASS is signed off, so the five drawn leaf cells, the drawn op-amp and the drawn macro are signed off, and `dorail` as a whole is not yet. The pending list also holds the plan's fold-wire budget (opamp_fold_wires) and the summing stage's aim of 75 mV, which gate nothing in the sign-off.
+In the run of `signoff/dorail.toml`, 36 of its 37 spec rows passed, and four of its five planted faults were caught: the trim fault, the extra replica unit, the long P pair at thd_margin and the N pair with its finger width typed as the total width at model_thd_mismatch_worst. Both open items stand on `signoff/pending`. The locked limits carry ugf_spread as out of reach (103.7% at ff_hot in this run, with four attempt records under `doc/attempts`). The fault entry p_pair_long_model, the P pair drawn twice as long, is a listed miss: the model's THD row no longer catches it since the network's impedance was halved (-56.77 dBc at ss_cold with it, under the -55 dBc limit), while thd_margin does (-56.79 dBc). No `--release` run was made on this commit. The release bars let a row stay open only when the locked limits carry it as out of reach, so the listed miss would hold such a run at SIGNOFF FAIL, as it held the release run of commit db5bbf9. Only a last line of SIGNOFF PASS is signed off, so the five drawn leaf cells, the drawn op-amp and the drawn macro are signed off, and `dorail` as a whole is not yet. The pending list also holds the plan's fold-wire budget (opamp_fold_wires), the summing stage's aim of 75 mV and the specification's later work not yet built, the wide channel and the fully differential version with its cells and rows, which gate nothing in the sign-off.
 
 ## 3 Headroom at ss_cold
 
